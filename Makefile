@@ -8,7 +8,9 @@ LEAVES := sram7t_cell rbl_precharge rbl_sense wbl_driver predecoder row_driver s
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch)))))
 PYTHON ?= python3
 
-.PHONY: all netlists test sim-typical signoff clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test unit signoff sim-typical clean
 
 all: netlists
 
@@ -20,11 +22,20 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(notdir $@) $< >/dev/null
 	@test -s $@
 
-test: netlists
+# unit tests, then every sign-off configuration whole, then the open items
+test: unit signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	signoff run signoff/sram256.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the whole macro at typical: the function bench's march
+sim-typical: netlists
+	signoff sim signoff/sram256.toml function --corner tt
 
 clean:
 	rm -rf build

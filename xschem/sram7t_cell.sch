@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {7T cell: latch, single-ended NMOS write port, decoupled two-device read stack} -80 -420 0 0 0.3 0.3 {}
-T {NW 1u/0.13u: wide, so that it lifts Q to the QB trip point while NL fights it (ss and sf, -40 C)} 60 -360 0 0 0.2 0.2 {}
+T {NW 3u/0.13u: wide, so that Q clears the QB trip point while NL fights it at ss -40 C, where 1u and 2u stall at 0.44 V} 60 -360 0 0 0.2 0.2 {}
 T {NL 0.15u/3u: long and narrow, so that it sinks well under 1 uA while NW writes a 1} 60 -330 0 0 0.2 0.2 {}
 T {PL 0.15u/0.3u: pulls Q up once QB falls, which finishes a write of 1} 60 -300 0 0 0.2 0.2 {}
-T {NB 1u/0.13u: strong, to pull the QB trip point down towards NW's pass level} 60 -270 0 0 0.2 0.2 {}
+T {NB 3u/0.13u: strong, to pull the QB trip point below NW's pass level} 60 -270 0 0 0.2 0.2 {}
 T {PB 0.15u/0.5u: weak for the low trip point, yet lifts QB in well under 1 ns when a 0 is written} 60 -240 0 0 0.2 0.2 {}
 T {NG, NR 0.6u/0.13u: read stack, about 20 uA at ss -40 C into 25 fF of RBL} 60 -210 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
@@ -17,7 +17,7 @@ C {ipin.sym} -60 -120 0 0 {name=p3 lab=RWL}
 C {iopin.sym} -60 -100 0 0 {name=p4 lab=RBL}
 C {iopin.sym} -60 -80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -60 -60 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MNW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -100 0 0 {name=MNW l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 0 {name=l1 sig_type=std_logic lab=WBL}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 120 -70 0 0 {name=l3 sig_type=std_logic lab=Q}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -100 0 0 {name=l14 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 520 -70 0 0 {name=l15 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 520 -100 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l17 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 480 0 0 0 {name=l18 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 520 30 0 0 {name=l19 sig_type=std_logic lab=VSS}

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Types out the macro benches whose stimulus follows a list of clock cycles."""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from sram256 import cycles as timing  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+BITS = timing.BITS
+ROWS = timing.WORDS
+
+
+def ports():
+    address = " ".join(f"a{bit}" for bit in range(4))
+    data = " ".join(f"d{bit}" for bit in range(BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    return f"clk ce we {address} {data} {outputs} sleep vdda vddp 0"
+
+
+def macro(sleep_wave="0", vddp_wave="{vddp}"):
+    lines = [
+        ".include ../spice/sram_column.spice",
+        ".include ../spice/sram256.spice",
+        "",
+        "* supplies",
+        "vvdda vdda_src 0 {vdd}",
+        "rvdda vdda_src vdda 1",
+        f"vvddp vddp_src 0 {vddp_wave}",
+        "rvddp vddp_src vddp 1",
+        f"vsleep sleep_src 0 {sleep_wave}",
+        "rsleep sleep_src sleep 100",
+        "",
+        f"xdut {ports()} sram256",
+        "",
+        "* Q loads",
+    ]
+    lines += [f"xload{bit} qload{bit} q{bit} vddp 0 sg13g2_inv_1" for bit in range(BITS)]
+    return lines
+
+
+def saved(extra=()):
+    nodes = ["v(clk)", "v(vdda)", "v(vddp)"] + [f"v(q{bit})" for bit in range(BITS)]
+    return nodes + list(extra)
+
+
+def wordlines():
+    return [f"v(xdut.{kind}{row})" for kind in ("rwl", "wwl") for row in range(ROWS)]
+
+
+def stop_ns(cycles):
+    return timing.edge_ns(len(cycles)) + 0.5
+
+
+LONG_RUN_OPTIONS = ".options reltol=1e-3 klu"
+
+
+def function_deck():
+    cycles = timing.march()
+    nodes = saved(wordlines())
+    lines = [
+        "* function: checkerboard and inverse in march order, typed out by benches/gen_benches.py",
+        "* (do not edit by hand). Inputs change HOLD_NS after each rising edge of CLK.",
+        "",
+        *macro(),
+        "",
+        "* inputs",
+        *timing.input_sources(cycles),
+        "",
+        ".save " + " ".join(nodes),
+        "",
+        "* A march of 67 cycles on about 3,000 devices: the default reltol and KLU",
+        "* halve its run time, and a 1 ns step bounds the timestep in quiet phases only.",
+        LONG_RUN_OPTIONS,
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 1n {stop_ns(cycles):.1f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata function.txt " + " ".join(nodes),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# cell instances inside a column, as spice/sram_column.spice names them
+CELL = "xcell{row}"
+
+
+def storage(column, row, node="q"):
+    return f"v(xdut.xcolumn{column}.{CELL.format(row=row)}.{node})"
+
+
+def initial_state(words):
+    """.ic lines that load each row with its word."""
+    lines = []
+    for row, word in words.items():
+        for column in range(BITS):
+            bit = word >> column & 1
+            q = "{vdd}" if bit else "0"
+            qb = "0" if bit else "{vdd}"
+            lines.append(f".ic {storage(column, row)}={q} {storage(column, row, 'qb')}={qb}")
+    return lines
+
+
+def checkerboard_words():
+    return {row: timing.checkerboard(row) for row in range(ROWS)}
+
+
+def deck(title, cycles, words, control, extra_nodes=(), clock=None, sleep_wave="0", vddp_wave="{vddp}", options=()):
+    nodes = saved(extra_nodes)
+    return "\n".join([
+        title,
+        "* typed out by benches/gen_benches.py (do not edit by hand)",
+        "",
+        *macro(sleep_wave, vddp_wave),
+        "",
+        "* inputs",
+        *timing.input_sources(cycles, clock=clock),
+        "",
+        "* array contents",
+        *initial_state(words),
+        "",
+        ".save " + " ".join(nodes),
+        *options,
+        "",
+        ".control",
+        "set num_threads=1",
+        *control(nodes),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+ACCESS_CYCLES = timing.access_cycles()
+
+
+def read_access_deck():
+    def control(nodes):
+        return [
+            f"tran 0.05n {stop_ns(ACCESS_CYCLES):.1f}n",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata read_access.txt " + " ".join(nodes),
+        ]
+    return deck("* read_access: row 15 after row 14 holding the opposite word", ACCESS_CYCLES,
+                checkerboard_words(), control)
+
+
+# read energy: an all-zero word read after an all-one word, then a quiet window
+ENERGY_ROW = 3
+ENERGY_CYCLES = [timing.idle(), timing.read(2), timing.read(ENERGY_ROW), timing.idle(ENERGY_ROW), timing.idle(ENERGY_ROW)]
+ENERGY_QUIET = [True, True, True, True, False]
+
+
+def read_energy_deck():
+    words = checkerboard_words() | {2: 0xFFFF, ENERGY_ROW: 0x0000}
+    start = timing.edge_ns(2)
+    quiet = timing.edge_ns(4)
+
+    def control(nodes):
+        return [
+            f"tran 0.05n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n",
+            "let power = -(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp))",
+            f"meas tran e_cycle integ power from={start:.3f}n to={start + timing.PERIOD_NS:.3f}n",
+            f"meas tran p_quiet avg power from={quiet + 2:.3f}n to={quiet + timing.PERIOD_NS:.3f}n",
+            f"let e_read_pj = (e_cycle - p_quiet*{timing.PERIOD_NS}e-9)*1e12",
+            "let p_quiet_nw = p_quiet*1e9",
+            "echo \"e_read_pj = $&e_read_pj\"",
+            "echo \"p_quiet_nw = $&p_quiet_nw\"",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata read_energy.txt " + " ".join(nodes),
+        ]
+    return deck("* read_energy: supply energy of one all-zero read cycle, less the quiet leakage", ENERGY_CYCLES,
+                words, control, clock=timing.clock_pwl(ENERGY_QUIET))
+
+
+def standby_deck():
+    before, off, ramp, after = timing.standby_cycles()
+    cycles = before + off + ramp + after
+    running = [True] * len(before) + [False] * len(off) + [True] * (len(ramp) + len(after))
+    sleep_rise = timing.edge_ns(len(before))
+    power_off = sleep_rise + 2
+    wake = timing.edge_ns(len(before) + len(off))
+    ramp_end = timing.edge_ns(len(before) + len(off) + len(ramp))
+    sleep_fall = ramp_end + 2 * timing.PERIOD_NS + 2
+    window = (wake - 10 * timing.PERIOD_NS, wake - 0.5)
+    vddp = timing.level_pwl([(0, 1), (power_off, 1), (power_off + 5, 0), (wake, 0), (ramp_end, 1)], "vddp")
+    sleep = timing.level_pwl([(0, 0), (sleep_rise, 0), (sleep_rise + 0.15, 1), (sleep_fall, 1), (sleep_fall + 0.15, 0)], "vdd")
+    words = checkerboard_words() | {timing.STANDBY_ROW: timing.STANDBY_WORD}
+    nodes = [storage(column, row) for row in range(ROWS) for column in range(BITS)]
+    end = timing.edge_ns(len(cycles))
+
+    def control(saved_nodes):
+        return [
+            f"tran 1n {end:.1f}n",
+            f"meas tran i_vdda avg i(vvdda) from={window[0]:.3f}n to={window[1]:.3f}n",
+            "let i_array_na = -i_vdda*1e9",
+            "echo \"i_array_na = $&i_array_na\"",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"linearize {end - 1:.1f}n {end:.1f}n",
+            "wrdata standby.txt " + " ".join(saved_nodes),
+        ]
+
+    # the supplies' own inputs stay low while VDDP is off
+    gated = [cycle if on else timing.idle(cycle.address) for cycle, on in zip(cycles, running)]
+    return deck("* standby: array current with VDDP off, and retention through a hostile wake-up", gated, words,
+                control, extra_nodes=nodes, clock=timing.clock_pwl(running), sleep_wave=sleep, vddp_wave=vddp,
+                options=["", "* long and mostly quiet: default reltol and KLU", LONG_RUN_OPTIONS])
+
+
+DECKS = {"function.sp": function_deck, "read_access.sp": read_access_deck,
+         "read_energy.sp": read_energy_deck, "standby.sp": standby_deck}
+
+
+if __name__ == "__main__":
+    for name, make in DECKS.items():
+        (HERE / name).write_text(make())

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by readers who had only
+the requirements and the plan, and who worked concrete cases through it. Each
+finding below was fixed in the plan before the blocks were drawn. The table
+gives the case that failed, its severity, the fix and the bench or run that
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With the address registered at the rising edge and the phases taken
+       straight from CLK, the previous row's select is still asserted for 0.5
+       to 1 ns after the edge, so back-to-back writes of 0x5555 and 0xAAAA
+       overwrite half the bits of the previous row, and back-to-back reads
+       drain RBL through the wrong row.
+     - serious
+     - Inputs pass through latches that are transparent while CLK is low, so
+       decode and WBL settle before the edge. At the falling edge the
+       wordlines close first, then precharge turns on, then the latches open.
+     - function bench (wordline_errors and the march order) at every corner;
+       read_access reads row 15 right after row 14.
+   * - DR2
+     - Writing a 1 through one NMOS at ss, 1.08 V and -40 C: the access device
+       passes only about 0.5 V, near the QB inverter's trip point, so a cell
+       may not write, and lowering the trip point costs the Q=0 hold lobe at
+       105 C.
+     - serious
+     - The cell is sized for a low QB trip point (wide NB, weak PB) and a
+       weak, long NL. The window is measured at its own corners, 30 samples
+       each. A collapsed row supply is kept in reserve if the window closes.
+     - write_margin at ss (and the cell study at sf), hold_snm at every
+       corner; results in the section below.
+   * - DR3
+     - A WWL driven from VDDP cannot write a 1 when VDDP sits below VDDA,
+       because the pass level falls with the gate while the trip point rises
+       with the cell supply.
+     - serious
+     - The WWL stage of the row driver is powered from VDDA. VDDP is at most
+       50 mV under VDDA.
+     - write_margin bisects the WBL high level, which is VDDP.
+   * - DR4
+     - A checkerboard written as 16-bit words sees no fault on A[3:1]: a
+       latch of A[3] fed from A[2] maps each word onto a row of the same
+       parity, which holds the expected word.
+     - serious
+     - March order: write ascending, read and write the inverse ascending,
+       read descending.
+     - function bench; a unit test of the march against an aliased address
+       map; a run with the alias planted in a copy (section below).
+   * - DR5
+     - A row driver without its SLEEP clamp can write while VDDP ramps, and
+       the only standby row (leakage) still passes. Wake-up ran at two
+       corners with a 200 ps ramp, which hides the half-powered window.
+     - serious
+     - retention_errors is a row at every corner, and VDDP ramps over three
+       clock cycles with CE and WE high and inverted D.
+     - standby bench at every corner.
+   * - DR6
+     - The CI budget counted the function bench alone. Standby, the model at
+       five corners, 150 hold runs, 30 write-margin samples and the fault
+       reruns bring the total near the 30-minute aim.
+     - serious
+     - Every bench and fault run is budgeted, no fault is aimed at the
+       function bench, and each bench's minutes follow the measured
+       timepoints a cycle.
+     - the CI run, whose wall time the README records.
+   * - DR7
+     - The column's write driver ran rail to rail, so no bench could set a
+       WBL level without an ideal source against the driver, and read_access
+       had neither predecoder nor the real RWL load.
+     - serious
+     - The driver's last stage sits on VDDW and VSSW ports. write_margin has
+       the control, predecoders and row driver 15 in front. read_access runs
+       on the whole macro.
+     - write_margin and read_access benches.
+   * - DR8
+     - With NG gated by QB, a stored 1 leaves RBL high and SO low, and a latch
+       that passes SO gives Q = 0. Every bit reads complemented, and a
+       checkerboard test passes anyway, because the complement of the
+       checkerboard is its inverse.
+     - minor
+     - The output latch inverts SO. The polarity is fixed in the datasheet.
+     - function bench compares every bit with the word written, and the
+       march reads a word before its inverse is written.
+   * - DR9
+     - A NAND2 predecoder feeding a NAND2 row gate: the row gate sees two
+       active-low lines, and address 0 opens nine rows.
+     - minor
+     - The predecoder is a NAND2 followed by an inverter, so its lines are
+       active high.
+     - function bench, wordline_errors.
+   * - DR10
+     - The output latch opens while RBL is still precharged, so a 0 read after
+       a 0 pulses Q high, and a first crossing gives a short, false access
+       time.
+     - minor
+     - The access time is the last crossing of Q before the falling edge, with
+       the latched value checked.
+     - read_access bench and its unit tests.
+   * - DR11
+     - The write-1 margin as defined is a cliff: above about 0.5 V on WBL the
+       passed level is capped at VDD less a threshold, so the row prints about
+       600 mV for any cell that writes at all.
+     - minor
+     - write1_wordline_margin_mv (VDDA less the lowest WWL level that still
+       writes a 1) is printed beside it and carried in the model.
+     - write_margin bench.
+   * - DR12
+     - With WBL following D every cycle, a read that brings new D swings 16
+       WBLs, which with full RBL swings and the input latches breaks the 2 pJ
+       read energy.
+     - minor
+     - The data latches open only in write cycles, so WBL moves only when a
+       write is coming.
+     - read_energy bench; the function bench changes D in its read cycles.

@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Types out spice/sram256.spice, the macro's top level, from the block ports."""
+import pathlib
+import sys
+
+ROWS = 16
+COLUMNS = 16
+
+# Wordlines run over 16 cells of about 3.5 um on Metal1, about 0.18 fF/um
+WORDLINE_WIRE_FF = 10
+
+
+def bus(name, count):
+    return " ".join(f"{name}{index}" for index in range(count))
+
+
+def netlist():
+    lines = [
+        "* sram256: 16 words of 16 bits, typed out by spice/gen_sram256.py (do not edit by hand)",
+        "",
+        f".subckt sram256 CLK CE WE {bus('A', 4)} {bus('D', COLUMNS)} {bus('Q', COLUMNS)} SLEEP VDDA VDDP VSS",
+        "",
+        "* control and predecode",
+        "xcontrol CLK CE WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 RPH_B WPH_B PCH_B SAE DGATE_N VDDP VSS sram_control",
+        "xpredecode_low AL0 AL1 PA0 PA1 PA2 PA3 VDDP VSS predecoder",
+        "xpredecode_high AL2 AL3 PB0 PB1 PB2 PB3 VDDP VSS predecoder",
+        "",
+        "* row drivers, row 4*j+i on PA[i] and PB[j]",
+    ]
+    for row in range(ROWS):
+        low, high = row % 4, row // 4
+        lines.append(f"xrow{row} PA{low} PB{high} RPH_B WPH_B SLEEP RWL{row} WWL{row} VDDP VDDA VSS row_driver")
+    lines += ["", "* wordline wires"]
+    for row in range(ROWS):
+        lines.append(f"xcrwl{row} RWL{row} VSS cparasitic c={WORDLINE_WIRE_FF}f")
+        lines.append(f"xcwwl{row} WWL{row} VSS cparasitic c={WORDLINE_WIRE_FF}f")
+    lines += ["", "* columns, write driver on the periphery supply"]
+    for column in range(COLUMNS):
+        lines.append(f"xcolumn{column} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PCH_B SAE DGATE_N "
+                     f"D{column} Q{column} VDDA VDDP VDDP VSS VSS sram_column")
+    lines += ["", ".ends sram256", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    target = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).with_name("sram256.spice")
+    target.write_text(netlist())

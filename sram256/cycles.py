@@ -1,0 +1,161 @@
+"""Clock cycles of the macro benches, and the input waveforms that drive them."""
+import dataclasses
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 10.0
+EDGE_NS = 0.15
+
+# Inputs change this long after CLK rises, the hold time of the input latches
+HOLD_NS = 0.3
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    ce: int
+    we: int
+    address: int
+    data: int = 0
+
+    @property
+    def reads(self):
+        return self.ce and not self.we
+
+    @property
+    def writes(self):
+        return self.ce and self.we
+
+
+def write(address, data):
+    return Cycle(1, 1, address, data & MASK)
+
+
+def read(address, data_hint=0):
+    # D keeps its last value in a read, so the data latch would not move anyway
+    return Cycle(1, 0, address, data_hint & MASK)
+
+
+def idle(address=0, data=0, we=0):
+    return Cycle(0, we, address, data & MASK)
+
+
+def checkerboard(address):
+    return 0x5555 if address % 2 == 0 else 0xAAAA
+
+
+def march():
+    """Checkerboard and inverse in march order, with a CE-low cycle after a write.
+
+    Writes go up, then each word is read and written with its inverse going up,
+    then every word is read going down. An address bit that aliases another maps
+    two words onto one row, and the second pass then reads the other word's data.
+    """
+    cycles = [idle(), idle()]
+    cycles += [write(address, checkerboard(address)) for address in range(WORDS)]
+    last = cycles[-1]
+    cycles.append(idle(last.address, ~last.data, we=1))
+    for address in range(WORDS):
+        cycles.append(read(address, ~checkerboard(address)))
+        cycles.append(write(address, ~checkerboard(address)))
+    cycles += [read(address, checkerboard(address)) for address in reversed(range(WORDS))]
+    return cycles
+
+
+def expected_reads(cycles, memory=None):
+    """(cycle index, address, word) for every read, from a behavioural memory."""
+    memory = dict(memory or {})
+    found = []
+    for index, cycle in enumerate(cycles):
+        if cycle.writes:
+            memory[cycle.address] = cycle.data
+        elif cycle.reads:
+            if cycle.address not in memory:
+                raise ValueError(f"cycle {index} reads word {cycle.address}, which was never written")
+            found.append((index, cycle.address, memory[cycle.address]))
+    return found
+
+
+def edge_ns(index):
+    """CLK's rising edge that starts cycle index."""
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def clock_pulse(vsupply="vddp"):
+    delay = edge_ns(0) - EDGE_NS / 2
+    high = PERIOD_NS / 2 - EDGE_NS
+    return f"pulse(0 {{{vsupply}}} {delay:.3f}n {EDGE_NS}n {EDGE_NS}n {high:.3f}n {PERIOD_NS}n)"
+
+
+def input_pwl(cycles, value_of, vsupply="vddp"):
+    """An input that takes cycle k's value HOLD_NS after cycle k-1's edge."""
+    level = value_of(cycles[0])
+    points = [(0.0, level)]
+    for index, cycle in enumerate(cycles[1:], start=1):
+        new = value_of(cycle)
+        if new != level:
+            start = edge_ns(index - 1) + HOLD_NS
+            points += [(start, level), (start + EDGE_NS, new)]
+            level = new
+    return _pwl(points, vsupply)
+
+
+def _pwl(points, vsupply):
+    body = " ".join(f"{time:.3f}n {{{vsupply}}}" if level else f"{time:.3f}n 0" for time, level in points)
+    return f"pwl({body})"
+
+
+def input_sources(cycles, vsupply="vddp", resistance=100, clock=None):
+    """Bench sources for CLK, CE, WE, A[3:0] and D[15:0], each through a series resistor."""
+    signals = {"CLK": None, "CE": lambda c: c.ce, "WE": lambda c: c.we}
+    signals |= {f"A{bit}": (lambda c, bit=bit: c.address >> bit & 1) for bit in range(4)}
+    signals |= {f"D{bit}": (lambda c, bit=bit: c.data >> bit & 1) for bit in range(BITS)}
+    lines = []
+    for name, value_of in signals.items():
+        if value_of is None:
+            wave = clock or clock_pulse(vsupply)
+        else:
+            wave = input_pwl(cycles, value_of, vsupply)
+        lines.append(f"v{name.lower()} {name.lower()}_src 0 {wave}")
+        lines.append(f"r{name.lower()} {name.lower()}_src {name.lower()} {resistance}")
+    return lines
+
+
+def clock_pwl(running, vsupply="vddp"):
+    """CLK that pulses in the cycles where running[k] is true and stays low elsewhere."""
+    points = [(0.0, 0)]
+    for index, on in enumerate(running):
+        if not on:
+            continue
+        rise = edge_ns(index)
+        fall = rise + PERIOD_NS / 2
+        points += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1), (fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
+    return _pwl(points, vsupply)
+
+
+def level_pwl(changes, vsupply):
+    """A level that moves linearly between (time in ns, share of supply) points."""
+    return "pwl(" + " ".join(f"{time:.3f}n {{{vsupply}*{share}}}" for time, share in changes) + ")"
+
+
+def access_cycles():
+    """Row 15 read right after row 14, which holds the opposite word."""
+    return [idle(), read(14), read(15), idle(15)]
+
+
+# standby: a real write, one cycle with CE low, SLEEP, VDDP off, then a wake-up
+# that ramps VDDP over three cycles with CE, WE high and the inverted word on D
+STANDBY_ROW = 5
+STANDBY_WORD = 0x0FF0
+OFF_CYCLES = 30
+RAMP_CYCLES = 3
+
+
+def standby_cycles():
+    before = [idle(), write(STANDBY_ROW, STANDBY_WORD), idle(STANDBY_ROW, STANDBY_WORD)]
+    off = [idle(STANDBY_ROW)] * OFF_CYCLES
+    ramp = [Cycle(1, 1, STANDBY_ROW, ~STANDBY_WORD & MASK)] * RAMP_CYCLES
+    after = [idle(STANDBY_ROW)] * 3
+    return before, off, ramp, after

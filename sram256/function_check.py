@@ -1,0 +1,72 @@
+"""Bit and wordline errors of the function bench, from its saved waveforms."""
+import os
+import sys
+
+import numpy as np
+
+from . import cycles as timing
+from .waveform import WaveformError, column, logic, peak, read_wrdata, value_at
+
+NS = 1e-9
+
+# Q is sampled late in the cycle, where it holds the read word
+SAMPLE_NS = 9.0
+# an unselected wordline above this is an error
+WORDLINE_LIMIT_V = 0.2
+# a selected wordline must reach this share of its supply
+OPEN_SHARE = 0.8
+
+
+def bit_errors(waves, cycles):
+    time = column(waves, "time")
+    supply = value_at(time, column(waves, "v(vddp)"), time[-1])
+    errors = 0
+    for index, _address, word in timing.expected_reads(cycles):
+        at = (timing.edge_ns(index) + SAMPLE_NS) * NS
+        for bit in range(timing.BITS):
+            level = logic(value_at(time, column(waves, f"v(q{bit})"), at), supply)
+            errors += level != (word >> bit & 1)
+    return errors
+
+
+def wordline_errors(waves, cycles, rows=timing.WORDS):
+    time = column(waves, "time")
+    supplies = {"rwl": column(waves, "v(vddp)"), "wwl": column(waves, "v(vdda)")}
+    errors = 0
+    for index, cycle in enumerate(cycles):
+        start = timing.edge_ns(index) * NS
+        stop = start + timing.PERIOD_NS * NS
+        for kind, supply in supplies.items():
+            for row in range(rows):
+                selected = cycle.address == row and (cycle.reads if kind == "rwl" else cycle.writes)
+                highest = peak(time, column(waves, f"v(xdut.{kind}{row})"), start, stop)
+                if selected:
+                    errors += highest < OPEN_SHARE * value_at(time, supply, start)
+                else:
+                    errors += highest > WORDLINE_LIMIT_V
+    return errors
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function.txt")
+    cycles = timing.march()
+    try:
+        waves = read_wrdata(path)
+        time = column(waves, "time")
+        end = (timing.edge_ns(len(cycles) - 1) + timing.PERIOD_NS) * NS
+        if time[-1] < end * 0.999:
+            raise WaveformError(f"the run stops at {time[-1]:.3e} s, before the last cycle ends at {end:.3e} s")
+        bits = bit_errors(waves, cycles)
+        lines = wordline_errors(waves, cycles)
+    except WaveformError as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    print(f"bit_errors = {bits}")
+    print(f"wordline_errors = {lines}")
+    print(f"timepoints_per_cycle = {np.count_nonzero(time > timing.edge_ns(0) * NS) / len(cycles):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

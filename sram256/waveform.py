@@ -1,0 +1,66 @@
+"""Reading ngspice wrdata files and measuring digital waveforms in them."""
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if not header or data.size == 0 or data.shape[1] != len(header):
+        raise WaveformError(f"{path}: the header names {len(header)} columns, the data has {data.shape[1] if data.size else 0}")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise WaveformError(f"{path}: the time column is short, not a number or not increasing")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise WaveformError(f"no waveform {name} among {len(waves)} columns") from None
+
+
+def value_at(time, values, at):
+    if not time[0] <= at <= time[-1]:
+        raise WaveformError(f"{at:.3e} s lies outside the simulated {time[0]:.3e} to {time[-1]:.3e} s")
+    return float(np.interp(at, time, values))
+
+
+def crossings(time, values, level, start, stop):
+    """Times at which values cross level within [start, stop], interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the window {start:.3e} to {stop:.3e} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.interp(t, time, values) - level
+    sign_change = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
+    return [float(t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) for i in sign_change]
+
+
+def last_crossing(time, values, level, start, stop):
+    found = crossings(time, values, level, start, stop)
+    return found[-1] if found else None
+
+
+def logic(value, supply, low=0.3, high=0.7):
+    """1 or 0, or None where the level is neither a clean 1 nor a clean 0."""
+    if value >= high * supply:
+        return 1
+    if value <= low * supply:
+        return 0
+    return None
+
+
+def peak(time, values, start, stop):
+    inside = (time >= start) & (time < stop)
+    if not inside.any():
+        raise WaveformError(f"no point between {start:.3e} and {stop:.3e} s")
+    return float(values[inside].max())

@@ -1,0 +1,183 @@
+import numpy as np
+import pytest
+
+from sram256 import access, cycles, function_check, retention
+from sram256.waveform import WaveformError
+
+NS = 1e-9
+VDD = 1.2
+
+
+def grid(count):
+    return np.arange(0, (cycles.edge_ns(count) + 1) * 10 + 1) * 0.1 * NS
+
+
+def clock(time, count):
+    wave = np.zeros_like(time)
+    for index in range(count):
+        edge = cycles.edge_ns(index) * NS
+        wave[(time >= edge) & (time < edge + 5 * NS)] = VDD
+    return wave
+
+
+def q_waves(time, schedule, start_word=0):
+    """Q bits that take each (time, word) of the schedule."""
+    waves = {}
+    for bit in range(cycles.BITS):
+        wave = np.full_like(time, VDD * (start_word >> bit & 1))
+        for at, word in schedule:
+            wave[time >= at] = VDD * (word >> bit & 1)
+        waves[f"v(q{bit})"] = wave
+    return waves
+
+
+def base(count):
+    time = grid(count)
+    return {"time": time, "v(clk)": clock(time, count), "v(vddp)": np.full_like(time, VDD),
+            "v(vdda)": np.full_like(time, VDD)}
+
+
+# read access
+
+def access_waves(delays_ns, glitch_bit=None):
+    waves = base(4)
+    time = waves["time"]
+    waves |= q_waves(time, [(cycles.edge_ns(1) * NS + 1 * NS, cycles.checkerboard(14))])
+    edge = cycles.edge_ns(2) * NS
+    for bit in range(cycles.BITS):
+        wave = waves[f"v(q{bit})"].copy()
+        wave[time >= edge + delays_ns[bit] * NS] = VDD * (cycles.checkerboard(15) >> bit & 1)
+        waves[f"v(q{bit})"] = wave
+    if glitch_bit is not None:
+        wave = waves[f"v(q{glitch_bit})"]
+        wave[(time >= edge + 3.0 * NS) & (time < edge + 3.5 * NS)] = VDD - wave[(time >= edge + 3.0 * NS) & (time < edge + 3.5 * NS)]
+    return waves
+
+
+def test_access_is_the_slowest_bit():
+    delays = [1.0 + 0.1 * bit for bit in range(16)]
+    times = access.access_times(access_waves(delays), 2, cycles.checkerboard(15))
+    assert max(times) / NS == pytest.approx(2.5, abs=0.12)
+    assert min(times) / NS == pytest.approx(1.0, abs=0.12)
+
+
+def test_access_order_does_not_matter():
+    delays = [2.5 - 0.1 * bit for bit in range(16)]
+    times = access.access_times(access_waves(delays), 2, cycles.checkerboard(15))
+    assert max(times) / NS == pytest.approx(2.5, abs=0.12)
+
+
+def test_a_late_glitch_sets_the_access():
+    delays = [1.0] * 16
+    times = access.access_times(access_waves(delays, glitch_bit=3), 2, cycles.checkerboard(15))
+    assert max(times) / NS == pytest.approx(3.5, abs=0.12)
+
+
+def test_wrong_latched_word_fails():
+    waves = access_waves([1.0] * 16)
+    with pytest.raises(WaveformError):
+        access.access_times(waves, 2, cycles.checkerboard(14))
+
+
+def test_access_main_fails_on_missing_file(tmp_path):
+    assert access.main([str(tmp_path / "none.txt")]) == 1
+
+
+# function
+
+def function_waves(march, corrupt=None):
+    waves = base(len(march))
+    schedule = [(cycles.edge_ns(index) * NS + 1 * NS, word) for index, _address, word in cycles.expected_reads(march)]
+    if corrupt is not None:
+        at, word = schedule[corrupt]
+        schedule[corrupt] = (at, word ^ 0x0100)
+    waves |= q_waves(waves["time"], schedule)
+    time = waves["time"]
+    for kind in ("rwl", "wwl"):
+        for row in range(cycles.WORDS):
+            waves[f"v(xdut.{kind}{row})"] = np.zeros_like(time)
+    for index, cycle in enumerate(march):
+        if cycle.ce:
+            edge = cycles.edge_ns(index) * NS
+            kind = "wwl" if cycle.we else "rwl"
+            line = waves[f"v(xdut.{kind}{cycle.address})"]
+            line[(time >= edge + 0.3 * NS) & (time < edge + 5 * NS)] = VDD
+    return waves
+
+
+def test_clean_march_has_no_errors():
+    march = cycles.march()
+    waves = function_waves(march)
+    assert function_check.bit_errors(waves, march) == 0
+    assert function_check.wordline_errors(waves, march) == 0
+
+
+def test_one_wrong_bit_is_counted():
+    march = cycles.march()
+    assert function_check.bit_errors(function_waves(march, corrupt=4), march) == 1
+
+
+def test_half_level_counts_as_error():
+    march = cycles.march()
+    waves = function_waves(march)
+    waves["v(q7)"] = np.full_like(waves["time"], VDD / 2)
+    assert function_check.bit_errors(waves, march) == len(cycles.expected_reads(march))
+
+
+def test_unselected_and_missing_wordlines_are_counted():
+    march = cycles.march()
+    waves = function_waves(march)
+    time = waves["time"]
+    edge = cycles.edge_ns(5) * NS
+    waves["v(xdut.rwl9)"][(time > edge + 1 * NS) & (time < edge + 1.2 * NS)] = 0.3
+    assert function_check.wordline_errors(waves, march) == 1
+    # the write of cycle 2 opens no wordline
+    waves["v(xdut.wwl0)"][:] = 0
+    assert function_check.wordline_errors(waves, march) >= 2
+
+
+def test_march_catches_an_address_alias():
+    # A3 latched from A2: write and read land on the row the alias picks
+    march = cycles.march()
+    memory, reads = {}, []
+    for cycle in march:
+        row = cycle.address & 0b0111 | (cycle.address >> 2 & 1) << 3
+        if cycle.writes:
+            memory[row] = cycle.data
+        elif cycle.reads:
+            reads.append(memory.get(row))
+    expected = [word for _index, _address, word in cycles.expected_reads(march)]
+    assert sum(bin(got ^ want).count("1") for got, want in zip(reads, expected)) > 0
+
+
+def test_march_length_and_order():
+    march = cycles.march()
+    assert len(march) == 67
+    reads = cycles.expected_reads(march)
+    assert [address for _index, address, _word in reads[16:]] == list(reversed(range(16)))
+    assert all(word == (~cycles.checkerboard(address) & 0xFFFF) for _index, address, word in reads[16:])
+
+
+def test_function_main_fails_on_short_run(tmp_path):
+    path = tmp_path / "function.txt"
+    path.write_text(" time v(q0)\n0 0\n1e-9 0\n")
+    assert function_check.main([str(path)]) == 1
+
+
+# retention
+
+def test_retention_counts_flipped_cells():
+    words = {0: 0x5555, 1: 0xAAAA}
+    waves = {}
+    for row, word in words.items():
+        for bit in range(16):
+            waves[f"v(xdut.xcolumn{bit}.xcell{row}.q)"] = np.array([0.0, VDD * (word >> bit & 1)])
+    assert retention.retention_errors(waves, words, VDD) == 0
+    waves["v(xdut.xcolumn2.xcell1.q)"][-1] = VDD
+    waves["v(xdut.xcolumn3.xcell1.q)"][-1] = VDD / 2
+    assert retention.retention_errors(waves, words, VDD) == 2
+
+
+def test_retention_missing_node_fails():
+    with pytest.raises(WaveformError):
+        retention.retention_errors({}, {0: 0}, VDD)
