@@ -53,7 +53,7 @@ def stop_ns(cycles):
     return timing.edge_ns(len(cycles)) + 0.5
 
 
-LONG_RUN_OPTIONS = ".options reltol=1e-3 klu"
+LONG_RUN_OPTIONS = ".options klu"
 
 
 def function_deck():
@@ -70,8 +70,9 @@ def function_deck():
         "",
         ".save " + " ".join(nodes),
         "",
-        "* A march of 67 cycles on about 3,000 devices: the default reltol and KLU",
-        "* halve its run time, and a 1 ns step bounds the timestep in quiet phases only.",
+        "* A march of 67 cycles on about 3,000 devices: KLU cuts its run time by a third,",
+        "* and a 1 ns step bounds the timestep in quiet phases only. With reltol at 1e-3",
+        "* the run stops at ss -40 C with a timestep too small, so it stays at 1e-4.",
         LONG_RUN_OPTIONS,
         "",
         ".control",
@@ -143,13 +144,13 @@ ACCESS_CYCLES = timing.access_cycles()
 def read_access_deck():
     def control(nodes):
         return [
-            f"tran 0.05n {stop_ns(ACCESS_CYCLES):.1f}n",
+            f"tran 0.1n {stop_ns(ACCESS_CYCLES):.1f}n",
             "set wr_singlescale",
             "set wr_vecnames",
             "wrdata read_access.txt " + " ".join(nodes),
         ]
     return deck("* read_access: row 15 after row 14 holding the opposite word", ACCESS_CYCLES,
-                checkerboard_words(), control)
+                checkerboard_words(), control, options=["", LONG_RUN_OPTIONS])
 
 
 # read energy: an all-zero word read after an all-one word, then a quiet window
@@ -165,10 +166,9 @@ def read_energy_deck():
 
     def control(nodes):
         return [
-            f"tran 0.05n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n",
-            "let power = -(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp))",
-            f"meas tran e_cycle integ power from={start:.3f}n to={start + timing.PERIOD_NS:.3f}n",
-            f"meas tran p_quiet avg power from={quiet + 2:.3f}n to={quiet + timing.PERIOD_NS:.3f}n",
+            f"tran 0.2n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n",
+            f"meas tran e_cycle integ v(power) from={start:.3f}n to={start + timing.PERIOD_NS:.3f}n",
+            f"meas tran p_quiet avg v(power) from={quiet + 2:.3f}n to={quiet + timing.PERIOD_NS:.3f}n",
             f"let e_read_pj = (e_cycle - p_quiet*{timing.PERIOD_NS}e-9)*1e12",
             "let p_quiet_nw = p_quiet*1e9",
             "echo \"e_read_pj = $&e_read_pj\"",
@@ -177,8 +177,10 @@ def read_energy_deck():
             "set wr_vecnames",
             "wrdata read_energy.txt " + " ".join(nodes),
         ]
+    # power drawn from both supplies, as a node for the measures
+    meter = ["", "* supply power meter", "bpower power 0 v=-(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp))"]
     return deck("* read_energy: supply energy of one all-zero read cycle, less the quiet leakage", ENERGY_CYCLES,
-                words, control, clock=timing.clock_pwl(ENERGY_QUIET))
+                words, control, extra_nodes=["v(power)"], clock=timing.clock_pwl(ENERGY_QUIET), options=meter)
 
 
 def standby_deck():
@@ -194,7 +196,7 @@ def standby_deck():
     vddp = timing.level_pwl([(0, 1), (power_off, 1), (power_off + 5, 0), (wake, 0), (ramp_end, 1)], "vddp")
     sleep = timing.level_pwl([(0, 0), (sleep_rise, 0), (sleep_rise + 0.15, 1), (sleep_fall, 1), (sleep_fall + 0.15, 0)], "vdd")
     words = checkerboard_words() | {timing.STANDBY_ROW: timing.STANDBY_WORD}
-    nodes = [storage(column, row) for row in range(ROWS) for column in range(BITS)]
+    nodes = ["i(vvdda)"] + [storage(column, row) for row in range(ROWS) for column in range(BITS)]
     end = timing.edge_ns(len(cycles))
 
     def control(saved_nodes):
@@ -205,7 +207,8 @@ def standby_deck():
             "echo \"i_array_na = $&i_array_na\"",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"linearize {end - 1:.1f}n {end:.1f}n",
+            "* storage nodes on a 1 ns grid, only their last values are read",
+            "linearize",
             "wrdata standby.txt " + " ".join(saved_nodes),
         ]
 
@@ -213,7 +216,7 @@ def standby_deck():
     gated = [cycle if on else timing.idle(cycle.address) for cycle, on in zip(cycles, running)]
     return deck("* standby: array current with VDDP off, and retention through a hostile wake-up", gated, words,
                 control, extra_nodes=nodes, clock=timing.clock_pwl(running), sleep_wave=sleep, vddp_wave=vddp,
-                options=["", "* long and mostly quiet: default reltol and KLU", LONG_RUN_OPTIONS])
+                options=["", "* long and mostly quiet", LONG_RUN_OPTIONS])
 
 
 DECKS = {"function.sp": function_deck, "read_access.sp": read_access_deck,

@@ -338,20 +338,22 @@ rd15 d15_src d15 100
 .ic v(xdut.xcolumn14.xcell15.q)=0 v(xdut.xcolumn14.xcell15.qb)={vdd}
 .ic v(xdut.xcolumn15.xcell15.q)={vdd} v(xdut.xcolumn15.xcell15.qb)=0
 
-.save v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(power)
+
+* supply power meter
+bpower power 0 v=-(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp))
 
 .control
 set num_threads=1
-tran 0.05n 60.0n
-let power = -(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp))
-meas tran e_cycle integ power from=30.000n to=40.000n
-meas tran p_quiet avg power from=52.000n to=60.000n
+tran 0.2n 60.0n
+meas tran e_cycle integ v(power) from=30.000n to=40.000n
+meas tran p_quiet avg v(power) from=52.000n to=60.000n
 let e_read_pj = (e_cycle - p_quiet*10.0e-9)*1e12
 let p_quiet_nw = p_quiet*1e9
 echo "e_read_pj = $&e_read_pj"
 echo "p_quiet_nw = $&p_quiet_nw"
 set wr_singlescale
 set wr_vecnames
-wrdata read_energy.txt v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata read_energy.txt v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(power)
 .endc
 .end

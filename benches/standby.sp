@@ -338,10 +338,10 @@ rd15 d15_src d15 100
 .ic v(xdut.xcolumn14.xcell15.q)=0 v(xdut.xcolumn14.xcell15.qb)={vdd}
 .ic v(xdut.xcolumn15.xcell15.q)={vdd} v(xdut.xcolumn15.xcell15.qb)=0
 
-.save v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcolumn0.xcell0.q) v(xdut.xcolumn1.xcell0.q) v(xdut.xcolumn2.xcell0.q) v(xdut.xcolumn3.xcell0.q) v(xdut.xcolumn4.xcell0.q) v(xdut.xcolumn5.xcell0.q) v(xdut.xcolumn6.xcell0.q) v(xdut.xcolumn7.xcell0.q) v(xdut.xcolumn8.xcell0.q) v(xdut.xcolumn9.xcell0.q) v(xdut.xcolumn10.xcell0.q) v(xdut.xcolumn11.xcell0.q) v(xdut.xcolumn12.xcell0.q) v(xdut.xcolumn13.xcell0.q) v(xdut.xcolumn14.xcell0.q) v(xdut.xcolumn15.xcell0.q) v(xdut.xcolumn0.xcell1.q) v(xdut.xcolumn1.xcell1.q) v(xdut.xcolumn2.xcell1.q) v(xdut.xcolumn3.xcell1.q) v(xdut.xcolumn4.xcell1.q) v(xdut.xcolumn5.xcell1.q) v(xdut.xcolumn6.xcell1.q) v(xdut.xcolumn7.xcell1.q) v(xdut.xcolumn8.xcell1.q) v(xdut.xcolumn9.xcell1.q) v(xdut.xcolumn10.xcell1.q) v(xdut.xcolumn11.xcell1.q) v(xdut.xcolumn12.xcell1.q) v(xdut.xcolumn13.xcell1.q) v(xdut.xcolumn14.xcell1.q) v(xdut.xcolumn15.xcell1.q) v(xdut.xcolumn0.xcell2.q) v(xdut.xcolumn1.xcell2.q) v(xdut.xcolumn2.xcell2.q) v(xdut.xcolumn3.xcell2.q) v(xdut.xcolumn4.xcell2.q) v(xdut.xcolumn5.xcell2.q) v(xdut.xcolumn6.xcell2.q) v(xdut.xcolumn7.xcell2.q) v(xdut.xcolumn8.xcell2.q) v(xdut.xcolumn9.xcell2.q) v(xdut.xcolumn10.xcell2.q) v(xdut.xcolumn11.xcell2.q) v(xdut.xcolumn12.xcell2.q) v(xdut.xcolumn13.xcell2.q) v(xdut.xcolumn14.xcell2.q) v(xdut.xcolumn15.xcell2.q) v(xdut.xcolumn0.xcell3.q) v(xdut.xcolumn1.xcell3.q) v(xdut.xcolumn2.xcell3.q) v(xdut.xcolumn3.xcell3.q) v(xdut.xcolumn4.xcell3.q) v(xdut.xcolumn5.xcell3.q) v(xdut.xcolumn6.xcell3.q) v(xdut.xcolumn7.xcell3.q) v(xdut.xcolumn8.xcell3.q) v(xdut.xcolumn9.xcell3.q) v(xdut.xcolumn10.xcell3.q) v(xdut.xcolumn11.xcell3.q) v(xdut.xcolumn12.xcell3.q) v(xdut.xcolumn13.xcell3.q) v(xdut.xcolumn14.xcell3.q) v(xdut.xcolumn15.xcell3.q) v(xdut.xcolumn0.xcell4.q) v(xdut.xcolumn1.xcell4.q) v(xdut.xcolumn2.xcell4.q) v(xdut.xcolumn3.xcell4.q) v(xdut.xcolumn4.xcell4.q) v(xdut.xcolumn5.xcell4.q) v(xdut.xcolumn6.xcell4.q) v(xdut.xcolumn7.xcell4.q) v(xdut.xcolumn8.xcell4.q) v(xdut.xcolumn9.xcell4.q) v(xdut.xcolumn10.xcell4.q) v(xdut.xcolumn11.xcell4.q) v(xdut.xcolumn12.xcell4.q) v(xdut.xcolumn13.xcell4.q) v(xdut.xcolumn14.xcell4.q) v(xdut.xcolumn15.xcell4.q) v(xdut.xcolumn0.xcell5.q) v(xdut.xcolumn1.xcell5.q) v(xdut.xcolumn2.xcell5.q) v(xdut.xcolumn3.xcell5.q) v(xdut.xcolumn4.xcell5.q) v(xdut.xcolumn5.xcell5.q) v(xdut.xcolumn6.xcell5.q) v(xdut.xcolumn7.xcell5.q) v(xdut.xcolumn8.xcell5.q) v(xdut.xcolumn9.xcell5.q) v(xdut.xcolumn10.xcell5.q) v(xdut.xcolumn11.xcell5.q) v(xdut.xcolumn12.xcell5.q) v(xdut.xcolumn13.xcell5.q) v(xdut.xcolumn14.xcell5.q) v(xdut.xcolumn15.xcell5.q) v(xdut.xcolumn0.xcell6.q) v(xdut.xcolumn1.xcell6.q) v(xdut.xcolumn2.xcell6.q) v(xdut.xcolumn3.xcell6.q) v(xdut.xcolumn4.xcell6.q) v(xdut.xcolumn5.xcell6.q) v(xdut.xcolumn6.xcell6.q) v(xdut.xcolumn7.xcell6.q) v(xdut.xcolumn8.xcell6.q) v(xdut.xcolumn9.xcell6.q) v(xdut.xcolumn10.xcell6.q) v(xdut.xcolumn11.xcell6.q) v(xdut.xcolumn12.xcell6.q) v(xdut.xcolumn13.xcell6.q) v(xdut.xcolumn14.xcell6.q) v(xdut.xcolumn15.xcell6.q) v(xdut.xcolumn0.xcell7.q) v(xdut.xcolumn1.xcell7.q) v(xdut.xcolumn2.xcell7.q) v(xdut.xcolumn3.xcell7.q) v(xdut.xcolumn4.xcell7.q) v(xdut.xcolumn5.xcell7.q) v(xdut.xcolumn6.xcell7.q) v(xdut.xcolumn7.xcell7.q) v(xdut.xcolumn8.xcell7.q) v(xdut.xcolumn9.xcell7.q) v(xdut.xcolumn10.xcell7.q) v(xdut.xcolumn11.xcell7.q) v(xdut.xcolumn12.xcell7.q) v(xdut.xcolumn13.xcell7.q) v(xdut.xcolumn14.xcell7.q) v(xdut.xcolumn15.xcell7.q) v(xdut.xcolumn0.xcell8.q) v(xdut.xcolumn1.xcell8.q) v(xdut.xcolumn2.xcell8.q) v(xdut.xcolumn3.xcell8.q) v(xdut.xcolumn4.xcell8.q) v(xdut.xcolumn5.xcell8.q) v(xdut.xcolumn6.xcell8.q) v(xdut.xcolumn7.xcell8.q) v(xdut.xcolumn8.xcell8.q) v(xdut.xcolumn9.xcell8.q) v(xdut.xcolumn10.xcell8.q) v(xdut.xcolumn11.xcell8.q) v(xdut.xcolumn12.xcell8.q) v(xdut.xcolumn13.xcell8.q) v(xdut.xcolumn14.xcell8.q) v(xdut.xcolumn15.xcell8.q) v(xdut.xcolumn0.xcell9.q) v(xdut.xcolumn1.xcell9.q) v(xdut.xcolumn2.xcell9.q) v(xdut.xcolumn3.xcell9.q) v(xdut.xcolumn4.xcell9.q) v(xdut.xcolumn5.xcell9.q) v(xdut.xcolumn6.xcell9.q) v(xdut.xcolumn7.xcell9.q) v(xdut.xcolumn8.xcell9.q) v(xdut.xcolumn9.xcell9.q) v(xdut.xcolumn10.xcell9.q) v(xdut.xcolumn11.xcell9.q) v(xdut.xcolumn12.xcell9.q) v(xdut.xcolumn13.xcell9.q) v(xdut.xcolumn14.xcell9.q) v(xdut.xcolumn15.xcell9.q) v(xdut.xcolumn0.xcell10.q) v(xdut.xcolumn1.xcell10.q) v(xdut.xcolumn2.xcell10.q) v(xdut.xcolumn3.xcell10.q) v(xdut.xcolumn4.xcell10.q) v(xdut.xcolumn5.xcell10.q) v(xdut.xcolumn6.xcell10.q) v(xdut.xcolumn7.xcell10.q) v(xdut.xcolumn8.xcell10.q) v(xdut.xcolumn9.xcell10.q) v(xdut.xcolumn10.xcell10.q) v(xdut.xcolumn11.xcell10.q) v(xdut.xcolumn12.xcell10.q) v(xdut.xcolumn13.xcell10.q) v(xdut.xcolumn14.xcell10.q) v(xdut.xcolumn15.xcell10.q) v(xdut.xcolumn0.xcell11.q) v(xdut.xcolumn1.xcell11.q) v(xdut.xcolumn2.xcell11.q) v(xdut.xcolumn3.xcell11.q) v(xdut.xcolumn4.xcell11.q) v(xdut.xcolumn5.xcell11.q) v(xdut.xcolumn6.xcell11.q) v(xdut.xcolumn7.xcell11.q) v(xdut.xcolumn8.xcell11.q) v(xdut.xcolumn9.xcell11.q) v(xdut.xcolumn10.xcell11.q) v(xdut.xcolumn11.xcell11.q) v(xdut.xcolumn12.xcell11.q) v(xdut.xcolumn13.xcell11.q) v(xdut.xcolumn14.xcell11.q) v(xdut.xcolumn15.xcell11.q) v(xdut.xcolumn0.xcell12.q) v(xdut.xcolumn1.xcell12.q) v(xdut.xcolumn2.xcell12.q) v(xdut.xcolumn3.xcell12.q) v(xdut.xcolumn4.xcell12.q) v(xdut.xcolumn5.xcell12.q) v(xdut.xcolumn6.xcell12.q) v(xdut.xcolumn7.xcell12.q) v(xdut.xcolumn8.xcell12.q) v(xdut.xcolumn9.xcell12.q) v(xdut.xcolumn10.xcell12.q) v(xdut.xcolumn11.xcell12.q) v(xdut.xcolumn12.xcell12.q) v(xdut.xcolumn13.xcell12.q) v(xdut.xcolumn14.xcell12.q) v(xdut.xcolumn15.xcell12.q) v(xdut.xcolumn0.xcell13.q) v(xdut.xcolumn1.xcell13.q) v(xdut.xcolumn2.xcell13.q) v(xdut.xcolumn3.xcell13.q) v(xdut.xcolumn4.xcell13.q) v(xdut.xcolumn5.xcell13.q) v(xdut.xcolumn6.xcell13.q) v(xdut.xcolumn7.xcell13.q) v(xdut.xcolumn8.xcell13.q) v(xdut.xcolumn9.xcell13.q) v(xdut.xcolumn10.xcell13.q) v(xdut.xcolumn11.xcell13.q) v(xdut.xcolumn12.xcell13.q) v(xdut.xcolumn13.xcell13.q) v(xdut.xcolumn14.xcell13.q) v(xdut.xcolumn15.xcell13.q) v(xdut.xcolumn0.xcell14.q) v(xdut.xcolumn1.xcell14.q) v(xdut.xcolumn2.xcell14.q) v(xdut.xcolumn3.xcell14.q) v(xdut.xcolumn4.xcell14.q) v(xdut.xcolumn5.xcell14.q) v(xdut.xcolumn6.xcell14.q) v(xdut.xcolumn7.xcell14.q) v(xdut.xcolumn8.xcell14.q) v(xdut.xcolumn9.xcell14.q) v(xdut.xcolumn10.xcell14.q) v(xdut.xcolumn11.xcell14.q) v(xdut.xcolumn12.xcell14.q) v(xdut.xcolumn13.xcell14.q) v(xdut.xcolumn14.xcell14.q) v(xdut.xcolumn15.xcell14.q) v(xdut.xcolumn0.xcell15.q) v(xdut.xcolumn1.xcell15.q) v(xdut.xcolumn2.xcell15.q) v(xdut.xcolumn3.xcell15.q) v(xdut.xcolumn4.xcell15.q) v(xdut.xcolumn5.xcell15.q) v(xdut.xcolumn6.xcell15.q) v(xdut.xcolumn7.xcell15.q) v(xdut.xcolumn8.xcell15.q) v(xdut.xcolumn9.xcell15.q) v(xdut.xcolumn10.xcell15.q) v(xdut.xcolumn11.xcell15.q) v(xdut.xcolumn12.xcell15.q) v(xdut.xcolumn13.xcell15.q) v(xdut.xcolumn14.xcell15.q) v(xdut.xcolumn15.xcell15.q)
+.save v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvdda) v(xdut.xcolumn0.xcell0.q) v(xdut.xcolumn1.xcell0.q) v(xdut.xcolumn2.xcell0.q) v(xdut.xcolumn3.xcell0.q) v(xdut.xcolumn4.xcell0.q) v(xdut.xcolumn5.xcell0.q) v(xdut.xcolumn6.xcell0.q) v(xdut.xcolumn7.xcell0.q) v(xdut.xcolumn8.xcell0.q) v(xdut.xcolumn9.xcell0.q) v(xdut.xcolumn10.xcell0.q) v(xdut.xcolumn11.xcell0.q) v(xdut.xcolumn12.xcell0.q) v(xdut.xcolumn13.xcell0.q) v(xdut.xcolumn14.xcell0.q) v(xdut.xcolumn15.xcell0.q) v(xdut.xcolumn0.xcell1.q) v(xdut.xcolumn1.xcell1.q) v(xdut.xcolumn2.xcell1.q) v(xdut.xcolumn3.xcell1.q) v(xdut.xcolumn4.xcell1.q) v(xdut.xcolumn5.xcell1.q) v(xdut.xcolumn6.xcell1.q) v(xdut.xcolumn7.xcell1.q) v(xdut.xcolumn8.xcell1.q) v(xdut.xcolumn9.xcell1.q) v(xdut.xcolumn10.xcell1.q) v(xdut.xcolumn11.xcell1.q) v(xdut.xcolumn12.xcell1.q) v(xdut.xcolumn13.xcell1.q) v(xdut.xcolumn14.xcell1.q) v(xdut.xcolumn15.xcell1.q) v(xdut.xcolumn0.xcell2.q) v(xdut.xcolumn1.xcell2.q) v(xdut.xcolumn2.xcell2.q) v(xdut.xcolumn3.xcell2.q) v(xdut.xcolumn4.xcell2.q) v(xdut.xcolumn5.xcell2.q) v(xdut.xcolumn6.xcell2.q) v(xdut.xcolumn7.xcell2.q) v(xdut.xcolumn8.xcell2.q) v(xdut.xcolumn9.xcell2.q) v(xdut.xcolumn10.xcell2.q) v(xdut.xcolumn11.xcell2.q) v(xdut.xcolumn12.xcell2.q) v(xdut.xcolumn13.xcell2.q) v(xdut.xcolumn14.xcell2.q) v(xdut.xcolumn15.xcell2.q) v(xdut.xcolumn0.xcell3.q) v(xdut.xcolumn1.xcell3.q) v(xdut.xcolumn2.xcell3.q) v(xdut.xcolumn3.xcell3.q) v(xdut.xcolumn4.xcell3.q) v(xdut.xcolumn5.xcell3.q) v(xdut.xcolumn6.xcell3.q) v(xdut.xcolumn7.xcell3.q) v(xdut.xcolumn8.xcell3.q) v(xdut.xcolumn9.xcell3.q) v(xdut.xcolumn10.xcell3.q) v(xdut.xcolumn11.xcell3.q) v(xdut.xcolumn12.xcell3.q) v(xdut.xcolumn13.xcell3.q) v(xdut.xcolumn14.xcell3.q) v(xdut.xcolumn15.xcell3.q) v(xdut.xcolumn0.xcell4.q) v(xdut.xcolumn1.xcell4.q) v(xdut.xcolumn2.xcell4.q) v(xdut.xcolumn3.xcell4.q) v(xdut.xcolumn4.xcell4.q) v(xdut.xcolumn5.xcell4.q) v(xdut.xcolumn6.xcell4.q) v(xdut.xcolumn7.xcell4.q) v(xdut.xcolumn8.xcell4.q) v(xdut.xcolumn9.xcell4.q) v(xdut.xcolumn10.xcell4.q) v(xdut.xcolumn11.xcell4.q) v(xdut.xcolumn12.xcell4.q) v(xdut.xcolumn13.xcell4.q) v(xdut.xcolumn14.xcell4.q) v(xdut.xcolumn15.xcell4.q) v(xdut.xcolumn0.xcell5.q) v(xdut.xcolumn1.xcell5.q) v(xdut.xcolumn2.xcell5.q) v(xdut.xcolumn3.xcell5.q) v(xdut.xcolumn4.xcell5.q) v(xdut.xcolumn5.xcell5.q) v(xdut.xcolumn6.xcell5.q) v(xdut.xcolumn7.xcell5.q) v(xdut.xcolumn8.xcell5.q) v(xdut.xcolumn9.xcell5.q) v(xdut.xcolumn10.xcell5.q) v(xdut.xcolumn11.xcell5.q) v(xdut.xcolumn12.xcell5.q) v(xdut.xcolumn13.xcell5.q) v(xdut.xcolumn14.xcell5.q) v(xdut.xcolumn15.xcell5.q) v(xdut.xcolumn0.xcell6.q) v(xdut.xcolumn1.xcell6.q) v(xdut.xcolumn2.xcell6.q) v(xdut.xcolumn3.xcell6.q) v(xdut.xcolumn4.xcell6.q) v(xdut.xcolumn5.xcell6.q) v(xdut.xcolumn6.xcell6.q) v(xdut.xcolumn7.xcell6.q) v(xdut.xcolumn8.xcell6.q) v(xdut.xcolumn9.xcell6.q) v(xdut.xcolumn10.xcell6.q) v(xdut.xcolumn11.xcell6.q) v(xdut.xcolumn12.xcell6.q) v(xdut.xcolumn13.xcell6.q) v(xdut.xcolumn14.xcell6.q) v(xdut.xcolumn15.xcell6.q) v(xdut.xcolumn0.xcell7.q) v(xdut.xcolumn1.xcell7.q) v(xdut.xcolumn2.xcell7.q) v(xdut.xcolumn3.xcell7.q) v(xdut.xcolumn4.xcell7.q) v(xdut.xcolumn5.xcell7.q) v(xdut.xcolumn6.xcell7.q) v(xdut.xcolumn7.xcell7.q) v(xdut.xcolumn8.xcell7.q) v(xdut.xcolumn9.xcell7.q) v(xdut.xcolumn10.xcell7.q) v(xdut.xcolumn11.xcell7.q) v(xdut.xcolumn12.xcell7.q) v(xdut.xcolumn13.xcell7.q) v(xdut.xcolumn14.xcell7.q) v(xdut.xcolumn15.xcell7.q) v(xdut.xcolumn0.xcell8.q) v(xdut.xcolumn1.xcell8.q) v(xdut.xcolumn2.xcell8.q) v(xdut.xcolumn3.xcell8.q) v(xdut.xcolumn4.xcell8.q) v(xdut.xcolumn5.xcell8.q) v(xdut.xcolumn6.xcell8.q) v(xdut.xcolumn7.xcell8.q) v(xdut.xcolumn8.xcell8.q) v(xdut.xcolumn9.xcell8.q) v(xdut.xcolumn10.xcell8.q) v(xdut.xcolumn11.xcell8.q) v(xdut.xcolumn12.xcell8.q) v(xdut.xcolumn13.xcell8.q) v(xdut.xcolumn14.xcell8.q) v(xdut.xcolumn15.xcell8.q) v(xdut.xcolumn0.xcell9.q) v(xdut.xcolumn1.xcell9.q) v(xdut.xcolumn2.xcell9.q) v(xdut.xcolumn3.xcell9.q) v(xdut.xcolumn4.xcell9.q) v(xdut.xcolumn5.xcell9.q) v(xdut.xcolumn6.xcell9.q) v(xdut.xcolumn7.xcell9.q) v(xdut.xcolumn8.xcell9.q) v(xdut.xcolumn9.xcell9.q) v(xdut.xcolumn10.xcell9.q) v(xdut.xcolumn11.xcell9.q) v(xdut.xcolumn12.xcell9.q) v(xdut.xcolumn13.xcell9.q) v(xdut.xcolumn14.xcell9.q) v(xdut.xcolumn15.xcell9.q) v(xdut.xcolumn0.xcell10.q) v(xdut.xcolumn1.xcell10.q) v(xdut.xcolumn2.xcell10.q) v(xdut.xcolumn3.xcell10.q) v(xdut.xcolumn4.xcell10.q) v(xdut.xcolumn5.xcell10.q) v(xdut.xcolumn6.xcell10.q) v(xdut.xcolumn7.xcell10.q) v(xdut.xcolumn8.xcell10.q) v(xdut.xcolumn9.xcell10.q) v(xdut.xcolumn10.xcell10.q) v(xdut.xcolumn11.xcell10.q) v(xdut.xcolumn12.xcell10.q) v(xdut.xcolumn13.xcell10.q) v(xdut.xcolumn14.xcell10.q) v(xdut.xcolumn15.xcell10.q) v(xdut.xcolumn0.xcell11.q) v(xdut.xcolumn1.xcell11.q) v(xdut.xcolumn2.xcell11.q) v(xdut.xcolumn3.xcell11.q) v(xdut.xcolumn4.xcell11.q) v(xdut.xcolumn5.xcell11.q) v(xdut.xcolumn6.xcell11.q) v(xdut.xcolumn7.xcell11.q) v(xdut.xcolumn8.xcell11.q) v(xdut.xcolumn9.xcell11.q) v(xdut.xcolumn10.xcell11.q) v(xdut.xcolumn11.xcell11.q) v(xdut.xcolumn12.xcell11.q) v(xdut.xcolumn13.xcell11.q) v(xdut.xcolumn14.xcell11.q) v(xdut.xcolumn15.xcell11.q) v(xdut.xcolumn0.xcell12.q) v(xdut.xcolumn1.xcell12.q) v(xdut.xcolumn2.xcell12.q) v(xdut.xcolumn3.xcell12.q) v(xdut.xcolumn4.xcell12.q) v(xdut.xcolumn5.xcell12.q) v(xdut.xcolumn6.xcell12.q) v(xdut.xcolumn7.xcell12.q) v(xdut.xcolumn8.xcell12.q) v(xdut.xcolumn9.xcell12.q) v(xdut.xcolumn10.xcell12.q) v(xdut.xcolumn11.xcell12.q) v(xdut.xcolumn12.xcell12.q) v(xdut.xcolumn13.xcell12.q) v(xdut.xcolumn14.xcell12.q) v(xdut.xcolumn15.xcell12.q) v(xdut.xcolumn0.xcell13.q) v(xdut.xcolumn1.xcell13.q) v(xdut.xcolumn2.xcell13.q) v(xdut.xcolumn3.xcell13.q) v(xdut.xcolumn4.xcell13.q) v(xdut.xcolumn5.xcell13.q) v(xdut.xcolumn6.xcell13.q) v(xdut.xcolumn7.xcell13.q) v(xdut.xcolumn8.xcell13.q) v(xdut.xcolumn9.xcell13.q) v(xdut.xcolumn10.xcell13.q) v(xdut.xcolumn11.xcell13.q) v(xdut.xcolumn12.xcell13.q) v(xdut.xcolumn13.xcell13.q) v(xdut.xcolumn14.xcell13.q) v(xdut.xcolumn15.xcell13.q) v(xdut.xcolumn0.xcell14.q) v(xdut.xcolumn1.xcell14.q) v(xdut.xcolumn2.xcell14.q) v(xdut.xcolumn3.xcell14.q) v(xdut.xcolumn4.xcell14.q) v(xdut.xcolumn5.xcell14.q) v(xdut.xcolumn6.xcell14.q) v(xdut.xcolumn7.xcell14.q) v(xdut.xcolumn8.xcell14.q) v(xdut.xcolumn9.xcell14.q) v(xdut.xcolumn10.xcell14.q) v(xdut.xcolumn11.xcell14.q) v(xdut.xcolumn12.xcell14.q) v(xdut.xcolumn13.xcell14.q) v(xdut.xcolumn14.xcell14.q) v(xdut.xcolumn15.xcell14.q) v(xdut.xcolumn0.xcell15.q) v(xdut.xcolumn1.xcell15.q) v(xdut.xcolumn2.xcell15.q) v(xdut.xcolumn3.xcell15.q) v(xdut.xcolumn4.xcell15.q) v(xdut.xcolumn5.xcell15.q) v(xdut.xcolumn6.xcell15.q) v(xdut.xcolumn7.xcell15.q) v(xdut.xcolumn8.xcell15.q) v(xdut.xcolumn9.xcell15.q) v(xdut.xcolumn10.xcell15.q) v(xdut.xcolumn11.xcell15.q) v(xdut.xcolumn12.xcell15.q) v(xdut.xcolumn13.xcell15.q) v(xdut.xcolumn14.xcell15.q) v(xdut.xcolumn15.xcell15.q)
 
-* long and mostly quiet: default reltol and KLU
-.options reltol=1e-3 klu
+* long and mostly quiet
+.options klu
 
 .control
 set num_threads=1
@@ -351,7 +351,8 @@ let i_array_na = -i_vdda*1e9
 echo "i_array_na = $&i_array_na"
 set wr_singlescale
 set wr_vecnames
-linearize 399.0n 400.0n
-wrdata standby.txt v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.xcolumn0.xcell0.q) v(xdut.xcolumn1.xcell0.q) v(xdut.xcolumn2.xcell0.q) v(xdut.xcolumn3.xcell0.q) v(xdut.xcolumn4.xcell0.q) v(xdut.xcolumn5.xcell0.q) v(xdut.xcolumn6.xcell0.q) v(xdut.xcolumn7.xcell0.q) v(xdut.xcolumn8.xcell0.q) v(xdut.xcolumn9.xcell0.q) v(xdut.xcolumn10.xcell0.q) v(xdut.xcolumn11.xcell0.q) v(xdut.xcolumn12.xcell0.q) v(xdut.xcolumn13.xcell0.q) v(xdut.xcolumn14.xcell0.q) v(xdut.xcolumn15.xcell0.q) v(xdut.xcolumn0.xcell1.q) v(xdut.xcolumn1.xcell1.q) v(xdut.xcolumn2.xcell1.q) v(xdut.xcolumn3.xcell1.q) v(xdut.xcolumn4.xcell1.q) v(xdut.xcolumn5.xcell1.q) v(xdut.xcolumn6.xcell1.q) v(xdut.xcolumn7.xcell1.q) v(xdut.xcolumn8.xcell1.q) v(xdut.xcolumn9.xcell1.q) v(xdut.xcolumn10.xcell1.q) v(xdut.xcolumn11.xcell1.q) v(xdut.xcolumn12.xcell1.q) v(xdut.xcolumn13.xcell1.q) v(xdut.xcolumn14.xcell1.q) v(xdut.xcolumn15.xcell1.q) v(xdut.xcolumn0.xcell2.q) v(xdut.xcolumn1.xcell2.q) v(xdut.xcolumn2.xcell2.q) v(xdut.xcolumn3.xcell2.q) v(xdut.xcolumn4.xcell2.q) v(xdut.xcolumn5.xcell2.q) v(xdut.xcolumn6.xcell2.q) v(xdut.xcolumn7.xcell2.q) v(xdut.xcolumn8.xcell2.q) v(xdut.xcolumn9.xcell2.q) v(xdut.xcolumn10.xcell2.q) v(xdut.xcolumn11.xcell2.q) v(xdut.xcolumn12.xcell2.q) v(xdut.xcolumn13.xcell2.q) v(xdut.xcolumn14.xcell2.q) v(xdut.xcolumn15.xcell2.q) v(xdut.xcolumn0.xcell3.q) v(xdut.xcolumn1.xcell3.q) v(xdut.xcolumn2.xcell3.q) v(xdut.xcolumn3.xcell3.q) v(xdut.xcolumn4.xcell3.q) v(xdut.xcolumn5.xcell3.q) v(xdut.xcolumn6.xcell3.q) v(xdut.xcolumn7.xcell3.q) v(xdut.xcolumn8.xcell3.q) v(xdut.xcolumn9.xcell3.q) v(xdut.xcolumn10.xcell3.q) v(xdut.xcolumn11.xcell3.q) v(xdut.xcolumn12.xcell3.q) v(xdut.xcolumn13.xcell3.q) v(xdut.xcolumn14.xcell3.q) v(xdut.xcolumn15.xcell3.q) v(xdut.xcolumn0.xcell4.q) v(xdut.xcolumn1.xcell4.q) v(xdut.xcolumn2.xcell4.q) v(xdut.xcolumn3.xcell4.q) v(xdut.xcolumn4.xcell4.q) v(xdut.xcolumn5.xcell4.q) v(xdut.xcolumn6.xcell4.q) v(xdut.xcolumn7.xcell4.q) v(xdut.xcolumn8.xcell4.q) v(xdut.xcolumn9.xcell4.q) v(xdut.xcolumn10.xcell4.q) v(xdut.xcolumn11.xcell4.q) v(xdut.xcolumn12.xcell4.q) v(xdut.xcolumn13.xcell4.q) v(xdut.xcolumn14.xcell4.q) v(xdut.xcolumn15.xcell4.q) v(xdut.xcolumn0.xcell5.q) v(xdut.xcolumn1.xcell5.q) v(xdut.xcolumn2.xcell5.q) v(xdut.xcolumn3.xcell5.q) v(xdut.xcolumn4.xcell5.q) v(xdut.xcolumn5.xcell5.q) v(xdut.xcolumn6.xcell5.q) v(xdut.xcolumn7.xcell5.q) v(xdut.xcolumn8.xcell5.q) v(xdut.xcolumn9.xcell5.q) v(xdut.xcolumn10.xcell5.q) v(xdut.xcolumn11.xcell5.q) v(xdut.xcolumn12.xcell5.q) v(xdut.xcolumn13.xcell5.q) v(xdut.xcolumn14.xcell5.q) v(xdut.xcolumn15.xcell5.q) v(xdut.xcolumn0.xcell6.q) v(xdut.xcolumn1.xcell6.q) v(xdut.xcolumn2.xcell6.q) v(xdut.xcolumn3.xcell6.q) v(xdut.xcolumn4.xcell6.q) v(xdut.xcolumn5.xcell6.q) v(xdut.xcolumn6.xcell6.q) v(xdut.xcolumn7.xcell6.q) v(xdut.xcolumn8.xcell6.q) v(xdut.xcolumn9.xcell6.q) v(xdut.xcolumn10.xcell6.q) v(xdut.xcolumn11.xcell6.q) v(xdut.xcolumn12.xcell6.q) v(xdut.xcolumn13.xcell6.q) v(xdut.xcolumn14.xcell6.q) v(xdut.xcolumn15.xcell6.q) v(xdut.xcolumn0.xcell7.q) v(xdut.xcolumn1.xcell7.q) v(xdut.xcolumn2.xcell7.q) v(xdut.xcolumn3.xcell7.q) v(xdut.xcolumn4.xcell7.q) v(xdut.xcolumn5.xcell7.q) v(xdut.xcolumn6.xcell7.q) v(xdut.xcolumn7.xcell7.q) v(xdut.xcolumn8.xcell7.q) v(xdut.xcolumn9.xcell7.q) v(xdut.xcolumn10.xcell7.q) v(xdut.xcolumn11.xcell7.q) v(xdut.xcolumn12.xcell7.q) v(xdut.xcolumn13.xcell7.q) v(xdut.xcolumn14.xcell7.q) v(xdut.xcolumn15.xcell7.q) v(xdut.xcolumn0.xcell8.q) v(xdut.xcolumn1.xcell8.q) v(xdut.xcolumn2.xcell8.q) v(xdut.xcolumn3.xcell8.q) v(xdut.xcolumn4.xcell8.q) v(xdut.xcolumn5.xcell8.q) v(xdut.xcolumn6.xcell8.q) v(xdut.xcolumn7.xcell8.q) v(xdut.xcolumn8.xcell8.q) v(xdut.xcolumn9.xcell8.q) v(xdut.xcolumn10.xcell8.q) v(xdut.xcolumn11.xcell8.q) v(xdut.xcolumn12.xcell8.q) v(xdut.xcolumn13.xcell8.q) v(xdut.xcolumn14.xcell8.q) v(xdut.xcolumn15.xcell8.q) v(xdut.xcolumn0.xcell9.q) v(xdut.xcolumn1.xcell9.q) v(xdut.xcolumn2.xcell9.q) v(xdut.xcolumn3.xcell9.q) v(xdut.xcolumn4.xcell9.q) v(xdut.xcolumn5.xcell9.q) v(xdut.xcolumn6.xcell9.q) v(xdut.xcolumn7.xcell9.q) v(xdut.xcolumn8.xcell9.q) v(xdut.xcolumn9.xcell9.q) v(xdut.xcolumn10.xcell9.q) v(xdut.xcolumn11.xcell9.q) v(xdut.xcolumn12.xcell9.q) v(xdut.xcolumn13.xcell9.q) v(xdut.xcolumn14.xcell9.q) v(xdut.xcolumn15.xcell9.q) v(xdut.xcolumn0.xcell10.q) v(xdut.xcolumn1.xcell10.q) v(xdut.xcolumn2.xcell10.q) v(xdut.xcolumn3.xcell10.q) v(xdut.xcolumn4.xcell10.q) v(xdut.xcolumn5.xcell10.q) v(xdut.xcolumn6.xcell10.q) v(xdut.xcolumn7.xcell10.q) v(xdut.xcolumn8.xcell10.q) v(xdut.xcolumn9.xcell10.q) v(xdut.xcolumn10.xcell10.q) v(xdut.xcolumn11.xcell10.q) v(xdut.xcolumn12.xcell10.q) v(xdut.xcolumn13.xcell10.q) v(xdut.xcolumn14.xcell10.q) v(xdut.xcolumn15.xcell10.q) v(xdut.xcolumn0.xcell11.q) v(xdut.xcolumn1.xcell11.q) v(xdut.xcolumn2.xcell11.q) v(xdut.xcolumn3.xcell11.q) v(xdut.xcolumn4.xcell11.q) v(xdut.xcolumn5.xcell11.q) v(xdut.xcolumn6.xcell11.q) v(xdut.xcolumn7.xcell11.q) v(xdut.xcolumn8.xcell11.q) v(xdut.xcolumn9.xcell11.q) v(xdut.xcolumn10.xcell11.q) v(xdut.xcolumn11.xcell11.q) v(xdut.xcolumn12.xcell11.q) v(xdut.xcolumn13.xcell11.q) v(xdut.xcolumn14.xcell11.q) v(xdut.xcolumn15.xcell11.q) v(xdut.xcolumn0.xcell12.q) v(xdut.xcolumn1.xcell12.q) v(xdut.xcolumn2.xcell12.q) v(xdut.xcolumn3.xcell12.q) v(xdut.xcolumn4.xcell12.q) v(xdut.xcolumn5.xcell12.q) v(xdut.xcolumn6.xcell12.q) v(xdut.xcolumn7.xcell12.q) v(xdut.xcolumn8.xcell12.q) v(xdut.xcolumn9.xcell12.q) v(xdut.xcolumn10.xcell12.q) v(xdut.xcolumn11.xcell12.q) v(xdut.xcolumn12.xcell12.q) v(xdut.xcolumn13.xcell12.q) v(xdut.xcolumn14.xcell12.q) v(xdut.xcolumn15.xcell12.q) v(xdut.xcolumn0.xcell13.q) v(xdut.xcolumn1.xcell13.q) v(xdut.xcolumn2.xcell13.q) v(xdut.xcolumn3.xcell13.q) v(xdut.xcolumn4.xcell13.q) v(xdut.xcolumn5.xcell13.q) v(xdut.xcolumn6.xcell13.q) v(xdut.xcolumn7.xcell13.q) v(xdut.xcolumn8.xcell13.q) v(xdut.xcolumn9.xcell13.q) v(xdut.xcolumn10.xcell13.q) v(xdut.xcolumn11.xcell13.q) v(xdut.xcolumn12.xcell13.q) v(xdut.xcolumn13.xcell13.q) v(xdut.xcolumn14.xcell13.q) v(xdut.xcolumn15.xcell13.q) v(xdut.xcolumn0.xcell14.q) v(xdut.xcolumn1.xcell14.q) v(xdut.xcolumn2.xcell14.q) v(xdut.xcolumn3.xcell14.q) v(xdut.xcolumn4.xcell14.q) v(xdut.xcolumn5.xcell14.q) v(xdut.xcolumn6.xcell14.q) v(xdut.xcolumn7.xcell14.q) v(xdut.xcolumn8.xcell14.q) v(xdut.xcolumn9.xcell14.q) v(xdut.xcolumn10.xcell14.q) v(xdut.xcolumn11.xcell14.q) v(xdut.xcolumn12.xcell14.q) v(xdut.xcolumn13.xcell14.q) v(xdut.xcolumn14.xcell14.q) v(xdut.xcolumn15.xcell14.q) v(xdut.xcolumn0.xcell15.q) v(xdut.xcolumn1.xcell15.q) v(xdut.xcolumn2.xcell15.q) v(xdut.xcolumn3.xcell15.q) v(xdut.xcolumn4.xcell15.q) v(xdut.xcolumn5.xcell15.q) v(xdut.xcolumn6.xcell15.q) v(xdut.xcolumn7.xcell15.q) v(xdut.xcolumn8.xcell15.q) v(xdut.xcolumn9.xcell15.q) v(xdut.xcolumn10.xcell15.q) v(xdut.xcolumn11.xcell15.q) v(xdut.xcolumn12.xcell15.q) v(xdut.xcolumn13.xcell15.q) v(xdut.xcolumn14.xcell15.q) v(xdut.xcolumn15.xcell15.q)
+* storage nodes on a 1 ns grid, only their last values are read
+linearize
+wrdata standby.txt v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vvdda) v(xdut.xcolumn0.xcell0.q) v(xdut.xcolumn1.xcell0.q) v(xdut.xcolumn2.xcell0.q) v(xdut.xcolumn3.xcell0.q) v(xdut.xcolumn4.xcell0.q) v(xdut.xcolumn5.xcell0.q) v(xdut.xcolumn6.xcell0.q) v(xdut.xcolumn7.xcell0.q) v(xdut.xcolumn8.xcell0.q) v(xdut.xcolumn9.xcell0.q) v(xdut.xcolumn10.xcell0.q) v(xdut.xcolumn11.xcell0.q) v(xdut.xcolumn12.xcell0.q) v(xdut.xcolumn13.xcell0.q) v(xdut.xcolumn14.xcell0.q) v(xdut.xcolumn15.xcell0.q) v(xdut.xcolumn0.xcell1.q) v(xdut.xcolumn1.xcell1.q) v(xdut.xcolumn2.xcell1.q) v(xdut.xcolumn3.xcell1.q) v(xdut.xcolumn4.xcell1.q) v(xdut.xcolumn5.xcell1.q) v(xdut.xcolumn6.xcell1.q) v(xdut.xcolumn7.xcell1.q) v(xdut.xcolumn8.xcell1.q) v(xdut.xcolumn9.xcell1.q) v(xdut.xcolumn10.xcell1.q) v(xdut.xcolumn11.xcell1.q) v(xdut.xcolumn12.xcell1.q) v(xdut.xcolumn13.xcell1.q) v(xdut.xcolumn14.xcell1.q) v(xdut.xcolumn15.xcell1.q) v(xdut.xcolumn0.xcell2.q) v(xdut.xcolumn1.xcell2.q) v(xdut.xcolumn2.xcell2.q) v(xdut.xcolumn3.xcell2.q) v(xdut.xcolumn4.xcell2.q) v(xdut.xcolumn5.xcell2.q) v(xdut.xcolumn6.xcell2.q) v(xdut.xcolumn7.xcell2.q) v(xdut.xcolumn8.xcell2.q) v(xdut.xcolumn9.xcell2.q) v(xdut.xcolumn10.xcell2.q) v(xdut.xcolumn11.xcell2.q) v(xdut.xcolumn12.xcell2.q) v(xdut.xcolumn13.xcell2.q) v(xdut.xcolumn14.xcell2.q) v(xdut.xcolumn15.xcell2.q) v(xdut.xcolumn0.xcell3.q) v(xdut.xcolumn1.xcell3.q) v(xdut.xcolumn2.xcell3.q) v(xdut.xcolumn3.xcell3.q) v(xdut.xcolumn4.xcell3.q) v(xdut.xcolumn5.xcell3.q) v(xdut.xcolumn6.xcell3.q) v(xdut.xcolumn7.xcell3.q) v(xdut.xcolumn8.xcell3.q) v(xdut.xcolumn9.xcell3.q) v(xdut.xcolumn10.xcell3.q) v(xdut.xcolumn11.xcell3.q) v(xdut.xcolumn12.xcell3.q) v(xdut.xcolumn13.xcell3.q) v(xdut.xcolumn14.xcell3.q) v(xdut.xcolumn15.xcell3.q) v(xdut.xcolumn0.xcell4.q) v(xdut.xcolumn1.xcell4.q) v(xdut.xcolumn2.xcell4.q) v(xdut.xcolumn3.xcell4.q) v(xdut.xcolumn4.xcell4.q) v(xdut.xcolumn5.xcell4.q) v(xdut.xcolumn6.xcell4.q) v(xdut.xcolumn7.xcell4.q) v(xdut.xcolumn8.xcell4.q) v(xdut.xcolumn9.xcell4.q) v(xdut.xcolumn10.xcell4.q) v(xdut.xcolumn11.xcell4.q) v(xdut.xcolumn12.xcell4.q) v(xdut.xcolumn13.xcell4.q) v(xdut.xcolumn14.xcell4.q) v(xdut.xcolumn15.xcell4.q) v(xdut.xcolumn0.xcell5.q) v(xdut.xcolumn1.xcell5.q) v(xdut.xcolumn2.xcell5.q) v(xdut.xcolumn3.xcell5.q) v(xdut.xcolumn4.xcell5.q) v(xdut.xcolumn5.xcell5.q) v(xdut.xcolumn6.xcell5.q) v(xdut.xcolumn7.xcell5.q) v(xdut.xcolumn8.xcell5.q) v(xdut.xcolumn9.xcell5.q) v(xdut.xcolumn10.xcell5.q) v(xdut.xcolumn11.xcell5.q) v(xdut.xcolumn12.xcell5.q) v(xdut.xcolumn13.xcell5.q) v(xdut.xcolumn14.xcell5.q) v(xdut.xcolumn15.xcell5.q) v(xdut.xcolumn0.xcell6.q) v(xdut.xcolumn1.xcell6.q) v(xdut.xcolumn2.xcell6.q) v(xdut.xcolumn3.xcell6.q) v(xdut.xcolumn4.xcell6.q) v(xdut.xcolumn5.xcell6.q) v(xdut.xcolumn6.xcell6.q) v(xdut.xcolumn7.xcell6.q) v(xdut.xcolumn8.xcell6.q) v(xdut.xcolumn9.xcell6.q) v(xdut.xcolumn10.xcell6.q) v(xdut.xcolumn11.xcell6.q) v(xdut.xcolumn12.xcell6.q) v(xdut.xcolumn13.xcell6.q) v(xdut.xcolumn14.xcell6.q) v(xdut.xcolumn15.xcell6.q) v(xdut.xcolumn0.xcell7.q) v(xdut.xcolumn1.xcell7.q) v(xdut.xcolumn2.xcell7.q) v(xdut.xcolumn3.xcell7.q) v(xdut.xcolumn4.xcell7.q) v(xdut.xcolumn5.xcell7.q) v(xdut.xcolumn6.xcell7.q) v(xdut.xcolumn7.xcell7.q) v(xdut.xcolumn8.xcell7.q) v(xdut.xcolumn9.xcell7.q) v(xdut.xcolumn10.xcell7.q) v(xdut.xcolumn11.xcell7.q) v(xdut.xcolumn12.xcell7.q) v(xdut.xcolumn13.xcell7.q) v(xdut.xcolumn14.xcell7.q) v(xdut.xcolumn15.xcell7.q) v(xdut.xcolumn0.xcell8.q) v(xdut.xcolumn1.xcell8.q) v(xdut.xcolumn2.xcell8.q) v(xdut.xcolumn3.xcell8.q) v(xdut.xcolumn4.xcell8.q) v(xdut.xcolumn5.xcell8.q) v(xdut.xcolumn6.xcell8.q) v(xdut.xcolumn7.xcell8.q) v(xdut.xcolumn8.xcell8.q) v(xdut.xcolumn9.xcell8.q) v(xdut.xcolumn10.xcell8.q) v(xdut.xcolumn11.xcell8.q) v(xdut.xcolumn12.xcell8.q) v(xdut.xcolumn13.xcell8.q) v(xdut.xcolumn14.xcell8.q) v(xdut.xcolumn15.xcell8.q) v(xdut.xcolumn0.xcell9.q) v(xdut.xcolumn1.xcell9.q) v(xdut.xcolumn2.xcell9.q) v(xdut.xcolumn3.xcell9.q) v(xdut.xcolumn4.xcell9.q) v(xdut.xcolumn5.xcell9.q) v(xdut.xcolumn6.xcell9.q) v(xdut.xcolumn7.xcell9.q) v(xdut.xcolumn8.xcell9.q) v(xdut.xcolumn9.xcell9.q) v(xdut.xcolumn10.xcell9.q) v(xdut.xcolumn11.xcell9.q) v(xdut.xcolumn12.xcell9.q) v(xdut.xcolumn13.xcell9.q) v(xdut.xcolumn14.xcell9.q) v(xdut.xcolumn15.xcell9.q) v(xdut.xcolumn0.xcell10.q) v(xdut.xcolumn1.xcell10.q) v(xdut.xcolumn2.xcell10.q) v(xdut.xcolumn3.xcell10.q) v(xdut.xcolumn4.xcell10.q) v(xdut.xcolumn5.xcell10.q) v(xdut.xcolumn6.xcell10.q) v(xdut.xcolumn7.xcell10.q) v(xdut.xcolumn8.xcell10.q) v(xdut.xcolumn9.xcell10.q) v(xdut.xcolumn10.xcell10.q) v(xdut.xcolumn11.xcell10.q) v(xdut.xcolumn12.xcell10.q) v(xdut.xcolumn13.xcell10.q) v(xdut.xcolumn14.xcell10.q) v(xdut.xcolumn15.xcell10.q) v(xdut.xcolumn0.xcell11.q) v(xdut.xcolumn1.xcell11.q) v(xdut.xcolumn2.xcell11.q) v(xdut.xcolumn3.xcell11.q) v(xdut.xcolumn4.xcell11.q) v(xdut.xcolumn5.xcell11.q) v(xdut.xcolumn6.xcell11.q) v(xdut.xcolumn7.xcell11.q) v(xdut.xcolumn8.xcell11.q) v(xdut.xcolumn9.xcell11.q) v(xdut.xcolumn10.xcell11.q) v(xdut.xcolumn11.xcell11.q) v(xdut.xcolumn12.xcell11.q) v(xdut.xcolumn13.xcell11.q) v(xdut.xcolumn14.xcell11.q) v(xdut.xcolumn15.xcell11.q) v(xdut.xcolumn0.xcell12.q) v(xdut.xcolumn1.xcell12.q) v(xdut.xcolumn2.xcell12.q) v(xdut.xcolumn3.xcell12.q) v(xdut.xcolumn4.xcell12.q) v(xdut.xcolumn5.xcell12.q) v(xdut.xcolumn6.xcell12.q) v(xdut.xcolumn7.xcell12.q) v(xdut.xcolumn8.xcell12.q) v(xdut.xcolumn9.xcell12.q) v(xdut.xcolumn10.xcell12.q) v(xdut.xcolumn11.xcell12.q) v(xdut.xcolumn12.xcell12.q) v(xdut.xcolumn13.xcell12.q) v(xdut.xcolumn14.xcell12.q) v(xdut.xcolumn15.xcell12.q) v(xdut.xcolumn0.xcell13.q) v(xdut.xcolumn1.xcell13.q) v(xdut.xcolumn2.xcell13.q) v(xdut.xcolumn3.xcell13.q) v(xdut.xcolumn4.xcell13.q) v(xdut.xcolumn5.xcell13.q) v(xdut.xcolumn6.xcell13.q) v(xdut.xcolumn7.xcell13.q) v(xdut.xcolumn8.xcell13.q) v(xdut.xcolumn9.xcell13.q) v(xdut.xcolumn10.xcell13.q) v(xdut.xcolumn11.xcell13.q) v(xdut.xcolumn12.xcell13.q) v(xdut.xcolumn13.xcell13.q) v(xdut.xcolumn14.xcell13.q) v(xdut.xcolumn15.xcell13.q) v(xdut.xcolumn0.xcell14.q) v(xdut.xcolumn1.xcell14.q) v(xdut.xcolumn2.xcell14.q) v(xdut.xcolumn3.xcell14.q) v(xdut.xcolumn4.xcell14.q) v(xdut.xcolumn5.xcell14.q) v(xdut.xcolumn6.xcell14.q) v(xdut.xcolumn7.xcell14.q) v(xdut.xcolumn8.xcell14.q) v(xdut.xcolumn9.xcell14.q) v(xdut.xcolumn10.xcell14.q) v(xdut.xcolumn11.xcell14.q) v(xdut.xcolumn12.xcell14.q) v(xdut.xcolumn13.xcell14.q) v(xdut.xcolumn14.xcell14.q) v(xdut.xcolumn15.xcell14.q) v(xdut.xcolumn0.xcell15.q) v(xdut.xcolumn1.xcell15.q) v(xdut.xcolumn2.xcell15.q) v(xdut.xcolumn3.xcell15.q) v(xdut.xcolumn4.xcell15.q) v(xdut.xcolumn5.xcell15.q) v(xdut.xcolumn6.xcell15.q) v(xdut.xcolumn7.xcell15.q) v(xdut.xcolumn8.xcell15.q) v(xdut.xcolumn9.xcell15.q) v(xdut.xcolumn10.xcell15.q) v(xdut.xcolumn11.xcell15.q) v(xdut.xcolumn12.xcell15.q) v(xdut.xcolumn13.xcell15.q) v(xdut.xcolumn14.xcell15.q) v(xdut.xcolumn15.xcell15.q)
 .endc
 .end

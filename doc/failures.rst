@@ -60,3 +60,54 @@ metastable point. Every sizing seemed to write. Cell decks now write the
 opposite value through the cell's own port before the write under test and
 check that it held, and the macro benches name the storage nodes by their full
 path (``xdut.xcolumn0.xcell0.q``), which signoff refuses to ignore.
+
+Data latches opened at the start of a read after a write
+--------------------------------------------------------
+
+The first control opened the data latches from the latched WE alone. In a read
+that followed a write, WE's latch still held a 1 for the first 0.5 ns of the low
+phase, so DGATE_N fell for about 0.5 ns and WBL could follow D in a read cycle,
+which costs energy and breaks the rule that WBL moves only before a write. The
+control now also takes CE and WE at the pins into DGATE_N (a NAND4 of CLK_B,
+the precharge-on signal, WE's latch and CE and WE at the pins). The control
+bench counts such openings as dgate_errors.
+
+Output latch too slow with a kit D latch
+----------------------------------------
+
+With ``sg13g2_dlhr_1`` as the output latch (taking its Q_N output), SO to Q took
+0.44 ns at ss, -40 C, against an aim of 0.3 ns. The latch is now a tristate
+inverter (``sg13g2_einvn_2``) that passes SO to Q while SAE is high, with an
+inverter and a second tristate inverter holding Q while SAE is low. SO to Q is
+now 0.11 ns at ss, -40 C (column bench).
+
+Sense trip point below 0.7 VDD at ss
+------------------------------------
+
+The skewed inverter was meant to trip near 0.7 VDD. At ss, -40 C and 1.08 V a
+PMOS whose gate sits 0.3 V below its source is below threshold, so no sizing
+reaches that point. With a 2u PMOS over two stacked 0.15u NMOS the trip point is
+0.60 V at ss, -40 C and 0.72 V at tt, so RBL must fall about 0.48 V rather than
+0.35 V. RWL to SO is still 0.43 ns at ss, -40 C, against an aim of 0.6 ns.
+
+Function bench stopped at ss with a timestep too small
+------------------------------------------------------
+
+To shorten the march, the function bench first ran with reltol at 1e-3 and the
+KLU solver. At tt this took a third of the time, but at ss, -40 C ngspice
+stopped at 16 ns with a timestep too small at VDDA. A 10 pF decoupling capacitor
+on the supplies, gmin, method=trap and reltol at 5e-4 all stopped at the same
+place. The long macro benches now keep reltol at 1e-4 and use KLU, which ran
+that stretch at ss in 29 s.
+
+Read energy over the limit
+--------------------------
+
+The read of an all-zero word draws 2.41 pJ at tt against the specification's
+2 pJ (read_energy bench, schematic). A run with the columns on a supply of their
+own put 1.46 pJ in the 16 columns and 0.95 pJ in the control, decoders and row
+drivers, of which 0.31 pJ is drawn by a cycle with CE low. Each RBL swings the
+full supply, because RWL stays open for the whole high phase, which is 0.58 pJ,
+and the precharge phase draws about 0.4 pJ more than that. The fix that the
+architecture plans is a replica column that ends the read wordline once the
+sense stage has switched. It is not built yet, so the row stays open.

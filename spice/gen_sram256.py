@@ -6,8 +6,12 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wordlines run over 16 cells of about 3.5 um on Metal1, about 0.18 fF/um
+# Wire loads at about 0.18 fF/um: wordlines run over 16 cells of about 3.5 um,
+# the control lines along the 16 columns' periphery, the predecode lines along
+# the 16 row drivers
 WORDLINE_WIRE_FF = 10
+CONTROL_WIRE_FF = 11
+PREDECODE_WIRE_FF = 9
 
 
 def bus(name, count):
@@ -24,6 +28,10 @@ def netlist():
         "xcontrol CLK CE WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 RPH_B WPH_B PCH_B SAE DGATE_N VDDP VSS sram_control",
         "xpredecode_low AL0 AL1 PA0 PA1 PA2 PA3 VDDP VSS predecoder",
         "xpredecode_high AL2 AL3 PB0 PB1 PB2 PB3 VDDP VSS predecoder",
+        "",
+        "* control and predecode wires",
+        *[f"xc{net.lower()} {net} VSS cparasitic c={CONTROL_WIRE_FF}f" for net in ("RPH_B", "WPH_B", "PCH_B", "SAE", "DGATE_N")],
+        *[f"xc{line.lower()} {line} VSS cparasitic c={PREDECODE_WIRE_FF}f" for line in [f"PA{i}" for i in range(4)] + [f"PB{i}" for i in range(4)]],
         "",
         "* row drivers, row 4*j+i on PA[i] and PB[j]",
     ]

@@ -7,6 +7,21 @@ xcontrol CLK CE WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 RPH_B WPH_B PCH_B SAE DGATE_N VDD
 xpredecode_low AL0 AL1 PA0 PA1 PA2 PA3 VDDP VSS predecoder
 xpredecode_high AL2 AL3 PB0 PB1 PB2 PB3 VDDP VSS predecoder
 
+* control and predecode wires
+xcrph_b RPH_B VSS cparasitic c=11f
+xcwph_b WPH_B VSS cparasitic c=11f
+xcpch_b PCH_B VSS cparasitic c=11f
+xcsae SAE VSS cparasitic c=11f
+xcdgate_n DGATE_N VSS cparasitic c=11f
+xcpa0 PA0 VSS cparasitic c=9f
+xcpa1 PA1 VSS cparasitic c=9f
+xcpa2 PA2 VSS cparasitic c=9f
+xcpa3 PA3 VSS cparasitic c=9f
+xcpb0 PB0 VSS cparasitic c=9f
+xcpb1 PB1 VSS cparasitic c=9f
+xcpb2 PB2 VSS cparasitic c=9f
+xcpb3 PB3 VSS cparasitic c=9f
+
 * row drivers, row 4*j+i on PA[i] and PB[j]
 xrow0 PA0 PB0 RPH_B WPH_B SLEEP RWL0 WWL0 VDDP VDDA VSS row_driver
 xrow1 PA1 PB0 RPH_B WPH_B SLEEP RWL1 WWL1 VDDP VDDA VSS row_driver

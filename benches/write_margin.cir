@@ -1,0 +1,106 @@
+* write_margin: one write cycle into row 15 of the column, through the macro's own control
+* The deck that includes this sets vddw, vssw, wwl_high and data (1 writes a 1).
+
+.include ../spice/sram_column.spice
+
+* supplies
+vvdda vdda_source 0 {vdd}
+rvdda vdda_source vdda 1
+vvddp vddp_source 0 {vddp}
+rvddp vddp_source vddp 1
+
+* trial levels
+* They leave the nominal levels between 0.5 and 1 ns, so that every step of one
+* data value starts from the same operating point, which is hard to find at ss
+* and -40 C.
+vvddw vddw_source 0 pwl(0 {vddp} 0.5n {vddp} 1n {vddw})
+rvddw vddw_source vddw 1
+vvssw vssw_source 0 pwl(0 0 0.5n 0 1n {vssw})
+rvssw vssw_source vssw 1
+
+* Row driver 15 has a VDDA pin of its own, which sets the WWL level.
+vvdda_row vdda_row_source 0 pwl(0 {vdd} 0.5n {vdd} 1n {wwl_high})
+rvdda_row vdda_row_source vdda_row 1
+
+* clock, rising at 2 ns and falling 5 ns later
+vclk clk_source 0 pulse(0 {vddp} 2n 150p 150p 4.85n 10n)
+rclk clk_source clk 50
+
+* write to row 15 (A = 1111)
+vcontrol_inputs inputs_source 0 {vddp}
+rce inputs_source ce 100
+rwe inputs_source we 100
+ra0 inputs_source a0 100
+ra1 inputs_source a1 100
+ra2 inputs_source a2 100
+ra3 inputs_source a3 100
+vdata data_source 0 {vddp*data}
+rdata data_source d 100
+vsleep sleep_source 0 0
+rsleep sleep_source sleep 100
+
+* control, decode and row driver 15
+xcontrol clk ce we a0 a1 a2 a3 al0 al1 al2 al3 rph_b wph_b pch_b sae dgate_n vddp 0 sram_control
+xpredecode_low al0 al1 pa0 pa1 pa2 pa3 vddp 0 predecoder
+xpredecode_high al2 al3 pb0 pb1 pb2 pb3 vddp 0 predecoder
+xrow15 pa3 pb3 rph_b wph_b sleep rwl15 wwl15 vddp vdda_row 0 row_driver
+xwwl_wire wwl15 0 cparasitic c=10f
+xrwl_wire rwl15 0 cparasitic c=10f
+
+* column, with the wordlines of rows 0 to 14 tied low
+xcolumn
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
++ pch_b sae dgate_n d q vdda vddp vddw vssw 0 sram_column
+xq_load q_b q vddp 0 sg13g2_inv_1
+
+* the other 15 cells on WWL15, holding and written 0
+vother other_source 0 0
+rother other_source wbl_other 100
+xload1 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload2 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload3 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload4 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload5 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload6 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload7 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload8 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload9 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload10 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload11 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload12 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload13 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload14 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+xload15 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
+
+* rows 0 to 14 of the column hold 0
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
+.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
+.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
+.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
+.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
+.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
+.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
+.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
+.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
+.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
+.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
+.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
+.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
+.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
+.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
+.ic v(xload1.q)=0 v(xload1.qb)={vdd}
+.ic v(xload2.q)=0 v(xload2.qb)={vdd}
+.ic v(xload3.q)=0 v(xload3.qb)={vdd}
+.ic v(xload4.q)=0 v(xload4.qb)={vdd}
+.ic v(xload5.q)=0 v(xload5.qb)={vdd}
+.ic v(xload6.q)=0 v(xload6.qb)={vdd}
+.ic v(xload7.q)=0 v(xload7.qb)={vdd}
+.ic v(xload8.q)=0 v(xload8.qb)={vdd}
+.ic v(xload9.q)=0 v(xload9.qb)={vdd}
+.ic v(xload10.q)=0 v(xload10.qb)={vdd}
+.ic v(xload11.q)=0 v(xload11.qb)={vdd}
+.ic v(xload12.q)=0 v(xload12.qb)={vdd}
+.ic v(xload13.q)=0 v(xload13.qb)={vdd}
+.ic v(xload14.q)=0 v(xload14.qb)={vdd}
+.ic v(xload15.q)=0 v(xload15.qb)={vdd}
