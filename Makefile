@@ -22,16 +22,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(notdir $@) $< >/dev/null
 	@test -s $@
 
-# unit tests, then every sign-off configuration whole, then the open items
+# unit tests, then every sign-off configuration whole and the open items
 test: unit signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending || status=1; exit $$status
 
 # the whole macro at typical: the function bench's march
 sim-typical: netlists

@@ -195,7 +195,9 @@ def standby_deck():
     window = (wake - 10 * timing.PERIOD_NS, wake - 0.5)
     vddp = timing.level_pwl([(0, 1), (power_off, 1), (power_off + 5, 0), (wake, 0), (ramp_end, 1)], "vddp")
     sleep = timing.level_pwl([(0, 0), (sleep_rise, 0), (sleep_rise + 0.15, 1), (sleep_fall, 1), (sleep_fall + 0.15, 0)], "vdd")
-    words = checkerboard_words() | {timing.STANDBY_ROW: timing.STANDBY_WORD}
+    # The row starts with the inverse of the word, so that the write before SLEEP
+    # is a real one and the retention check sees whether it landed.
+    words = checkerboard_words() | {timing.STANDBY_ROW: ~timing.STANDBY_WORD & timing.MASK}
     nodes = ["i(vvdda)"] + [storage(column, row) for row in range(ROWS) for column in range(BITS)]
     end = timing.edge_ns(len(cycles))
 

@@ -161,22 +161,22 @@ rd15 d15_src d15 100
 .ic v(xdut.xcolumn13.xcell4.q)=0 v(xdut.xcolumn13.xcell4.qb)={vdd}
 .ic v(xdut.xcolumn14.xcell4.q)={vdd} v(xdut.xcolumn14.xcell4.qb)=0
 .ic v(xdut.xcolumn15.xcell4.q)=0 v(xdut.xcolumn15.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell5.q)=0 v(xdut.xcolumn0.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell5.q)=0 v(xdut.xcolumn1.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell5.q)=0 v(xdut.xcolumn2.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell5.q)=0 v(xdut.xcolumn3.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell5.q)={vdd} v(xdut.xcolumn4.xcell5.qb)=0
-.ic v(xdut.xcolumn5.xcell5.q)={vdd} v(xdut.xcolumn5.xcell5.qb)=0
-.ic v(xdut.xcolumn6.xcell5.q)={vdd} v(xdut.xcolumn6.xcell5.qb)=0
-.ic v(xdut.xcolumn7.xcell5.q)={vdd} v(xdut.xcolumn7.xcell5.qb)=0
-.ic v(xdut.xcolumn8.xcell5.q)={vdd} v(xdut.xcolumn8.xcell5.qb)=0
-.ic v(xdut.xcolumn9.xcell5.q)={vdd} v(xdut.xcolumn9.xcell5.qb)=0
-.ic v(xdut.xcolumn10.xcell5.q)={vdd} v(xdut.xcolumn10.xcell5.qb)=0
-.ic v(xdut.xcolumn11.xcell5.q)={vdd} v(xdut.xcolumn11.xcell5.qb)=0
-.ic v(xdut.xcolumn12.xcell5.q)=0 v(xdut.xcolumn12.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell5.q)=0 v(xdut.xcolumn13.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell5.q)=0 v(xdut.xcolumn14.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell5.q)=0 v(xdut.xcolumn15.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn0.xcell5.q)={vdd} v(xdut.xcolumn0.xcell5.qb)=0
+.ic v(xdut.xcolumn1.xcell5.q)={vdd} v(xdut.xcolumn1.xcell5.qb)=0
+.ic v(xdut.xcolumn2.xcell5.q)={vdd} v(xdut.xcolumn2.xcell5.qb)=0
+.ic v(xdut.xcolumn3.xcell5.q)={vdd} v(xdut.xcolumn3.xcell5.qb)=0
+.ic v(xdut.xcolumn4.xcell5.q)=0 v(xdut.xcolumn4.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn5.xcell5.q)=0 v(xdut.xcolumn5.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn6.xcell5.q)=0 v(xdut.xcolumn6.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn7.xcell5.q)=0 v(xdut.xcolumn7.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn8.xcell5.q)=0 v(xdut.xcolumn8.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn9.xcell5.q)=0 v(xdut.xcolumn9.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn10.xcell5.q)=0 v(xdut.xcolumn10.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn11.xcell5.q)=0 v(xdut.xcolumn11.xcell5.qb)={vdd}
+.ic v(xdut.xcolumn12.xcell5.q)={vdd} v(xdut.xcolumn12.xcell5.qb)=0
+.ic v(xdut.xcolumn13.xcell5.q)={vdd} v(xdut.xcolumn13.xcell5.qb)=0
+.ic v(xdut.xcolumn14.xcell5.q)={vdd} v(xdut.xcolumn14.xcell5.qb)=0
+.ic v(xdut.xcolumn15.xcell5.q)={vdd} v(xdut.xcolumn15.xcell5.qb)=0
 .ic v(xdut.xcolumn0.xcell6.q)={vdd} v(xdut.xcolumn0.xcell6.qb)=0
 .ic v(xdut.xcolumn1.xcell6.q)=0 v(xdut.xcolumn1.xcell6.qb)={vdd}
 .ic v(xdut.xcolumn2.xcell6.q)={vdd} v(xdut.xcolumn2.xcell6.qb)=0

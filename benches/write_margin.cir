@@ -3,6 +3,10 @@
 
 .include ../spice/sram_column.spice
 
+* The default sparse solver loses the operating point of some mismatch samples
+* at sf and -40 C (timestep too small at VDDP), where KLU finds it.
+.options klu
+
 * supplies
 vvdda vdda_source 0 {vdd}
 rvdda vdda_source vdda 1

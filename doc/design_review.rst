@@ -122,3 +122,160 @@ covers it now.
      - The data latches open only in write cycles, so WBL moves only when a
        write is coming.
      - read_energy bench; the function bench changes D in its read cycles.
+
+Cell window
+-----------
+
+The cell was sized for writing a 1 at -40 C (see the design failures), and its
+window is bounded by four corners. The figures below come from ``signoff sim``
+runs of the schematic at 1.08 V with 30 mismatch samples each. Writing is
+measured by the write_margin bench through the macro's own control, decode and
+column on row 15, and holding by the hold_snm bench. The write runs used the
+default sparse solver, and at sf one sample lost its operating point, so that
+corner has 29 (see the design failures). The CI run repeats both corners with
+KLU, and the README gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Worst of 30
+     - Mean
+     - Sigma
+   * - ss, -40 C
+     - write-1 margin
+     - 388 mV
+     - 440 mV
+     - 21 mV
+   * - ss, -40 C
+     - write-1 wordline margin
+     - 23 mV
+     - 44 mV
+     - 10 mV
+   * - ss, -40 C
+     - write-1 flip time
+     - 2.55 ns
+     - 2.09 ns
+     - 0.23 ns
+   * - ss, -40 C
+     - write-0 margin
+     - 262 mV
+     - 278 mV
+     - 9 mV
+   * - ss, -40 C
+     - write-0 flip time
+     - 1.03 ns
+     - 0.98 ns
+     - 0.03 ns
+   * - sf, -40 C
+     - write-1 margin
+     - 515 mV
+     - 526 mV
+     - 8 mV
+   * - sf, -40 C
+     - write-1 wordline margin
+     - 77 mV
+     - 92 mV
+     - 10 mV
+   * - sf, -40 C
+     - write-1 flip time
+     - 1.34 ns
+     - 1.18 ns
+     - 0.09 ns
+   * - sf, -40 C
+     - write-0 margin
+     - 262 mV
+     - 280 mV
+     - 9 mV
+   * - sf, -40 C
+     - write-0 flip time
+     - 0.80 ns
+     - 0.76 ns
+     - 0.02 ns
+   * - fs, 105 C
+     - hold noise margin
+     - 231 mV
+     -
+     -
+   * - ff, 105 C
+     - hold noise margin
+     - 193 mV
+     -
+     -
+
+The write-1 margin is far above its 50 mV limit at ss, but as the review
+expected it is a cliff. The wordline margin shows how close the cell is, since
+VDDA only 44 mV below nominal stops the write of an average cell. We therefore
+hold the wordline margin as a row of its own at ss and sf (see the second
+review below). The write-0 flip time stays near 1 ns, well inside the 4.5 ns
+high phase.
+
+Address alias run
+-----------------
+
+The function bench was run once at tt on a copy of the project in which the
+latch of A[3] takes A[2] as its input (the patch in ``tests/faults``). The march
+counted 128 bits wrong and 64 wordline errors, where the unpatched schematic
+gives none, so the march order of DR4 sees an alias on the upper address bits
+that a plain checkerboard misses.
+
+Second review
+-------------
+
+A second reading of the plan and the specification worked four more cases
+through it. Each held for the plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - A controller writes a word and raises SLEEP at the next edge. SLEEP
+       reaches the WWL gate about 0.3 ns after that edge, before the cell has
+       flipped, so the word keeps its old value or only part of the new one.
+       The standby bench loaded its data by ``.ic`` and never saw it.
+     - serious
+     - Standby entry needs one full cycle with CE low after the last write
+       before SLEEP rises (Interface section of the README). The standby
+       bench now starts row 5 with the inverse word, writes 0x0FF0 through
+       the pins, runs one CE-low cycle and then raises SLEEP.
+     - standby bench, retention_errors at every corner (0 cells at tt).
+   * - DR14
+     - The 50 mV write-1 limit gives no warning of unwritable cells, because
+       the margin jumps from several hundred mV to nothing. With 1% of cells
+       failing, 30 samples pass most of the time while most macros hold an
+       unwritable cell.
+     - serious
+     - write1_wordline_margin is a binding row at ss and sf with 30 samples.
+       Its mean less three sigma must be at least 10 mV, the sigma measured
+       at ss, so the mean stays four sigma above zero.
+     - write_margin bench, row write1_wordline_margin.
+   * - DR15
+     - The collapsed row supply of the write assist has no pull-down. A
+       single bit written from 0 to 1 among fifteen unchanged bits can't
+       discharge the row supply in one cycle, so the assist is missing
+       exactly where it is needed. The benches hide it, since every
+       inverse checkerboard write has eight cells going from 1 to 0.
+     - serious
+     - The assist is not built. Its rule is an active pull-down of VDDC to a
+       level that does not depend on the data, write_margin loaded with the
+       fifteen unchanged cells on VDDC, and a single-bit 0-to-1 write in the
+       function bench.
+     - the write assist's row on the pending list.
+   * - DR16
+     - The plan gave a setup time only. Logic on the same clock changes A, D
+       and WE about 0.2 ns after the edge, while the input latches close
+       some time after it, so a write can land in the wrong row.
+     - serious
+     - The macro's hold time is 0.3 ns after CLK rises. Every bench changes
+       its inputs exactly 0.3 ns after each rising edge, and the control
+       bench times the data latches, the last to close, against it. The
+       self-test controller's outputs must be constrained with it.
+     - control bench, row input_hold at every corner; function bench; the
+       controller's row on the pending list.

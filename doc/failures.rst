@@ -111,3 +111,13 @@ full supply, because RWL stays open for the whole high phase, which is 0.58 pJ,
 and the precharge phase draws about 0.4 pJ more than that. The fix that the
 architecture plans is a replica column that ends the read wordline once the
 sense stage has switched. It is not built yet, so the row stays open.
+
+Write-margin run lost its operating point at sf
+-----------------------------------------------
+
+At sf, -40 C, sample 12 of the write_margin bench stopped in its first step
+with a timestep too small at VDDP, after gmin and source stepping and the
+transient operating point had all failed. The other 29 samples ran. The same
+deck with ``.options klu`` found the operating point, and so did the first
+write-1 and write-0 steps of all 30 samples at ss and at sf. The write_margin
+circuit now uses KLU, as the macro benches do.

@@ -1,9 +1,8 @@
 """Read access time of the read_access bench: CLK's rising edge to Q's last crossing."""
-import os
 import sys
 
 from . import cycles as timing
-from .waveform import WaveformError, column, crossings, last_crossing, logic, read_wrdata, value_at
+from .waveform import WaveformError, column, crossings, last_crossing, logic, post_main, value_at
 
 NS = 1e-9
 
@@ -35,20 +34,16 @@ def access_times(waves, cycle, word):
     return times
 
 
+def figures(waves):
+    memory = {row: timing.checkerboard(row) for row in range(timing.WORDS)}
+    reads = timing.expected_reads(timing.access_cycles(), memory)
+    # the first read only sets Q to the opposite word
+    worst = max(max(access_times(waves, index, word)) for index, _address, word in reads[1:])
+    return {"t_access_ns": f"{worst / NS:.4f}"}
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "read_access.txt")
-    try:
-        waves = read_wrdata(path)
-        memory = {row: timing.checkerboard(row) for row in range(timing.WORDS)}
-        reads = timing.expected_reads(timing.access_cycles(), memory)
-        # the first read only sets Q to the opposite word
-        worst = max(max(access_times(waves, index, word)) for index, _address, word in reads[1:])
-    except WaveformError as error:
-        print(f"read_access: {error}", file=sys.stderr)
-        return 1
-    print(f"t_access_ns = {worst / NS:.4f}")
-    return 0
+    return post_main("read_access", "read_access.txt", figures, argv)
 
 
 if __name__ == "__main__":

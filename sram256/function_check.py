@@ -1,11 +1,10 @@
 """Bit and wordline errors of the function bench, from its saved waveforms."""
-import os
 import sys
 
 import numpy as np
 
 from . import cycles as timing
-from .waveform import WaveformError, column, logic, peak, read_wrdata, value_at
+from .waveform import WaveformError, column, logic, peak, post_main, value_at
 
 NS = 1e-9
 
@@ -47,25 +46,21 @@ def wordline_errors(waves, cycles, rows=timing.WORDS):
     return errors
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function.txt")
+def figures(waves):
     cycles = timing.march()
-    try:
-        waves = read_wrdata(path)
-        time = column(waves, "time")
-        end = (timing.edge_ns(len(cycles) - 1) + timing.PERIOD_NS) * NS
-        if time[-1] < end * 0.999:
-            raise WaveformError(f"the run stops at {time[-1]:.3e} s, before the last cycle ends at {end:.3e} s")
-        bits = bit_errors(waves, cycles)
-        lines = wordline_errors(waves, cycles)
-    except WaveformError as error:
-        print(f"function: {error}", file=sys.stderr)
-        return 1
-    print(f"bit_errors = {bits}")
-    print(f"wordline_errors = {lines}")
-    print(f"timepoints_per_cycle = {np.count_nonzero(time > timing.edge_ns(0) * NS) / len(cycles):.0f}")
-    return 0
+    time = column(waves, "time")
+    end = (timing.edge_ns(len(cycles) - 1) + timing.PERIOD_NS) * NS
+    if time[-1] < end * 0.999:
+        raise WaveformError(f"the run stops at {time[-1]:.3e} s, before the last cycle ends at {end:.3e} s")
+    return {
+        "bit_errors": bit_errors(waves, cycles),
+        "wordline_errors": wordline_errors(waves, cycles),
+        "timepoints_per_cycle": f"{np.count_nonzero(time > timing.edge_ns(0) * NS) / len(cycles):.0f}",
+    }
+
+
+def main(argv=None):
+    return post_main("function", "function.txt", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
 """Storage nodes of the standby bench against the words that they must hold."""
-import os
 import sys
 
 from . import cycles as timing
-from .waveform import WaveformError, column, logic, read_wrdata
+from .waveform import column, logic, post_main
 
 
 def retention_errors(waves, words, supply):
@@ -15,19 +14,14 @@ def retention_errors(waves, words, supply):
     return errors
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "standby.txt")
+def figures(waves):
     words = {row: timing.checkerboard(row) for row in range(timing.WORDS)} | {timing.STANDBY_ROW: timing.STANDBY_WORD}
-    try:
-        waves = read_wrdata(path)
-        supply = column(waves, "v(vdda)")[-1]
-        errors = retention_errors(waves, words, supply)
-    except WaveformError as error:
-        print(f"standby: {error}", file=sys.stderr)
-        return 1
-    print(f"retention_errors = {errors}")
-    return 0
+    supply = column(waves, "v(vdda)")[-1]
+    return {"retention_errors": retention_errors(waves, words, supply)}
+
+
+def main(argv=None):
+    return post_main("standby", "standby.txt", figures, argv)
 
 
 if __name__ == "__main__":

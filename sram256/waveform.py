@@ -1,4 +1,7 @@
 """Reading ngspice wrdata files and measuring digital waveforms in them."""
+import os
+import sys
+
 import numpy as np
 
 
@@ -64,3 +67,17 @@ def peak(time, values, start, stop):
     if not inside.any():
         raise WaveformError(f"no point between {start:.3e} and {stop:.3e} s")
     return float(values[inside].max())
+
+
+def post_main(bench, file_name, measure, argv=None):
+    """Entry of a bench's post step: measure(waves) gives the figures, printed as name = value."""
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), file_name)
+    try:
+        figures = measure(read_wrdata(path))
+    except WaveformError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
