@@ -127,13 +127,13 @@ Cell window
 -----------
 
 The cell was sized for writing a 1 at -40 C (see the design failures), and its
-window is bounded by four corners. The figures below come from ``signoff sim``
-runs of the schematic at 1.08 V with 30 mismatch samples each. Writing is
-measured by the write_margin bench through the macro's own control, decode and
-column on row 15, and holding by the hold_snm bench. The write runs used the
-default sparse solver, and at sf one sample lost its operating point, so that
-corner has 29 (see the design failures). The CI run repeats both corners with
-KLU, and the README gives its figures.
+window is bounded by four corners. The figures below come from the CI run of
+24 December 2026, on the schematic at 1.08 V with 30 mismatch samples each.
+Writing is measured by the write_margin bench through the macro's own control,
+decode and column on row 15, and holding by the hold_snm bench. Runs of the
+write_margin bench alone before that, with the sparse solver, gave the same
+figures at ss and within 1 mV at sf, where one sample had lost its operating
+point (see the design failures).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ KLU, and the README gives its figures.
    * - sf, -40 C
      - write-1 margin
      - 515 mV
-     - 526 mV
+     - 527 mV
      - 8 mV
    * - sf, -40 C
      - write-1 wordline margin
@@ -186,7 +186,7 @@ KLU, and the README gives its figures.
    * - sf, -40 C
      - write-0 margin
      - 262 mV
-     - 280 mV
+     - 279 mV
      - 9 mV
    * - sf, -40 C
      - write-0 flip time
@@ -194,22 +194,23 @@ KLU, and the README gives its figures.
      - 0.76 ns
      - 0.02 ns
    * - fs, 105 C
-     - hold noise margin
+     - hold noise margin, Q=0 lobe
      - 231 mV
-     -
-     -
+     - 241 mV
+     - 6 mV
    * - ff, 105 C
-     - hold noise margin
+     - hold noise margin, Q=0 lobe
      - 193 mV
-     -
-     -
+     - 205 mV
+     - 6 mV
 
 The write-1 margin is far above its 50 mV limit at ss, but as the review
 expected it is a cliff. The wordline margin shows how close the cell is, since
 VDDA only 44 mV below nominal stops the write of an average cell. We therefore
 hold the wordline margin as a row of its own at ss and sf (see the second
 review below). The write-0 flip time stays near 1 ns, well inside the 4.5 ns
-high phase.
+high phase. The hold margin at the hot corners is set by the Q=0 lobe, which
+pays for the low QB trip point, and it keeps 93 mV above its 100 mV limit.
 
 Address alias run
 -----------------
@@ -255,7 +256,8 @@ through it. Each held for the plan as it was written.
      - write1_wordline_margin is a binding row at ss and sf with 30 samples.
        Its mean less three sigma must be at least 10 mV, the sigma measured
        at ss, so the mean stays four sigma above zero.
-     - write_margin bench, row write1_wordline_margin.
+     - write_margin bench, row write1_wordline_margin (12.8 mV at ss and
+       62.0 mV at sf in the CI run).
    * - DR15
      - The collapsed row supply of the write assist has no pull-down. A
        single bit written from 0 to 1 among fifteen unchanged bits can't

@@ -103,10 +103,10 @@ that stretch at ss in 29 s.
 Read energy over the limit
 --------------------------
 
-The read of an all-zero word draws 2.41 pJ at tt against the specification's
-2 pJ (read_energy bench, schematic). A run with the columns on a supply of their
-own put 1.46 pJ in the 16 columns and 0.95 pJ in the control, decoders and row
-drivers, of which 0.31 pJ is drawn by a cycle with CE low. Each RBL swings the
+The read of an all-zero word draws 2.46 pJ at tt against the specification's
+2 pJ (read_energy bench on the schematic, in the CI run). An earlier run that
+gave 2.41 pJ, with the columns on a supply of their own, put 1.46 pJ in the
+16 columns and 0.95 pJ in the control, decoders and row drivers, of which 0.31 pJ is drawn by a cycle with CE low. Each RBL swings the
 full supply, because RWL stays open for the whole high phase, which is 0.58 pJ,
 and the precharge phase draws about 0.4 pJ more than that. The fix that the
 architecture plans is a replica column that ends the read wordline once the
@@ -120,4 +120,5 @@ with a timestep too small at VDDP, after gmin and source stepping and the
 transient operating point had all failed. The other 29 samples ran. The same
 deck with ``.options klu`` found the operating point, and so did the first
 write-1 and write-0 steps of all 30 samples at ss and at sf. The write_margin
-circuit now uses KLU, as the macro benches do.
+circuit now uses KLU, as the macro benches do, and all 30 samples at sf ran in
+the CI run.

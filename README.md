@@ -36,16 +36,39 @@ writing a 1 through the NMOS port is what sets its sizes.
 
 ## Results
 
-Figures from `signoff sim` runs of the schematic (xschem netlists of the leaf
-cells, hand-written and generated SPICE above them, kit wire-load capacitors),
-with the bench and corner named. No block is drawn yet, so no figure comes from
-an extracted layout, and the model is not built. The full table at every
-corner is written by `signoff run` into `build/signoff/sram256/`.
+Every figure below comes from the CI run of 24 December 2026 (`signoff run`
+on a clean clone), simulated on the schematic: the xschem netlists of the leaf
+cells, the hand-written and generated SPICE above them, and the kit's wire-load
+capacitors. No block is drawn yet, so no figure comes from an extracted
+layout, and the model is not built. Rows with samples take 30 mismatch
+samples with fixed seeds, and give the worst unless the limit says otherwise.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt | function |
+| function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function |
+| wordline_errors | 0 lines | 0 lines at each corner | tt, ss, ff, sf, fs | function |
+| read_access | at most 5 ns | 0.985 ns (-40 C), 0.961 ns (105 C) | ss, 1.08 V | read_access |
+| write1_margin | at least 50 mV | 388 mV | ss, -40 C | write_margin |
+| write0_margin | at least 200 mV | 262 mV | ss, -40 C | write_margin |
+| write1_wordline_margin | mean less 3 sigma at least 10 mV | 12.8 mV (ss), 62.0 mV (sf) | ss and sf, -40 C | write_margin |
+| hold_snm | at least 100 mV | 193 mV (ff), 231 mV (fs), 316 mV (tt), 380 mV (sf), 415 mV (ss) | every corner at 1.08 V | hold_snm |
+| standby_leakage | at most 250 nA | 116 nA | tt | standby |
+| standby_leakage_hot (stretch) | at most 1000 nA | 4310 nA, missed | ff, 1.32 V, 105 C | standby |
+| retention_errors | 0 cells | 0 cells at each corner | tt, ss, ff, sf, fs | standby |
+| read_energy | at most 2 pJ | 2.46 pJ, missed | tt | read_energy |
 
-Rows not met, and parts not built yet, are listed in `signoff/pending`, which
-CI prints.
+At ss the wordline margin has a mean of 43.9 mV and a sigma of 10.4 mV, so the
+mean is 4.2 sigma above zero. The Q=0 lobe sets the hold margin at fs and ff,
+105 C. The block benches hold the timing of the control at every corner. The
+data latches, the last input latches to close, close 0.17 ns after CLK rises at
+ss (against the 0.3 ns hold time), and the keeper holds RBL at least 426 mV
+above the sense trip point (sf).
+
+Read energy is the one binding row that is missed. RWL stays open for the
+whole high phase, so every RBL swings the full supply. The replica column that
+ends the read early is not built yet. Rows not met, and parts not built yet,
+are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -56,7 +79,7 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, about 20 minutes):
+march of the function bench, about 25 minutes):
 
     make sim-typical
 
@@ -103,4 +126,14 @@ then lowers SLEEP.
 
 ## CI time
 
-CI_TIME
+The CI run of 24 December 2026 took 39 minutes of wall time on 8 cores, from
+installing the Python packages to printing the open items, against an aim of
+30 minutes. It is bound by CPU time, about 320 core-minutes in all. The
+function bench dominates, since its march of 67 cycles runs at 244 to 276
+timepoints a cycle (its figure timepoints_per_cycle, 264 at tt) and took 24 to
+29 minutes a corner. The 60 write_margin runs (27 ngspice runs each) took
+about 2.7 minutes each, and standby about 3 minutes a corner.
+
+Each bench's time limit in `signoff/sram256.toml` is about twice the longest
+run of that bench: 60 minutes for function, and 10 for standby and
+write_margin. The other benches take under 3 minutes and keep the default of 30.
