@@ -10,13 +10,13 @@ import os
 import resource
 import subprocess
 import sys
-import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from sram256.bisect import BisectError, bisect, resolution
+from sram256.waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "benches" / "write_margin.cir"
@@ -38,10 +38,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-class WaveformError(ValueError):
-    pass
-
-
 @dataclass(frozen=True)
 class Trial:
     data: int
@@ -57,32 +53,18 @@ class Trial:
 # Waveforms
 
 def read_waveform(path, names=(WORDLINE, NODE_Q, NODE_QB), stop_ns=STOP_NS):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle, warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise WaveformError(f"{path}: {error}") from None
-
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: no header line starting with time")
-    missing = [name for name in names if name not in header]
+    """The probes of one step, from its wrdata file, checked to cover the whole run."""
+    wave = read_wrdata(path)
+    missing = [name for name in ("time", *names) if name not in wave]
     if missing:
         raise WaveformError(f"{path}: no column {', '.join(missing)}")
-    if rows.shape[0] < 3 or rows.shape[1] != len(header):
-        raise WaveformError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns "
-                            f"under a header of {len(header)}")
-    if not np.all(np.isfinite(rows)):
-        raise WaveformError(f"{path}: a value is not a number")
 
-    time = rows[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    time = wave["time"]
+    if time.size < 3 or np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: fewer than 3 points, or time does not increase")
     if time[-1] < stop_ns * 1e-9 * (1 - 1e-6):
         raise WaveformError(f"{path}: stops at {time[-1] * 1e9:.3f} ns, short of {stop_ns} ns")
-    return {name: rows[:, header.index(name)] for name in ("time", *names)}
+    return {name: wave[name] for name in ("time", *names)}
 
 
 def stored_bit(wave, vdd):
