@@ -126,12 +126,12 @@ then lowers SLEEP.
 
 ## CI time
 
-The three CI runs of 24 December 2026 took 39 to 44 minutes of wall time on
+The four CI runs of 24 December 2026 took 39 to 48 minutes of wall time on
 8 cores, from installing the Python packages to printing the open items,
 against an aim of 30 minutes, with identical figures. They are bound by CPU
 time, about 320 core-minutes in the first of them. The function bench
 dominates, since its march of 67 cycles runs at 244 to 276 timepoints a cycle
-(its figure timepoints_per_cycle, 264 at tt) and took 24 to 31 minutes a
+(its figure timepoints_per_cycle, 264 at tt) and took 24 to 33 minutes a
 corner. The 60 write_margin runs (27 ngspice runs each) took
 about 2.7 minutes each, and standby about 3 minutes a corner.
 
