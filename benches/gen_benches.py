@@ -153,9 +153,12 @@ def read_access_deck():
                 checkerboard_words(), control, options=["", LONG_RUN_OPTIONS])
 
 
-# read energy: an all-zero word read after an all-one word, then a quiet window
+# read energy: an all-zero word read between reads of an all-one word, then a quiet window.
+# The window runs from the read's rising edge to the next one: the read, the recharge of
+# its RBLs, and the decode of the next address (row 2), which costs what the decode of
+# row 3 cost in the cycle before, as in a stream of reads alternating rows 2 and 3.
 ENERGY_ROW = 3
-ENERGY_CYCLES = [timing.idle(), timing.read(2), timing.read(ENERGY_ROW), timing.idle(ENERGY_ROW), timing.idle(ENERGY_ROW)]
+ENERGY_CYCLES = [timing.idle(), timing.read(2), timing.read(ENERGY_ROW), timing.read(2), timing.idle(2)]
 ENERGY_QUIET = [True, True, True, True, False]
 
 

@@ -35,11 +35,11 @@ xload15 qload15 q15 vddp 0 sg13g2_inv_1
 * inputs
 vclk clk_src 0 pwl(0.000n 0 9.925n 0 10.075n {vddp} 14.925n {vddp} 15.075n 0 19.925n 0 20.075n {vddp} 24.925n {vddp} 25.075n 0 29.925n 0 30.075n {vddp} 34.925n {vddp} 35.075n 0 39.925n 0 40.075n {vddp} 44.925n {vddp} 45.075n 0)
 rclk clk_src clk 100
-vce ce_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vce ce_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 40.300n {vddp} 40.450n 0)
 rce ce_src ce 100
 vwe we_src 0 pwl(0.000n 0)
 rwe we_src we 100
-va0 a0_src 0 pwl(0.000n 0 20.300n 0 20.450n {vddp})
+va0 a0_src 0 pwl(0.000n 0 20.300n 0 20.450n {vddp} 30.300n {vddp} 30.450n 0)
 ra0 a0_src a0 100
 va1 a1_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp})
 ra1 a1_src a1 100

@@ -103,8 +103,12 @@ that stretch at ss in 29 s.
 Read energy over the limit
 --------------------------
 
-The read of an all-zero word draws 2.46 pJ at tt against the specification's
-2 pJ (read_energy bench on the schematic, in the CI run). An earlier run that
+The read of an all-zero word draws 2.53 pJ at tt against the specification's
+2 pJ (read_energy bench on the schematic, in the CI run). The bench first let CE
+fall after the read and kept its address, so its cycle held no decode of a new
+address and read 2.46 pJ. It now reads row 2 before and after row 3, as a stream
+of reads alternating two rows does, and the cycle from the read's rising edge to
+the next holds the read, the recharge of its RBLs and one decode. An earlier run that
 gave 2.41 pJ, with the columns on a supply of their own, put 1.46 pJ in the
 16 columns and 0.95 pJ in the control, decoders and row drivers, of which 0.31 pJ is drawn by a cycle with CE low. Each RBL swings the
 full supply, because RWL stays open for the whole high phase, which is 0.58 pJ,

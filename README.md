@@ -56,7 +56,7 @@ samples with fixed seeds, and give the worst unless the limit says otherwise.
 | standby_leakage | at most 250 nA | 116 nA | tt | standby |
 | standby_leakage_hot (stretch) | at most 1000 nA | 4310 nA, missed | ff, 1.32 V, 105 C | standby |
 | retention_errors | 0 cells | 0 cells at each corner | tt, ss, ff, sf, fs | standby |
-| read_energy | at most 2 pJ | 2.46 pJ, missed | tt | read_energy |
+| read_energy | at most 2 pJ | 2.53 pJ, missed | tt | read_energy |
 
 At ss the wordline margin has a mean of 43.9 mV and a sigma of 10.4 mV, so the
 mean is 4.2 sigma above zero. The Q=0 lobe sets the hold margin at fs and ff,
@@ -126,9 +126,9 @@ then lowers SLEEP.
 
 ## CI time
 
-The four CI runs of 24 December 2026 took 39 to 48 minutes of wall time on
+Four CI runs of 24 December 2026 took 39 to 48 minutes of wall time on
 8 cores, from installing the Python packages to printing the open items,
-against an aim of 30 minutes, with identical figures. They are bound by CPU
+against an aim of 30 minutes. They are bound by CPU
 time, about 320 core-minutes in the first of them. The function bench
 dominates, since its march of 67 cycles runs at 244 to 276 timepoints a cycle
 (its figure timepoints_per_cycle, 264 at tt) and took 24 to 33 minutes a
