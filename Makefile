@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sim-typical clean
+.PHONY: all netlists test unit signoff sim-typical energy-split crossings clean
 
 all: netlists
 
@@ -35,6 +35,18 @@ signoff: netlists
 # the whole macro at typical: the function bench's march
 sim-typical: netlists
 	signoff sim signoff/sram256.toml function --corner tt
+
+# read energy by block group, from a read_energy run at typical
+energy-split: netlists
+	signoff sim signoff/sram256.toml read_energy --corner tt --out build/signoff/energy
+	$(PYTHON) benches/energy_split.py
+
+# each block's shortest bench at the corner crossings, nominal devices
+CROSSINGS := ss,ss_bcs,ff_low,ff_wcs
+CROSSING_BENCHES := hold_snm keeper column control write_margin read_access
+
+crossings: netlists
+	signoff sim study/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -56,38 +56,6 @@ def stop_ns(cycles):
 LONG_RUN_OPTIONS = ".options klu"
 
 
-def function_deck():
-    cycles = timing.march()
-    nodes = saved(wordlines())
-    lines = [
-        "* function: checkerboard and inverse in march order, typed out by benches/gen_benches.py",
-        "* (do not edit by hand). Inputs change HOLD_NS after each rising edge of CLK.",
-        "",
-        *macro(),
-        "",
-        "* inputs",
-        *timing.input_sources(cycles),
-        "",
-        ".save " + " ".join(nodes),
-        "",
-        "* A march of 67 cycles on about 3,000 devices: KLU cuts its run time by a third,",
-        "* and a 1 ns step bounds the timestep in quiet phases only. With reltol at 1e-3",
-        "* the run stops at ss -40 C with a timestep too small, so it stays at 1e-4.",
-        LONG_RUN_OPTIONS,
-        "",
-        ".control",
-        "set num_threads=1",
-        f"tran 1n {stop_ns(cycles):.1f}n",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata function.txt " + " ".join(nodes),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 # cell instances inside a column, as spice/sram_column.spice names them
 CELL = "xcell{row}"
 
@@ -117,15 +85,14 @@ def deck(title, cycles, words, control, extra_nodes=(), clock=None, sleep_wave="
     return "\n".join([
         title,
         "* typed out by benches/gen_benches.py (do not edit by hand)",
+        f"* Inputs change {timing.HOLD_NS} ns after each rising edge of CLK.",
         "",
         *macro(sleep_wave, vddp_wave),
         "",
         "* inputs",
         *timing.input_sources(cycles, clock=clock),
         "",
-        "* array contents",
-        *initial_state(words),
-        "",
+        *(["* array contents", *initial_state(words), ""] if words else []),
         ".save " + " ".join(nodes),
         *options,
         "",
@@ -136,6 +103,23 @@ def deck(title, cycles, words, control, extra_nodes=(), clock=None, sleep_wave="
         ".end",
         "",
     ])
+
+
+def function_deck():
+    cycles = timing.march()
+
+    def control(nodes):
+        return [
+            f"tran 1n {stop_ns(cycles):.1f}n",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata function.txt " + " ".join(nodes),
+        ]
+    # A march of 67 cycles on about 3,000 devices: KLU cuts its run time by a third,
+    # and a 1 ns step bounds the timestep in quiet phases only. With reltol at 1e-3
+    # the run stops at ss -40 C with a timestep too small, so it stays at 1e-4.
+    return deck("* function: checkerboard and inverse in march order", cycles, {}, control,
+                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS])
 
 
 ACCESS_CYCLES = timing.access_cycles()
@@ -153,17 +137,16 @@ def read_access_deck():
                 checkerboard_words(), control, options=["", LONG_RUN_OPTIONS])
 
 
-# read energy: an all-zero word read between reads of an all-one word, then a quiet window.
-# The window runs from the read's rising edge to the next one: the read, the recharge of
-# its RBLs, and the decode of the next address (row 2), which costs what the decode of
-# row 3 cost in the cycle before, as in a stream of reads alternating rows 2 and 3.
-ENERGY_ROW = 3
-ENERGY_CYCLES = [timing.idle(), timing.read(2), timing.read(ENERGY_ROW), timing.read(2), timing.idle(2)]
+# The read energy window runs from the all-zero read's rising edge to the next one: the
+# read, the recharge of its RBLs, and the decode of the next address (row 2), which costs
+# what the decode of row 3 cost in the cycle before, as in a stream of reads alternating
+# rows 2 and 3.
+ENERGY_CYCLES = timing.energy_cycles()
 ENERGY_QUIET = [True, True, True, True, False]
 
 
 def read_energy_deck():
-    words = checkerboard_words() | {2: 0xFFFF, ENERGY_ROW: 0x0000}
+    words = checkerboard_words() | timing.ENERGY_WORDS
     start = timing.edge_ns(2)
     quiet = timing.edge_ns(4)
 
@@ -186,7 +169,14 @@ def read_energy_deck():
                 words, control, extra_nodes=["v(power)"], clock=timing.clock_pwl(ENERGY_QUIET), options=meter)
 
 
-def standby_deck():
+# While VDDP is off the inputs on VDDP may sit anywhere from 0 V to VDDA. Two cycles
+# after SLEEP rises the bench takes every input and CLK to VDDA, the end that draws more
+# from VDDA (STANDBY_INPUTS "low" gives the other end, for comparison).
+STANDBY_INPUTS = "high"
+STANDBY_SETTLE = 2
+
+
+def standby_deck(inputs=STANDBY_INPUTS):
     before, off, ramp, after = timing.standby_cycles()
     cycles = before + off + ramp + after
     running = [True] * len(before) + [False] * len(off) + [True] * (len(ramp) + len(after))
@@ -217,10 +207,20 @@ def standby_deck():
             "wrdata standby.txt " + " ".join(saved_nodes),
         ]
 
-    # the supplies' own inputs stay low while VDDP is off
-    gated = [cycle if on else timing.idle(cycle.address) for cycle, on in zip(cycles, running)]
-    return deck("* standby: array current with VDDP off, and retention through a hostile wake-up", gated, words,
-                control, extra_nodes=nodes, clock=timing.clock_pwl(running), sleep_wave=sleep, vddp_wave=vddp,
+    # inputs with VDDP off
+    first_off = len(before)
+    held = []
+    gated = list(cycles)
+    for index in range(first_off, first_off + len(off)):
+        parked = index >= first_off + STANDBY_SETTLE
+        if inputs == "high" and parked:
+            gated[index] = timing.Cycle(1, 1, timing.WORDS - 1, timing.MASK)
+            held.append(index)
+        else:
+            gated[index] = timing.idle(timing.STANDBY_ROW if index < first_off + STANDBY_SETTLE else 0)
+    clock = timing.clock_pwl(running, held=held)
+    return deck(f"* standby: array current with VDDP off and the inputs {inputs}, and retention through a hostile wake-up",
+                gated, words, control, extra_nodes=nodes, clock=clock, sleep_wave=sleep, vddp_wave=vddp,
                 options=["", "* long and mostly quiet", LONG_RUN_OPTIONS])
 
 

@@ -1,5 +1,6 @@
 * read_access: row 15 after row 14 holding the opposite word
 * typed out by benches/gen_benches.py (do not edit by hand)
+* Inputs change 0.3 ns after each rising edge of CLK.
 
 .include ../spice/sram_column.spice
 .include ../spice/sram256.spice

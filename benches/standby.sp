@@ -1,5 +1,6 @@
-* standby: array current with VDDP off, and retention through a hostile wake-up
+* standby: array current with VDDP off and the inputs high, and retention through a hostile wake-up
 * typed out by benches/gen_benches.py (do not edit by hand)
+* Inputs change 0.3 ns after each rising edge of CLK.
 
 .include ../spice/sram_column.spice
 .include ../spice/sram256.spice
@@ -33,51 +34,51 @@ xload14 qload14 q14 vddp 0 sg13g2_inv_1
 xload15 qload15 q15 vddp 0 sg13g2_inv_1
 
 * inputs
-vclk clk_src 0 pwl(0.000n 0 9.925n 0 10.075n {vddp} 14.925n {vddp} 15.075n 0 19.925n 0 20.075n {vddp} 24.925n {vddp} 25.075n 0 29.925n 0 30.075n {vddp} 34.925n {vddp} 35.075n 0 339.925n 0 340.075n {vddp} 344.925n {vddp} 345.075n 0 349.925n 0 350.075n {vddp} 354.925n {vddp} 355.075n 0 359.925n 0 360.075n {vddp} 364.925n {vddp} 365.075n 0 369.925n 0 370.075n {vddp} 374.925n {vddp} 375.075n 0 379.925n 0 380.075n {vddp} 384.925n {vddp} 385.075n 0 389.925n 0 390.075n {vddp} 394.925n {vddp} 395.075n 0)
+vclk clk_src 0 pwl(0.000n 0 9.925n 0 10.075n {vddp} 14.925n {vddp} 15.075n 0 19.925n 0 20.075n {vddp} 24.925n {vddp} 25.075n 0 29.925n 0 30.075n {vddp} 34.925n {vddp} 35.075n 0 59.925n 0 60.075n {vddp} 334.925n {vddp} 335.075n 0 339.925n 0 340.075n {vddp} 344.925n {vddp} 345.075n 0 349.925n 0 350.075n {vddp} 354.925n {vddp} 355.075n 0 359.925n 0 360.075n {vddp} 364.925n {vddp} 365.075n 0 369.925n 0 370.075n {vddp} 374.925n {vddp} 375.075n 0 379.925n 0 380.075n {vddp} 384.925n {vddp} 385.075n 0 389.925n 0 390.075n {vddp} 394.925n {vddp} 395.075n 0)
 rclk clk_src clk 100
-vce ce_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 20.300n {vddp} 20.450n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vce ce_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 20.300n {vddp} 20.450n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rce ce_src ce 100
-vwe we_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 20.300n {vddp} 20.450n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vwe we_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 20.300n {vddp} 20.450n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rwe we_src we 100
 va0 a0_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp})
 ra0 a0_src a0 100
-va1 a1_src 0 pwl(0.000n 0)
+va1 a1_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 ra1 a1_src a1 100
 va2 a2_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp})
 ra2 a2_src a2 100
-va3 a3_src 0 pwl(0.000n 0)
+va3 a3_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 ra3 a3_src a3 100
-vd0 d0_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd0 d0_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd0 d0_src d0 100
-vd1 d1_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd1 d1_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd1 d1_src d1 100
-vd2 d2_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd2 d2_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd2 d2_src d2 100
-vd3 d3_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd3 d3_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd3 d3_src d3 100
-vd4 d4_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd4 d4_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd4 d4_src d4 100
-vd5 d5_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd5 d5_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd5 d5_src d5 100
-vd6 d6_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd6 d6_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd6 d6_src d6 100
-vd7 d7_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd7 d7_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd7 d7_src d7 100
-vd8 d8_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd8 d8_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd8 d8_src d8 100
-vd9 d9_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd9 d9_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd9 d9_src d9 100
-vd10 d10_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd10 d10_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd10 d10_src d10 100
-vd11 d11_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0)
+vd11 d11_src 0 pwl(0.000n 0 10.300n 0 10.450n {vddp} 30.300n {vddp} 30.450n 0 50.300n 0 50.450n {vddp} 330.300n {vddp} 330.450n 0)
 rd11 d11_src d11 100
-vd12 d12_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd12 d12_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd12 d12_src d12 100
-vd13 d13_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd13 d13_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd13 d13_src d13 100
-vd14 d14_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd14 d14_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd14 d14_src d14 100
-vd15 d15_src 0 pwl(0.000n 0 330.300n 0 330.450n {vddp} 360.300n {vddp} 360.450n 0)
+vd15 d15_src 0 pwl(0.000n 0 50.300n 0 50.450n {vddp} 360.300n {vddp} 360.450n 0)
 rd15 d15_src d15 100
 
 * array contents

@@ -281,3 +281,83 @@ through it. Each held for the plan as it was written.
        self-test controller's outputs must be constrained with it.
      - control bench, row input_hold at every corner; function bench; the
        controller's row on the pending list.
+
+Review of the first cut
+-----------------------
+
+The first cut (the whole macro on the schematic, every bench in CI) was read
+as netlists, benches and CI figures, and three cases outside the project's
+benches were simulated on its netlists: random words at the ff process, 1.08 V
+and 105 C and at sf, a single-bit 0-to-1 write among fifteen unchanged bits,
+and reads after a standby cycle at sf, fs and ff at 1.08 V. Every bit came back
+right. The findings below were fixed in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - An all-zero read drew 2.53 pJ at tt against 2 pJ, and an all-ones
+       read's high phase alone about 1 pJ, so most of a read was overhead that
+       every cycle pays.
+     - serious
+     - Energy measured by block group (design failures), then the kit
+       tristate output latch replaced by a minimum clocked-CMOS latch, the RWL
+       drivers narrowed, the phase delay line rebuilt from two long-channel
+       stages and the clock inverter halved. 1.64 pJ at tt.
+     - read_energy at tt; read_access at ss; control and function benches at
+       every corner.
+   * - DR18
+     - read_energy printed an energy without checking the word that was read,
+       so a read that returned the wrong word would still pass.
+     - minor
+     - The bench's post step reads Q late in the all-zero read and prints the
+       wrong bits as word_errors, in the row read_energy_word_errors (maximum
+       0).
+     - read_energy; unit tests of the check with one, two and sixteen wrong
+       bits and a late word.
+   * - DR19
+     - CI used about 320 CPU minutes, which a 2-core machine can't finish
+       inside CI's 120 minutes, with the drawn column, the model, the flow and
+       four faults still to come.
+     - serious
+     - write_margin runs one ngspice process a sample, and the keeper's
+       mismatch samples run on a one-cycle bench rather than the 64-cycle
+       column bench. The README records the CPU time of the CI run.
+     - the README's CI time section.
+   * - DR20
+     - The wordline-margin bisection resolved 10.8 mV against a row whose
+       minimum is 10 mV, so a cell at 12 mV and one at 2 mV read the same.
+     - minor
+     - The bisection resolves 2 mV or finer.
+     - write_margin, and its unit tests.
+   * - DR21
+     - Rows that the specification puts on the extracted column were judged
+       on a schematic with nothing in the limits to say which.
+     - minor
+     - The limits name the cell sram_column on read_access, both write
+       margins and model_agreement, and sram7t_cell on hold_snm. The macro's
+       configuration lists sram_column as a cell with its schematic until it
+       is drawn.
+     - signoff's cell check on those rows.
+   * - DR22
+     - Nothing said what the inputs may do while VDDP is off, and the standby
+       bench held them at one mixed level.
+     - minor
+     - The interface allows any steady level from 0 V to VDDA while VDDP is
+       off. The standby bench parks every input and CLK at VDDA, the costlier
+       end (126 nA at tt, against 116 nA at 0 V).
+     - standby, at every corner.
+   * - DR23
+     - sram256/ had two crossing finders and two checks of the time axis at
+       different depths, and the function deck repeated the common deck
+       writer, so a fix to one copy would miss the other.
+     - minor
+     - One crossing finder and one time-axis check in sram256/waveform.py,
+       and the function deck is written by the common deck writer.
+     - unit tests of the measurements; the generated-deck test.

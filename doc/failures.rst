@@ -103,18 +103,86 @@ that stretch at ss in 29 s.
 Read energy over the limit
 --------------------------
 
-The read of an all-zero word draws 2.53 pJ at tt against the specification's
-2 pJ (read_energy bench on the schematic, in the CI run). The bench first let CE
-fall after the read and kept its address, so its cycle held no decode of a new
-address and read 2.46 pJ. It now reads row 2 before and after row 3, as a stream
-of reads alternating two rows does, and the cycle from the read's rising edge to
-the next holds the read, the recharge of its RBLs and one decode. An earlier run that
-gave 2.41 pJ, with the columns on a supply of their own, put 1.46 pJ in the
-16 columns and 0.95 pJ in the control, decoders and row drivers, of which 0.31 pJ is drawn by a cycle with CE low. Each RBL swings the
-full supply, because RWL stays open for the whole high phase, which is 0.58 pJ,
-and the precharge phase draws about 0.4 pJ more than that. The fix that the
-architecture plans is a replica column that ends the read wordline once the
-sense stage has switched. It is not built yet, so the row stays open.
+The read of an all-zero word drew 2.53 pJ at tt against the specification's
+2 pJ (read_energy bench on the schematic, in the CI run of the first cut). An
+all-ones read, which swings no RBL, already drew about 1 pJ in its high phase,
+so most of the cycle was overhead that every read pays. To see where it went,
+the read_energy run at tt was repeated with each group of blocks on a supply
+source of its own (``make energy-split``, benches/energy_split.py, on the
+schematic). The Q loads of the bench draw the rest of the bench's figure
+(0.07 pJ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - First cut (pJ)
+     - Now (pJ)
+   * - control: input latches
+     - 0.103
+     - 0.103
+   * - control: clock inverter
+     - 0.063
+     - 0.055
+   * - control: latch gate GATE_N
+     - 0.065
+     - 0.065
+   * - control: read phase RPH_B
+     - 0.183
+     - 0.131
+   * - control: sense enable SAE
+     - 0.227
+     - 0.071
+   * - control: phase delay line
+     - 0.108
+     - 0.033
+   * - control: precharge PCH_B
+     - 0.110
+     - 0.109
+   * - predecoders
+     - 0.062
+     - 0.062
+   * - row drivers, RWL stage
+     - 0.081
+     - 0.072
+   * - precharge and sense inverter (RBL swing)
+     - 0.900
+     - 0.782
+   * - output latches
+     - 0.565
+     - 0.087
+   * - sum of the groups
+     - 2.468
+     - 1.569
+   * - whole read, bench figure
+     - 2.53
+     - 1.64
+
+The write phase, WWL stage, data gate, write drivers and array cells draw
+under 1 fJ each in a read. Four changes took the read to 1.64 pJ:
+
+- The output latch was two kit tristate inverters (``sg13g2_einvn_2``) and two
+  inverters. Each einvn_2 switches its own enable inverter and 3.7 um of gate
+  on every SAE edge, 35 fJ a column a cycle. It is now a clocked-CMOS latch of
+  minimum devices with one local SAE_B inverter, which also cuts the SAE line
+  from 0.23 to 0.07 pJ and the load on SO.
+- The RWL pull-up pair in each row driver went from 3u to 1.5u and the RWL
+  pull-down from 1u to 0.5u, because RPH_B swings the gates of all 16 rows in
+  every read. RWL still rises 0.47 ns after CLK at ss (control bench).
+- The eleven kit inverters of the phase delay line became two long-channel
+  stages (0.6u length) and one inverter. They are slower than the old line at
+  every corner (0.40 ns against 0.23 ns at ff), so the wordlines are further
+  below 10 % when precharge starts (0.31 ns at ff, was 0.15 ns).
+- The clock inverter went from inv_8 to inv_4 (8 fJ). The data latches now
+  close 0.195 ns after CLK at ss, 24 ps later, against the 0.3 ns hold time.
+
+Read access at ss moved from 0.985 to 1.15 ns, the keeper margin is
+unchanged, and the control's timing rows hold at every corner. What is left is
+mostly the RBLs, which swing the full supply because RWL stays open for the
+whole high phase (about 34 fF a column with the sense inverter's gate). A
+replica column that ends the read wordline early would cut that term, and is
+left for a later revision, because the limit is met with 0.36 pJ to spare and
+the extracted column will first show the real RBL capacitance.
 
 Write-margin run lost its operating point at sf
 -----------------------------------------------

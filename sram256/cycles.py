@@ -123,10 +123,23 @@ def input_sources(cycles, vsupply="vddp", resistance=100, clock=None):
     return lines
 
 
-def clock_pwl(running, vsupply="vddp"):
-    """CLK that pulses in the cycles where running[k] is true and stays low elsewhere."""
+def clock_pwl(running, vsupply="vddp", held=()):
+    """CLK that pulses in the cycles where running[k] is true and stays low elsewhere.
+
+    Through a run of cycles listed in held, CLK sits high from the first one's
+    rising edge to the middle of the last one.
+    """
+    held = set(held)
     points = [(0.0, 0)]
     for index, on in enumerate(running):
+        if index in held:
+            if index - 1 not in held:
+                rise = edge_ns(index)
+                points += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1)]
+            if index + 1 not in held:
+                fall = edge_ns(index) + PERIOD_NS / 2
+                points += [(fall - EDGE_NS / 2, 1), (fall + EDGE_NS / 2, 0)]
+            continue
         if not on:
             continue
         rise = edge_ns(index)
@@ -138,6 +151,15 @@ def clock_pwl(running, vsupply="vddp"):
 def level_pwl(changes, vsupply):
     """A level that moves linearly between (time in ns, share of supply) points."""
     return "pwl(" + " ".join(f"{time:.3f}n {{{vsupply}*{share}}}" for time, share in changes) + ")"
+
+
+# read energy: an all-zero word read between reads of an all-one word, then a quiet window
+ENERGY_ROW = 3
+ENERGY_WORDS = {2: MASK, ENERGY_ROW: 0x0000}
+
+
+def energy_cycles():
+    return [idle(), read(2), read(ENERGY_ROW), read(2), idle(2)]
 
 
 def access_cycles():

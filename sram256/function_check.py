@@ -16,16 +16,21 @@ WORDLINE_LIMIT_V = 0.2
 OPEN_SHARE = 0.8
 
 
-def bit_errors(waves, cycles):
+def read_errors(waves, reads):
+    """Bits of Q that differ from the word, late in each (cycle index, address, word) read."""
     time = column(waves, "time")
     supply = value_at(time, column(waves, "v(vddp)"), time[-1])
     errors = 0
-    for index, _address, word in timing.expected_reads(cycles):
+    for index, _address, word in reads:
         at = (timing.edge_ns(index) + SAMPLE_NS) * NS
         for bit in range(timing.BITS):
             level = logic(value_at(time, column(waves, f"v(q{bit})"), at), supply)
             errors += level != (word >> bit & 1)
     return errors
+
+
+def bit_errors(waves, cycles, memory=None):
+    return read_errors(waves, timing.expected_reads(cycles, memory))
 
 
 def wordline_errors(waves, cycles, rows=timing.WORDS):

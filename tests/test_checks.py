@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sram256 import access, cycles, function_check, retention
+from sram256 import access, cycles, energy_check, function_check, retention
 from sram256.waveform import WaveformError
 
 NS = 1e-9
@@ -181,3 +181,33 @@ def test_retention_counts_flipped_cells():
 def test_retention_missing_node_fails():
     with pytest.raises(WaveformError):
         retention.retention_errors({}, {0: 0}, VDD)
+
+
+# read energy word
+
+def energy_waves(zero_word=0x0000, delay_ns=1.0):
+    energy = cycles.energy_cycles()
+    waves = base(len(energy))
+    memory = {row: cycles.checkerboard(row) for row in range(cycles.WORDS)} | cycles.ENERGY_WORDS
+    schedule = [(cycles.edge_ns(index) * NS + delay_ns * NS, zero_word if address == cycles.ENERGY_ROW else word)
+                for index, address, word in cycles.expected_reads(energy, memory)]
+    waves |= q_waves(waves["time"], schedule)
+    return waves
+
+
+def test_clean_zero_word_has_no_errors():
+    assert energy_check.figures(energy_waves()) == {"word_errors": 0}
+
+
+def test_wrong_bits_of_the_zero_word_are_counted():
+    assert energy_check.figures(energy_waves(0x8001)) == {"word_errors": 2}
+    assert energy_check.figures(energy_waves(0xFFFF)) == {"word_errors": 16}
+
+
+def test_zero_word_that_arrives_too_late_counts():
+    # Q still holds the all-one word of the read before at the sampling point
+    assert energy_check.figures(energy_waves(delay_ns=9.5)) == {"word_errors": 16}
+
+
+def test_energy_check_fails_on_missing_file(tmp_path):
+    assert energy_check.main([str(tmp_path / "none.txt")]) == 1

@@ -7,10 +7,10 @@ E {}
 T {Row driver: row NAND2 and RWL NOR2 on VDDP, WWL NOR3 on VDDA} -80 -460 0 0 0.3 0.3 {}
 T {MPSA, MPSB 1u: RS_B only has to settle within the low phase} 150 -400 0 0 0.2 0.2 {}
 T {MNSA, MNSB 1u: stack of two into 8 um of gate (RS_B), settles in the low phase} 1950 -400 0 0 0.2 0.2 {}
-T {MPRS 3u: on the VDDP side, so RT is already up in the selected row when RPH_B falls} 150 -270 0 0 0.2 0.2 {}
-T {MPRP 3u: with MPRS lifts RWL (about 25 fF) in 0.15 ns at ss} 1050 -270 0 0 0.2 0.2 {}
+T {MPRS 1.5u: on the VDDP side, so RT is already up in the selected row when RPH_B falls} 150 -270 0 0 0.2 0.2 {}
+T {MPRP 1.5u: with MPRS lifts RWL (about 25 fF). Every read swings RPH_B across the gates of all 16 rows, so the pair is no wider than the access time needs} 1050 -270 0 0 0.2 0.2 {}
 T {MNRS 0.5u: holds an unselected RWL low against the charge left on RT} 1950 -270 0 0 0.2 0.2 {}
-T {MNRP 1u: drops RWL at the falling edge, well ahead of precharge} 2850 -270 0 0 0.2 0.2 {}
+T {MNRP 0.5u: drops RWL at the falling edge, well ahead of precharge. Every read swings its gate on RPH_B, so it is kept small} 2850 -270 0 0 0.2 0.2 {}
 T {MPWS 4u: SLEEP device on the VDDA side, so the stack stays cut off whatever RS_B and WPH_B do while VDDP ramps} 150 -140 0 0 0.2 0.2 {}
 T {MPWR 4u: row select, middle of the stack} 1050 -140 0 0 0.2 0.2 {}
 T {MPWP 4u: three in series lift WWL (about 90 fF with NW at 3u) in 0.4 ns at ss} 1950 -140 0 0 0.2 0.2 {}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 2820 -410 0 0 {name=l13 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 2780 -380 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2820 -350 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -380 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MPRS l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MPRS l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 0 {name=l17 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 80 -250 0 0 {name=l18 sig_type=std_logic lab=RS_B}
 C {lab_pin.sym} 120 -220 0 0 {name=l19 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 120 -250 0 0 {name=l20 sig_type=std_logic lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MPRP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MPRP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l21 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 980 -250 0 0 {name=l22 sig_type=std_logic lab=RPH_B}
 C {lab_pin.sym} 1020 -220 0 0 {name=l23 sig_type=std_logic lab=RWL}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1920 -280 0 0 {name=l25 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1880 -250 0 0 {name=l26 sig_type=std_logic lab=RS_B}
 C {lab_pin.sym} 1920 -220 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -250 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -250 0 0 {name=MNRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -250 0 0 {name=MNRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -280 0 0 {name=l29 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 2780 -250 0 0 {name=l30 sig_type=std_logic lab=RPH_B}
 C {lab_pin.sym} 2820 -220 0 0 {name=l31 sig_type=std_logic lab=VSS}

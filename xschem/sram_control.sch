@@ -9,7 +9,7 @@ T {xlatch_a0 to xlatch_we: kit latches, transparent while GATE_N is low, RESET_B
 T {nor2b_1: CE and not WE, only changes in the low phase} 310 -70 0 0 0.2 0.2 {}
 T {and2_1: CE and WE, only changes in the low phase} 1310 -70 0 0 0.2 0.2 {}
 T {and2_1: CE and WE at the pins, so the data latches stay shut in a read that follows a write, while WEL still holds a 1} 2310 -70 0 0 0.2 0.2 {}
-T {inv_8: a sharp CLK_B into three gates (about 25 fF), so the latches close early} 310 90 0 0 0.2 0.2 {}
+T {inv_4: a sharp CLK_B into three gates (about 25 fF), so the latches close early. An inv_8 closes the data latches 24 ps sooner at ss for 8 fJ more a cycle} 310 90 0 0 0.2 0.2 {}
 T {MPGC 4u: closes six latches and two phase gates (about 35 fF) within 0.15 ns of CLK} 1250 80 0 0 0.2 0.2 {}
 T {MPGP 0.5u: holds GATE_N high from the falling edge until precharge is on} 2250 80 0 0 0.2 0.2 {}
 T {MNGC, MNGP 2u: stack that opens the latches, not time critical} 250 240 0 0 0.2 0.2 {}
@@ -22,7 +22,7 @@ T {MPWW, MPWG 0.5u: hold only} 1250 720 0 0 0.2 0.2 {}
 T {MNWG, MNWK, MNWW 8u: as for RPH_B} 250 880 0 0 0.2 0.2 {}
 T {inv_2: SAE (about 65 fF) is not time critical, and a small input keeps RPH_B light} 310 1050 0 0 0.2 0.2 {}
 T {nand2_1: high while a phase is active} 1310 1050 0 0 0.2 0.2 {}
-T {xphase_delay1 to xphase_delay11: lets every wordline fall below 10 % before precharge starts (0.15 ns to spare at ff)} 2310 1050 0 0 0.2 0.2 {}
+T {MPDLY1, MNDLY1, MPDLY2, MNDLY2 at 0.6u length, then xphase_buffer: lets every wordline fall below 10 % before precharge starts. Two long-channel stages give the delay of eleven kit inverters (0.40 ns at ff against 0.23 ns) for a fifth of their switched charge} 2310 1050 0 0 0.2 0.2 {}
 T {MPPC 3u: turns precharge off (about 35 fF) well before any RWL rises} 1250 1680 0 0 0.2 0.2 {}
 T {MPPP 1u: holds PCH_B high from the falling edge until the phases have ended} 2250 1680 0 0 0.2 0.2 {}
 T {MNPC, MNPP 2u: stack that turns precharge on} 250 1840 0 0 0.2 0.2 {}
@@ -90,7 +90,7 @@ C {sg13g2_stdcells/sg13g2_and2_1.sym} 2200 -60 0 0 {name=xwrite_next VDD=VDD VSS
 C {lab_pin.sym} 2140 -80 0 0 {name=l31 sig_type=std_logic lab=CE}
 C {lab_pin.sym} 2140 -40 0 0 {name=l32 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 2260 -60 0 0 {name=l33 sig_type=std_logic lab=WRITE_NEXT}
-C {sg13g2_stdcells/sg13g2_inv_8.sym} 200 100 0 0 {name=xclock VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 200 100 0 0 {name=xclock VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 160 100 0 0 {name=l34 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 240 100 0 0 {name=l35 sig_type=std_logic lab=CLK_B}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MPGC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -180,39 +180,29 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 1060 0 0 {name=xphase_on VDD=VDD VSS
 C {lab_pin.sym} 1140 1040 0 0 {name=l102 sig_type=std_logic lab=RPH_B}
 C {lab_pin.sym} 1140 1080 0 0 {name=l103 sig_type=std_logic lab=WPH_B}
 C {lab_pin.sym} 1260 1060 0 0 {name=l104 sig_type=std_logic lab=PHASE_ON}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 1060 0 0 {name=xphase_delay1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2160 1060 0 0 {name=l105 sig_type=std_logic lab=PHASE_ON}
-C {lab_pin.sym} 2240 1060 0 0 {name=l106 sig_type=std_logic lab=PHASE_D1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 1220 0 0 {name=xphase_delay2 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 1220 0 0 {name=l107 sig_type=std_logic lab=PHASE_D1}
-C {lab_pin.sym} 240 1220 0 0 {name=l108 sig_type=std_logic lab=PHASE_D2}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1220 0 0 {name=xphase_delay3 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1160 1220 0 0 {name=l109 sig_type=std_logic lab=PHASE_D2}
-C {lab_pin.sym} 1240 1220 0 0 {name=l110 sig_type=std_logic lab=PHASE_D3}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 1220 0 0 {name=xphase_delay4 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2160 1220 0 0 {name=l111 sig_type=std_logic lab=PHASE_D3}
-C {lab_pin.sym} 2240 1220 0 0 {name=l112 sig_type=std_logic lab=PHASE_D4}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 1380 0 0 {name=xphase_delay5 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 1380 0 0 {name=l113 sig_type=std_logic lab=PHASE_D4}
-C {lab_pin.sym} 240 1380 0 0 {name=l114 sig_type=std_logic lab=PHASE_D5}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1380 0 0 {name=xphase_delay6 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1160 1380 0 0 {name=l115 sig_type=std_logic lab=PHASE_D5}
-C {lab_pin.sym} 1240 1380 0 0 {name=l116 sig_type=std_logic lab=PHASE_D6}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 1380 0 0 {name=xphase_delay7 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2160 1380 0 0 {name=l117 sig_type=std_logic lab=PHASE_D6}
-C {lab_pin.sym} 2240 1380 0 0 {name=l118 sig_type=std_logic lab=PHASE_D7}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 1540 0 0 {name=xphase_delay8 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 1540 0 0 {name=l119 sig_type=std_logic lab=PHASE_D7}
-C {lab_pin.sym} 240 1540 0 0 {name=l120 sig_type=std_logic lab=PHASE_D8}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1540 0 0 {name=xphase_delay9 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1160 1540 0 0 {name=l121 sig_type=std_logic lab=PHASE_D8}
-C {lab_pin.sym} 1240 1540 0 0 {name=l122 sig_type=std_logic lab=PHASE_D9}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2200 1540 0 0 {name=xphase_delay10 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2160 1540 0 0 {name=l123 sig_type=std_logic lab=PHASE_D9}
-C {lab_pin.sym} 2240 1540 0 0 {name=l124 sig_type=std_logic lab=PHASE_D10}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 1700 0 0 {name=xphase_delay11 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 1700 0 0 {name=l125 sig_type=std_logic lab=PHASE_D10}
-C {lab_pin.sym} 240 1700 0 0 {name=l126 sig_type=std_logic lab=PHASE_OFF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1220 0 0 {name=MPDLY1 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 1190 0 0 {name=l401 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 1220 0 0 {name=l402 sig_type=std_logic lab=PHASE_ON}
+C {lab_pin.sym} 2220 1250 0 0 {name=l403 sig_type=std_logic lab=PHASE_D1}
+C {lab_pin.sym} 2220 1220 0 0 {name=l404 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1320 0 0 {name=MNDLY1 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1290 0 0 {name=l405 sig_type=std_logic lab=PHASE_D1}
+C {lab_pin.sym} 2180 1320 0 0 {name=l406 sig_type=std_logic lab=PHASE_ON}
+C {lab_pin.sym} 2220 1350 0 0 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 1320 0 0 {name=l408 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1540 0 0 {name=MPDLY2 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1510 0 0 {name=l409 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 1540 0 0 {name=l410 sig_type=std_logic lab=PHASE_D1}
+C {lab_pin.sym} 220 1570 0 0 {name=l411 sig_type=std_logic lab=PHASE_D2}
+C {lab_pin.sym} 220 1540 0 0 {name=l412 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1640 0 0 {name=MNDLY2 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1610 0 0 {name=l413 sig_type=std_logic lab=PHASE_D2}
+C {lab_pin.sym} 180 1640 0 0 {name=l414 sig_type=std_logic lab=PHASE_D1}
+C {lab_pin.sym} 220 1670 0 0 {name=l415 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1640 0 0 {name=l416 sig_type=std_logic lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1700 0 0 {name=xphase_buffer VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1160 1700 0 0 {name=l420 sig_type=std_logic lab=PHASE_D2}
+C {lab_pin.sym} 1240 1700 0 0 {name=l421 sig_type=std_logic lab=PHASE_OFF}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1700 0 0 {name=MPPC l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1670 0 0 {name=l127 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 1700 0 0 {name=l128 sig_type=std_logic lab=CLK_B}

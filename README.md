@@ -112,6 +112,13 @@ holding CE low for one full cycle after the last write, then raising SLEEP and
 switching VDDP off. Wake-up raises VDDP, runs two clock cycles with CE low,
 then lowers SLEEP.
 
+While VDDP is off, CLK, CE, WE, A and D may sit at any steady level from 0 V
+to VDDA, because SLEEP holds every WWL low and RWL has no supply. The standby
+bench parks every one of them at VDDA (CLK held high) for the measured window,
+which draws 126 nA at tt against 116 nA with all of them at 0 V (both from
+`signoff sim` of the standby bench on the schematic). SLEEP itself must stay
+high until VDDP is back and two cycles have run.
+
 ## Layout of the repository
 
 | Folder | Contents |
