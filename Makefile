@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sim-typical energy-split crossings clean
+.PHONY: all netlists test unit signoff sim-typical energy-split standby-split crossings clean
 
 all: netlists
 
@@ -40,6 +40,13 @@ sim-typical: netlists
 energy-split: netlists
 	signoff sim signoff/sram256.toml read_energy --corner tt --out build/signoff/energy
 	$(PYTHON) benches/energy_split.py
+
+# standby current by device at tt and ff; the ff run misses the 250 nA row,
+# which --corner puts there too, so its status is left to the script
+standby-split: netlists
+	-signoff sim signoff/sram256.toml standby --corner tt,ff --out build/signoff/standby-split -j 2
+	$(PYTHON) benches/standby_split.py --corner tt
+	$(PYTHON) benches/standby_split.py --corner ff
 
 # each block's shortest bench at the corner crossings, nominal devices
 CROSSINGS := ss,ss_bcs,ff_low,ff_wcs

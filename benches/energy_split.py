@@ -7,12 +7,11 @@ once and prints the energy of each group over the read cycle, less its quiet lea
 A design study, outside CI (make energy-split).
 """
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from split_run import run_split
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build/signoff/energy/spec/read_energy/tt"
@@ -156,17 +155,10 @@ def main(argv=None):
     extra = measures(deck)
     deck = substitute(deck, r"^(echo \"p_quiet_nw = .*)$", "\\1\n" + "\n".join(extra).replace("\\", "\\\\"))
     deck = re.sub(r"^wrdata .*$", "", deck, flags=re.M)
-    (run / "cells_split.spice").write_text(split_cells(cells))
-    (run / "split.sp").write_text(deck)
-    # the kit's OSDI models load from its .spiceinit, which must sit beside the deck
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(kit, run / ".spiceinit")
-    environment = os.environ | {"PDK": "ihp-sg13g2"}
-    result = subprocess.run(["ngspice", "-b", "split.sp"], cwd=run, capture_output=True, text=True, env=environment)
-    (run / "split.log").write_text(result.stdout + result.stderr)
-    found = dict(re.findall(r"^group (\d+) = (\S+)$", result.stdout, re.M))
-    total = re.search(r"^e_read_pj = (\S+)$", result.stdout, re.M)
-    if result.returncode != 0 or len(found) != len(GROUPS) or not total:
+    output, status = run_split(run, deck, split_cells(cells))
+    found = dict(re.findall(r"^group (\d+) = (\S+)$", output, re.M))
+    total = re.search(r"^e_read_pj = (\S+)$", output, re.M)
+    if status != 0 or len(found) != len(GROUPS) or not total:
         print(f"energy_split: ngspice failed or printed too little, see {run / 'split.log'}", file=sys.stderr)
         return 1
 

@@ -105,34 +105,35 @@ def deck(title, cycles, words, control, extra_nodes=(), clock=None, sleep_wave="
     ])
 
 
-def function_deck():
-    cycles = timing.march()
-
+def transient(step, stop, file_name):
+    """Control lines of a plain transient that writes the saved nodes to file_name."""
     def control(nodes):
         return [
-            f"tran 1n {stop_ns(cycles):.1f}n",
+            f"tran {step} {stop:.1f}n",
             "set wr_singlescale",
             "set wr_vecnames",
-            "wrdata function.txt " + " ".join(nodes),
+            f"wrdata {file_name} " + " ".join(nodes),
         ]
-    # A march of 67 cycles on about 3,000 devices: KLU cuts its run time by a third,
-    # and a 1 ns step bounds the timestep in quiet phases only. With reltol at 1e-3
-    # the run stops at ss -40 C with a timestep too small, so it stays at 1e-4.
+    return control
+
+
+def function_deck():
+    cycles = timing.march()
+    control = transient("1n", stop_ns(cycles), "function.txt")
+    # A march of 67 cycles on about 3,000 devices. Every node holds less than the
+    # default chgtol of 1e-14 C, so the step control worked to a few electrons;
+    # 3e-14 halves the timepoints. 1e-13 and the default both stop with a
+    # timestep too small at VDDA at one corner or another, so 3e-14 is the setting
+    # that was run through the whole march at all five corners.
     return deck("* function: checkerboard and inverse in march order", cycles, {}, control,
-                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS])
+                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS, ".options chgtol=3e-14"])
 
 
 ACCESS_CYCLES = timing.access_cycles()
 
 
 def read_access_deck():
-    def control(nodes):
-        return [
-            f"tran 0.1n {stop_ns(ACCESS_CYCLES):.1f}n",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "wrdata read_access.txt " + " ".join(nodes),
-        ]
+    control = transient("0.1n", stop_ns(ACCESS_CYCLES), "read_access.txt")
     return deck("* read_access: row 15 after row 14 holding the opposite word", ACCESS_CYCLES,
                 checkerboard_words(), control, options=["", LONG_RUN_OPTIONS])
 

@@ -1,11 +1,15 @@
 * write_margin: one write cycle into row 15 of the column, through the macro's own control
 * The deck that includes this sets vddw, vssw, wwl_high and data (1 writes a 1).
-
-.include ../spice/sram_column.spice
+* sram256/write_margin.py then alters the DC levels of vvddw, vvssw and
+* vvdda_row from trial to trial.
 
 * The default sparse solver loses the operating point of some mismatch samples
 * at sf and -40 C (timestep too small at VDDP), where KLU finds it.
 .options klu
+
+* The 50 ps largest step of the transient holds the thresholds, so reltol can
+* be ten times looser than the project's without moving them.
+.options reltol=1e-3
 
 * supplies
 vvdda vdda_source 0 {vdd}
@@ -13,21 +17,18 @@ rvdda vdda_source vdda 1
 vvddp vddp_source 0 {vddp}
 rvddp vddp_source vddp 1
 
-* trial levels
-* They leave the nominal levels between 0.5 and 1 ns, so that every step of one
-* data value starts from the same operating point, which is hard to find at ss
-* and -40 C.
-vvddw vddw_source 0 pwl(0 {vddp} 0.5n {vddp} 1n {vddw})
+* trial levels, already in the operating point
+vvddw vddw_source 0 {vddw}
 rvddw vddw_source vddw 1
-vvssw vssw_source 0 pwl(0 0 0.5n 0 1n {vssw})
+vvssw vssw_source 0 {vssw}
 rvssw vssw_source vssw 1
 
 * Row driver 15 has a VDDA pin of its own, which sets the WWL level.
-vvdda_row vdda_row_source 0 pwl(0 {vdd} 0.5n {vdd} 1n {wwl_high})
+vvdda_row vdda_row_source 0 {wwl_high}
 rvdda_row vdda_row_source vdda_row 1
 
-* clock, rising at 2 ns and falling 5 ns later
-vclk clk_source 0 pulse(0 {vddp} 2n 150p 150p 4.85n 10n)
+* clock, low in the operating point, rising at 0.5 ns and falling 5 ns later
+vclk clk_source 0 pulse(0 {vddp} 0.5n 150p 150p 4.85n 10n)
 rclk clk_source clk 50
 
 * write to row 15 (A = 1111)

@@ -361,3 +361,83 @@ right. The findings below were fixed in the design.
      - One crossing finder and one time-axis check in sram256/waveform.py,
        and the function deck is written by the common deck writer.
      - unit tests of the measurements; the generated-deck test.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once, outside CI, with nominal devices at
+the crossings that the supply, temperature and wire-load ranges allow beyond
+the sign-off corners (``make crossings``, study/crossings.toml, on the
+schematic). ss_bcs is the slow process at 1.08 V and -40 C with the fast wire
+loads, ff_low the fast process at 1.08 V and 105 C, and ff_wcs the fast process
+at 1.32 V and 105 C with the slow wire loads. The ss corner is given beside
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (block)
+     - Figure
+     - ss
+     - ss_bcs
+     - ff_low
+     - ff_wcs
+   * - hold_snm (cell)
+     - hold margin
+     - 424 mV
+     - 424 mV
+     - 204 mV
+     - 214 mV
+   * - keeper (precharge, sense)
+     - RBL above trip
+     - 480 mV
+     - 480 mV
+     - 390 mV
+     - 457 mV
+   * - column (cell, precharge, sense, driver)
+     - bits wrong
+     - 0
+     - 0
+     - 0
+     - 0
+   * - column
+     - keeper margin
+     - 479 mV
+     - 479 mV
+     - 390 mV
+     - 457 mV
+   * - control (control, predecoders, row drivers)
+     - wordline errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - control
+     - data latches closed after CLK
+     - 0.195 ns
+     - 0.183 ns
+     - 0.126 ns
+     - 0.103 ns
+   * - control
+     - wordlines low before precharge
+     - 0.381 ns
+     - 0.390 ns
+     - 0.388 ns
+     - 0.303 ns
+   * - read_access (macro)
+     - access, -40 C and 105 C
+     - 1.15, 1.10 ns
+     - 1.09, 1.05 ns
+     - 0.67, 0.66 ns
+     - 0.46, 0.49 ns
+   * - write_margin (cell through its periphery)
+     - write-1, write-0, wordline margin
+     - 439, 278, 46 mV
+     - 439, 278, 46 mV
+     - 743, 262, 500 mV
+     - 969, 289, 726 mV
+
+Every block works at every crossing and holds its rows. The fast process at
+low supply and 105 C is the weakest point for both the hold margin and the
+keeper, as expected, and both keep more than 100 mV above their limits. No
+crossing needed a mend, so none became a row of its own.

@@ -184,6 +184,80 @@ replica column that ends the read wordline early would cut that term, and is
 left for a later revision, because the limit is met with 0.36 pJ to spare and
 the extracted column will first show the real RBL capacitance.
 
+Function bench lost its step at ss after the read-energy changes
+----------------------------------------------------------------
+
+With the read-energy changes in, the function bench at ss stopped at 312.7 ns,
+2.7 ns into a write cycle, with a timestep too small at VDDA, where the first
+cut had run through. The circuit wrote and read every bit at the other four
+corners, so this is the step control, not the design. Every node of the macro
+holds less than ngspice's default charge tolerance (chgtol, 1e-14 C), so the
+step was held to reltol times chgtol, a few electrons, and 30 % of the
+timepoints were rejected. Short runs of the march with other settings stopped
+within 2 ns of the first edge at ss: chgtol at 1e-13 or 1e-12, the VDDA source
+resistance at 10 ohm, 100 pF of decoupling on both supplies, and cshunt at
+1e-17 F. chgtol at 3e-14 and the trapezoidal method both ran the whole march at
+all five corners with no bit or wordline error. The function deck now sets
+chgtol to 3e-14, which took 1040 to 1140 s of CPU a corner against 1830 to
+2060 s before (plain ngspice on copies of signoff's run folders, other runs
+sharing the machine). The other macro benches keep the default.
+
+Standby current over the stretch figure at ff
+---------------------------------------------
+
+The array draws 126 nA from VDDA in standby at tt (limit 250 nA) but 4.32 uA
+at ff, 1.32 V and 105 C, against the stretch figure of 1 uA, which is printed
+and gates nothing. One standby run at each corner was repeated with a 0 V meter
+on each device of the 256 cells and on the WWL stage of the 16 row drivers
+(``make standby-split``, benches/standby_split.py, on the schematic, window of
+the standby bench). The groups drawn from VDDA add up to the bench's figure at
+both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (all cells or row drivers)
+     - tt (nA)
+     - ff (nA)
+   * - PL pull-up, from VDDA
+     - 29
+     - 1513
+   * - PB pull-up, from VDDA
+     - 70
+     - 2431
+   * - WWL stage PMOS (MPWS, MPWR, MPWP), from VDDA
+     - 27
+     - 378
+   * - NL pull-down, to VSS
+     - 60
+     - 1757
+   * - NB pull-down, to VSS
+     - 27
+     - 2012
+   * - NW, to WBL
+     - 18
+     - 138
+   * - read stack NR, to RBL
+     - 18
+     - 5
+   * - WWL stage NMOS, to VSS
+     - 2
+     - 363
+   * - bench figure i_array_na
+     - 126
+     - 4321
+
+At tt the current is spread over the cell. More than half of it flows through
+the pull-down that is on (NL in cells holding 0, NB in cells holding 1). That
+node has no other path from VDDA, so the current comes in through the gates,
+and it barely changes with temperature. At ff subthreshold leakage takes over.
+NB, 3u wide at minimum length for the write of a 1 and off in every cell
+holding 0, sinks 1.8 uA of the 4.3 uA on its own, and NL another 1.8 uA. The
+row drivers' off SLEEP devices draw 0.38 uA. The stretch figure stays printed
+as missed. Cutting it needs either a longer NB, which costs the write-1 margin
+at ss, or the collapsed cell supply of the write assist, which the
+specification leaves to later work.
+
 Write-margin run lost its operating point at sf
 -----------------------------------------------
 

@@ -9,6 +9,18 @@ class WaveformError(ValueError):
     pass
 
 
+def check_time(time, where, stop=None):
+    """Fail unless time is a usable axis: finite, at least 2 points, never decreasing, reaching stop."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)):
+        raise WaveformError(f"{where}: the time axis is short or not a number")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{where}: time goes back")
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise WaveformError(f"{where}: the run stops at {time[-1]:.4e} s, short of {stop:.4e} s")
+    return time
+
+
 def read_wrdata(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
     try:
@@ -19,8 +31,9 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: {error}") from None
     if not header or data.size == 0 or data.shape[1] != len(header):
         raise WaveformError(f"{path}: the header names {len(header)} columns, the data has {data.shape[1] if data.size else 0}")
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: the time column is short, not a number or not increasing")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not a number")
+    check_time(data[:, 0], path)
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
@@ -37,14 +50,20 @@ def value_at(time, values, at):
     return float(np.interp(at, time, values))
 
 
-def crossings(time, values, level, start, stop):
-    """Times at which values cross level within [start, stop], interpolated."""
+def crossings(time, values, level, start, stop, direction=0):
+    """Times at which values cross level within [start, stop], interpolated.
+
+    direction 1 keeps the rising crossings only, -1 the falling ones, 0 both.
+    """
     if not time[0] <= start < stop <= time[-1]:
         raise WaveformError(f"the window {start:.3e} to {stop:.3e} s is not inside the run")
     inside = (time > start) & (time < stop)
     t = np.concatenate([[start], time[inside], [stop]])
     v = np.interp(t, time, values) - level
-    sign_change = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
+    below = np.signbit(v)
+    sign_change = np.nonzero(below[:-1] != below[1:])[0]
+    if direction:
+        sign_change = sign_change[below[sign_change] == (direction > 0)]
     return [float(t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])) for i in sign_change]
 
 

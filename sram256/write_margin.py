@@ -1,22 +1,18 @@
-"""Write margins of the cell, by bisection of the WBL driver supplies and the WWL level.
-
-Every step is one short transient of benches/write_margin.cir in its own
-ngspice run. Row 15 starts in the opposite state (loaded by .ic), one write
-cycle of the macro's own control writes it with the trial level, and the
-stored bit is read two nanoseconds after the wordline has closed.
-"""
+"""Write margins of the cell, from searches over the WBL driver supplies and the WWL level."""
 import argparse
+import ctypes
+import ctypes.util
 import os
+import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sram256.bisect import BisectError, bisect, resolution
-from sram256.waveform import WaveformError, read_wrdata
+from sram256.bisect import BisectError, search
+from sram256.waveform import WaveformError, check_time, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "benches" / "write_margin.cir"
@@ -26,12 +22,30 @@ CELL = "xcolumn.xcell15"
 WORDLINE = "v(wwl15)"
 NODE_Q = f"v({CELL}.q)"
 NODE_QB = f"v({CELL}.qb)"
+PROBES = (WORDLINE, NODE_Q, NODE_QB)
 
-# CLK in the circuit rises at 2 ns and falls at 7 ns, when WWL closes
-STOP_NS = 9.5
+# trial sources by Trial field, and the supplies behind their resistors
+SOURCES = {"vddw": "vvddw", "vssw": "vvssw", "wwl_high": "vvdda_row"}
+SUPPLIES = {"vddw": "v(vddw)", "vssw": "v(vssw)", "wwl_high": "v(vdda_row)"}
+
+# CLK in the circuit rises at 0.5 ns and falls at 5.5 ns, when WWL closes
+STOP_NS = 8.0
+
+# Largest time step. A cell near its threshold drifts slowly through the 5 ns
+# pulse, and a 190 ps step moved the wordline threshold by 1.2 mV. At 50 ps,
+# reltol=1e-3 (set in the circuit) gives the thresholds of reltol=1e-4 within
+# 0.8 mV at half the iterations.
 STEP_PS = 50
-STEPS = 7
+
+# searches: first step and finest bracket, as shares of VDDP for the WBL levels
+MARGIN_FIRST_STEP = 1 / 4
+MARGIN_FINEST = 1 / 128
+WORDLINE_FIRST_STEP = 0.064
+WORDLINE_FINEST = 0.002
 WORDLINE_BOOST = 0.3
+
+# a supply probe must end this close to its trial level
+LEVEL_TOLERANCE = 1e-3
 
 
 class SimulationError(RuntimeError):
@@ -52,24 +66,24 @@ class Trial:
 
 # Waveforms
 
-def read_waveform(path, names=(WORDLINE, NODE_Q, NODE_QB), stop_ns=STOP_NS):
-    """The probes of one step, from its wrdata file, checked to cover the whole run."""
-    wave = read_wrdata(path)
+def check_waveform(wave, where, names=PROBES, stop_ns=STOP_NS):
+    """The probes of one trial, checked to be there and to cover the whole run."""
     missing = [name for name in ("time", *names) if name not in wave]
     if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
+        raise WaveformError(f"{where}: no vector {', '.join(missing)}")
+    time = check_time(wave["time"], where, stop_ns * 1e-9)
+    checked = {"time": time}
+    for name in names:
+        values = np.asarray(wave[name], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise WaveformError(f"{where}: {name} is not a number at every time point")
+        checked[name] = values
+    return checked
 
-    time = wave["time"]
-    if time.size < 3 or np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: fewer than 3 points, or time does not increase")
-    if time[-1] < stop_ns * 1e-9 * (1 - 1e-6):
-        raise WaveformError(f"{path}: stops at {time[-1] * 1e9:.3f} ns, short of {stop_ns} ns")
-    return {name: wave[name] for name in ("time", *names)}
 
-
-def stored_bit(wave, vdd):
-    """The bit held at the end of the run, or None while Q and QB have not parted."""
-    q, qb = wave[NODE_Q][-1], wave[NODE_QB][-1]
+def stored_bit(wave, vdd, index=-1):
+    """The bit held at a point of the run (the last by default), or None while Q and QB have not parted."""
+    q, qb = wave[NODE_Q][index], wave[NODE_QB][index]
     if q > vdd / 2 > qb:
         return 1
     if qb > vdd / 2 > q:
@@ -77,37 +91,127 @@ def stored_bit(wave, vdd):
     return None
 
 
-def crossing(time, signal, level, rising, after=0.0):
-    """First time after `after` at which signal crosses level in the given direction."""
-    above = signal > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else \
-        np.flatnonzero(~above[1:] & above[:-1])
-    for index in edges:
-        t0, t1 = time[index], time[index + 1]
-        if t1 < after:
-            continue
-        v0, v1 = signal[index], signal[index + 1]
-        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    return None
-
-
 def flip_time_ns(wave, trial, vdd):
     """WWL rising through half its high level to QB crossing VDD/2."""
     time = wave["time"]
-    start = crossing(time, wave[WORDLINE], trial.wwl_high / 2, rising=True)
-    if start is None:
+    rising = crossings(time, wave[WORDLINE], trial.wwl_high / 2, time[0], time[-1], direction=1)
+    if not rising:
         raise WaveformError("WWL never rises through half its level")
+    start = rising[0]
     # a 1 written pulls QB down, a 0 lets it rise
-    end = crossing(time, wave[NODE_QB], vdd / 2, rising=(trial.data == 0), after=start)
-    if end is None:
+    ends = crossings(time, wave[NODE_QB], vdd / 2, start, time[-1], direction=-1 if trial.data else 1)
+    if not ends:
         raise WaveformError(f"QB never crosses VDD/2 ({trial.label()})")
-    return (end - start) * 1e9
+    return (ends[0] - start) * 1e9
+
+
+# ngspice
+
+class Ngspice:
+    """The shared ngspice library, loaded into this process and fed one command at a time."""
+
+    FAILURE = re.compile(r"error|too small|abort|interrupted", re.I)
+
+    class _Vector(ctypes.Structure):
+        _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                    ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                    ("length", ctypes.c_int)]
+
+    def __init__(self, log, library=None):
+        name = library or ctypes.util.find_library("ngspice") or "libngspice.so.0"
+        try:
+            self.library = ctypes.CDLL(name)
+        except OSError as error:
+            raise SimulationError(f"cannot load the ngspice library {name}: {error}") from None
+        self.log = open(log, "w")
+        self.printed = []
+        self.exit_status = None
+
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(self._Vector)
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+
+        # ctypes must keep the callbacks alive for as long as the library may call them
+        text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leaving = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+        self._callbacks = (text(self._print), text(lambda *_: 0), leaving(self._exit))
+        self.library.ngSpice_Init(*self._callbacks, None, None, None, None)
+        self.check()
+
+    def _print(self, line, _ident, _user):
+        line = line.decode(errors="replace")
+        self.printed.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _exit(self, status, _unload, _quit, _ident, _user):
+        self.exit_status = status
+        return 0
+
+    def check(self, what="starting"):
+        problems = [line for line in self.printed if self.FAILURE.search(line)]
+        self.printed = []
+        if problems or self.exit_status is not None:
+            reason = problems[0] if problems else f"ngspice exited with status {self.exit_status}"
+            raise SimulationError(f"ngspice failed on {what}: {reason}")
+
+    def command(self, text):
+        if self.exit_status is not None:
+            raise SimulationError(f"ngspice has exited with status {self.exit_status}")
+        self.log.write(f"> {text}\n")
+        status = self.library.ngSpice_Command(text.encode())
+        self.log.flush()
+        if status != 0:
+            self.printed.append(f"status {status}")
+        self.check(f"'{text}'")
+
+    def start(self):
+        # The shared library skips .spiceinit, which loads the kit's OSDI
+        # models, so we run its lines here.
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if folder:
+            try:
+                lines = Path(folder, ".spiceinit").read_text().splitlines()
+            except OSError as error:
+                raise SimulationError(f"cannot read the ngspice start-up file: {error}") from None
+            for line in lines:
+                if line.strip() and not line.lstrip().startswith(("*", "#")):
+                    self.command(line.strip())
+        self.command("set num_threads=1")
+
+    def vector(self, name):
+        if self.exit_status is not None:
+            raise SimulationError(f"ngspice has exited with status {self.exit_status}")
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise SimulationError(f"ngspice holds no real vector {name}")
+        vector = info.contents
+        return np.ctypeslib.as_array(vector.real, shape=(vector.length,)).copy()
+
+    def names(self):
+        names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
 
 # Simulation
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, vddp):
+    """One write cycle into row 15 for each trial, all in one ngspice session.
+
+    The cell starts from the opposite bit (.ic) with the trial level already in
+    the operating point, and the bit that it holds 2.5 ns after CLK falls is the
+    answer.
+    """
+
+    def __init__(self, session, folder, header, netlist, vdd, vddp):
+        self.session = session
         self.folder = Path(folder)
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
@@ -115,61 +219,94 @@ class Bench:
         self.vddp = vddp
         self.waves = {}
         self.count = 0
+        self.loaded = None
+        self.nodesets = None
 
-    def deck(self, trial, waveform):
-        q, qb = (0.0, self.vdd) if trial.data == 1 else (self.vdd, 0.0)
-        return "\n".join([
-            f"* write_margin step {self.count}: {trial.label()}",
+    def deck(self, data, title, probes=True):
+        q, qb = (0.0, self.vdd) if data == 1 else (self.vdd, 0.0)
+        lines = [
+            f"* write_margin: {title}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {CIRCUIT}",
-            f".param vddw={trial.vddw:.6f} vssw={trial.vssw:.6f} "
-            f"wwl_high={trial.wwl_high:.6f} data={trial.data}",
+            f".param vddw={self.vddp:.6f} vssw=0 wwl_high={self.vdd:.6f} data={data}",
             f".ic v({CELL}.q)={q:.6f} v({CELL}.qb)={qb:.6f}",
-            f".save {WORDLINE} {NODE_Q} {NODE_QB}",
-            ".control",
-            "set num_threads=1",
-            # the last resort for the operating point, a transient one, fails
-            # at ss and -40 C with its default 100 ns step
-            "optran 1 1 1 1n 100n 0",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"tran {STEP_PS}p {STOP_NS}n",
-            f"wrdata {waveform.name} {WORDLINE} {NODE_Q} {NODE_QB}",
-            ".endc",
-            ".end",
-            "",
-        ])
+        ]
+        if probes:
+            lines.append(f".save {' '.join(PROBES)} {' '.join(SUPPLIES.values())}")
+        if self.nodesets is not None:
+            lines.append(f".include {self.nodesets}")
+        return "\n".join(lines + [".end", ""])
+
+    def _source(self, data, name, title, probes=True):
+        if self.loaded is not None:
+            self.session.command("remcirc")
+            self.loaded = None
+        path = self.folder / name
+        path.write_text(self.deck(data, title, probes))
+        self.session.command(f"source {path}")
+        self.loaded = data
+
+    def _run(self, trial):
+        for field, source in SOURCES.items():
+            self.session.command(f"alter {source} dc = {getattr(trial, field):.6f}")
+        self.session.command(f"tran {STEP_PS}p {STOP_NS}n")
+        return {name: self.session.vector(name) for name in ("time", *PROBES, *SUPPLIES.values())}
+
+    def _capture(self, trial):
+        # The first trial runs with every node saved, and its first point, the
+        # operating point, becomes .nodeset for the circuits that follow. Their
+        # operating points, at other trial levels too, then take a few dozen
+        # iterations in place of hundreds, and they are hard to find at ss and
+        # -40 C from scratch.
+        self._source(trial.data, "write_margin_capture.sp", "every node saved", probes=False)
+        wave = self._run(trial)
+        values = []
+        for name in self.session.names():
+            # device-internal nodes (with #), branch currents and the scale stay out
+            if "#" not in name and name != "time":
+                values.append(f".nodeset v({name})={self.session.vector(name)[0]:.9g}")
+        if not values:
+            raise SimulationError("the capture run saved no node")
+        self.nodesets = self.folder / "write_margin_nodesets.inc"
+        self.nodesets.write_text("\n".join(values) + "\n")
+        self.session.command("destroy all")
+        self.session.command("remcirc")
+        self.loaded = None
+        return wave
 
     def simulate(self, trial):
         if trial in self.waves:
             return self.waves[trial]
         self.count += 1
-        stem = self.folder / f"step{self.count:02d}"
-        deck, log, waveform = (stem.with_suffix(suffix) for suffix in (".sp", ".log", ".txt"))
-        waveform.unlink(missing_ok=True)
-        deck.write_text(self.deck(trial, waveform))
+        if self.nodesets is None:
+            wave = self._capture(trial)
+        else:
+            if self.loaded != trial.data:
+                self._source(trial.data, f"write_margin_{trial.data}.sp", f"write {trial.data} into row 15")
+            wave = self._run(trial)
+            self.session.command("destroy all")
 
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=output, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace").lower()
-        if result.returncode != 0 or "error" in text or "too small" in text or "aborted" in text:
-            raise SimulationError(f"ngspice failed on {deck} ({trial.label()}), see {log}")
         try:
-            wave = read_waveform(waveform)
+            checked = check_waveform(wave, f"trial {self.count}", names=(*PROBES, *SUPPLIES.values()))
         except WaveformError as error:
             raise SimulationError(f"{trial.label()}: {error}") from None
-        self.waves[trial] = wave
-        return wave
+        # every trial must start from the opposite bit and reach its levels
+        if stored_bit(checked, self.vdd, 0) != 1 - trial.data:
+            raise SimulationError(f"{trial.label()}: the cell does not start from {1 - trial.data}")
+        for field, probe in SUPPLIES.items():
+            if abs(checked[probe][-1] - getattr(trial, field)) > LEVEL_TOLERANCE:
+                raise SimulationError(f"{trial.label()}: {probe} ends at {checked[probe][-1]:.4f} V")
+        self.waves[trial] = checked
+        return checked
 
     def writes(self, trial):
         return stored_bit(self.simulate(trial), self.vdd) == trial.data
 
 
-def _threshold(bench, make_trial, low, high, steps):
+def _threshold(bench, make_trial, start, limit, first_step, finest):
     try:
-        return bisect(lambda level: bench.writes(make_trial(level)), low, high, steps)
+        return search(lambda level: bench.writes(make_trial(level)), start, limit, first_step, finest)
     except BisectError as error:
         # a failed run stops the bench, while a cell that never flips only loses its figure
         if isinstance(error.__cause__, SimulationError):
@@ -188,41 +325,44 @@ def _nominal_flip_time(bench, trial):
         return error
 
 
-def measure(bench, steps=STEPS):
+def measure(bench):
     """Yield (name, value) for every figure, or (name, error) where the cell gives none."""
     vdd, vddp = bench.vdd, bench.vddp
+    write_1 = Trial(1, vddp, 0.0, vdd)
+    write_0 = Trial(0, vddp, 0.0, vdd)
+    first, finest = MARGIN_FIRST_STEP * vddp, MARGIN_FINEST * vddp
 
-    # write 1, WBL high level
+    # write 1, WBL high level, down from VDDP
     try:
-        level = _threshold(bench, lambda v: Trial(1, v, 0.0, vdd), 0.0, vddp, steps)
+        level = _threshold(bench, lambda v: Trial(1, v, 0.0, vdd), vddp, 0.0, first, finest)
         yield "write1_margin_mv", (vdd - level) * 1e3
     except BisectError as error:
         yield "write1_margin_mv", error
-    yield "t_write1_flip_ns", _nominal_flip_time(bench, Trial(1, vddp, 0.0, vdd))
-
-    # write 0, WBL low level
-    try:
-        level = _threshold(bench, lambda v: Trial(0, vddp, v, vdd), 0.0, vddp, steps)
-        yield "write0_margin_mv", level * 1e3
-    except BisectError as error:
-        yield "write0_margin_mv", error
-    yield "t_write0_flip_ns", _nominal_flip_time(bench, Trial(0, vddp, 0.0, vdd))
+    yield "t_write1_flip_ns", _nominal_flip_time(bench, write_1)
 
     # write 1, WWL high level
-    # The bracket reaches above VDDA, so that a cell that needs a boosted
-    # wordline still gets a figure, negative by the boost that it needs.
+    # A cell that fails at VDDA is searched up into a boosted wordline, so that
+    # it still gets a figure, negative by the boost that it needs.
+    limit = 0.0 if bench.writes(write_1) else vdd + WORDLINE_BOOST
     try:
-        level = _threshold(bench, lambda v: Trial(1, vddp, 0.0, v), 0.0, vdd + WORDLINE_BOOST,
-                           steps)
+        level = _threshold(bench, lambda v: Trial(1, vddp, 0.0, v), vdd, limit,
+                           WORDLINE_FIRST_STEP, WORDLINE_FINEST)
         yield "write1_wordline_margin_mv", (vdd - level) * 1e3
     except BisectError as error:
         yield "write1_wordline_margin_mv", error
 
+    # write 0, WBL low level, up from 0 V
+    try:
+        level = _threshold(bench, lambda v: Trial(0, vddp, v, vdd), 0.0, vddp, first, finest)
+        yield "write0_margin_mv", level * 1e3
+    except BisectError as error:
+        yield "write0_margin_mv", error
+    yield "t_write0_flip_ns", _nominal_flip_time(bench, write_0)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sram256.write_margin")
-    parser.add_argument("--steps", type=int, default=STEPS)
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     try:
         environment = {key: os.environ[f"SIGNOFF_{key}"]
@@ -232,11 +372,20 @@ def main(argv=None):
         print(f"write_margin: needs the signoff environment ({error})", file=sys.stderr)
         return 2
 
-    bench = Bench(environment["DIR"], environment["HEADER"], environment["NETLIST"], vdd, vddp)
     problems = []
     failed = False
+    bench = None
     try:
-        for name, value in measure(bench, arguments.steps):
+        # ngspice's own output goes to its log, because every "name = value"
+        # line on stdout counts as a figure
+        session = Ngspice(Path(environment["DIR"]) / "ngspice.log")
+        session.start()
+        # the last resort for the operating point, a transient one, fails at ss
+        # and -40 C with its default 100 ns step
+        session.command("optran 1 1 1 1n 100n 0")
+        bench = Bench(session, environment["DIR"], environment["HEADER"], environment["NETLIST"],
+                      vdd, vddp)
+        for name, value in measure(bench):
             if isinstance(value, Exception):
                 problems.append(f"no {name}: {value}")
             else:
@@ -245,10 +394,10 @@ def main(argv=None):
         problems.append(str(error))
         failed = True
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"write_margin: {bench.count} simulations, {cpu.ru_utime + cpu.ru_stime:.1f} s CPU, "
-          f"bisection resolution {resolution(0.0, vddp, arguments.steps) * 1e3:.1f} mV",
-          file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"write_margin: {bench.count if bench else 0} trials, {cpu.ru_utime + cpu.ru_stime:.1f} s CPU, "
+          f"resolution {MARGIN_FINEST * vddp * 1e3:.1f} mV on WBL and "
+          f"{WORDLINE_FINEST * 1e3:.1f} mV or finer on WWL", file=sys.stderr)
     # A figure that the cell gives no value for is left out, which fails its row.
     for problem in problems:
         print(f"write_margin: {problem}", file=sys.stderr)

@@ -74,3 +74,30 @@ def test_peak_within_window():
     assert waveform.peak(time, values, 0, 2.5e-9) == pytest.approx(0.5)
     with pytest.raises(waveform.WaveformError):
         waveform.peak(time, values, 5e-9, 6e-9)
+
+
+def test_crossings_in_one_direction():
+    time = np.array([0, 1.9, 2.1, 3.9, 4.1, 6.9, 7.1, 10]) * 1e-9
+    values = np.array([0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    assert waveform.crossings(time, values, 0.6, 0, 10e-9, direction=1) == pytest.approx([2e-9, 7e-9])
+    assert waveform.crossings(time, values, 0.6, 0, 10e-9, direction=-1) == pytest.approx([4e-9])
+    assert waveform.crossings(time, values, 0.6, 4.5e-9, 6e-9, direction=1) == []
+
+
+def test_crossing_at_a_quarter_of_a_step():
+    time = np.array([0.0, 1e-9])
+    assert waveform.crossings(time, np.array([0.0, 1.2]), 0.3, 0, 1e-9) == pytest.approx([0.25e-9])
+    assert waveform.crossings(time, np.array([1.2, 0.0]), 0.3, 0, 1e-9) == pytest.approx([0.75e-9])
+
+
+def test_time_axis_checks():
+    time = np.array([0, 1e-9, 1e-9, 2e-9])
+    # ngspice can print two time points closer than its digits, so equal times pass
+    assert waveform.check_time(time, "run", stop=2e-9)[-1] == pytest.approx(2e-9)
+    with pytest.raises(waveform.WaveformError, match="short"):
+        waveform.check_time(time, "run", stop=3e-9)
+    with pytest.raises(waveform.WaveformError, match="goes back"):
+        waveform.check_time(np.array([0, 2e-9, 1e-9]), "run")
+    for bad in ([0.0], [0.0, np.nan], [[0.0, 1e-9]]):
+        with pytest.raises(waveform.WaveformError):
+            waveform.check_time(np.array(bad), "run")

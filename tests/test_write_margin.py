@@ -1,18 +1,22 @@
-import shutil
-import subprocess
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sram256 import write_margin
-from sram256.write_margin import (Bench, SimulationError, Trial, WaveformError, flip_time_ns,
-                                  measure, read_waveform, stored_bit)
+from sram256.waveform import read_wrdata
+from sram256.write_margin import (Bench, Ngspice, SimulationError, Trial, WaveformError, check_waveform,
+                                  flip_time_ns, measure, stored_bit)
 
 CASES = Path(__file__).parent / "cases" / "write_margin"
 VDD = 1.08
 WRITE_1 = Trial(1, VDD, 0.0, VDD)
 WRITE_0 = Trial(0, VDD, 0.0, VDD)
+
+
+def read_waveform(path):
+    return check_waveform(read_wrdata(path), path)
 
 
 def garbled(tmp_path, edit):
@@ -22,7 +26,7 @@ def garbled(tmp_path, edit):
     return path
 
 
-# Reading wrdata
+# Reading waveforms
 
 def test_read_waveform():
     wave = read_waveform(CASES / "write1_flips.txt")
@@ -45,12 +49,19 @@ def test_missing_file(tmp_path):
     lambda lines: lines[:5] + [lines[5].replace("1.0800000000e+00", "nan", 1)] + lines[6:],
     lambda lines: lines[:5] + [" ".join(lines[5].split()[:3]) + "\n"] + lines[6:],
     lambda lines: lines[:-4],
-    lambda lines: lines[:6] + lines[5:],
+    lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:],
 ], ids=["empty", "header only", "no header", "wrong column", "text", "nan", "short row",
-        "stops early", "time repeats"])
+        "stops early", "time goes back"])
 def test_garbled_waveform(tmp_path, edit):
     with pytest.raises(WaveformError):
         read_waveform(garbled(tmp_path, edit))
+
+
+def test_vector_of_another_length():
+    wave = read_wrdata(CASES / "write1_flips.txt")
+    wave["v(wwl15)"] = wave["v(wwl15)"][:-1]
+    with pytest.raises(WaveformError, match="v\\(wwl15\\)"):
+        check_waveform(wave, "trial")
 
 
 # Stored bit and flip time
@@ -59,6 +70,11 @@ def test_stored_bit():
     assert stored_bit(read_waveform(CASES / "write1_flips.txt"), VDD) == 1
     assert stored_bit(read_waveform(CASES / "write1_holds.txt"), VDD) == 0
     assert stored_bit(read_waveform(CASES / "write0_flips.txt"), VDD) == 0
+
+
+def test_stored_bit_at_the_start():
+    assert stored_bit(read_waveform(CASES / "write1_flips.txt"), VDD, 0) == 0
+    assert stored_bit(read_waveform(CASES / "write0_flips.txt"), VDD, 0) == 1
 
 
 def test_nodes_not_yet_parted(tmp_path):
@@ -88,50 +104,126 @@ def test_flip_time_needs_the_wordline(tmp_path):
         flip_time_ns(read_waveform(path), WRITE_1, VDD)
 
 
-# Runs of ngspice, stood in for
+# ngspice's messages
 
-def fake_ngspice(monkeypatch, log, wave=None, returncode=0):
-    def run(command, cwd, stdout, stderr):
-        stdout.write(log)
-        deck = Path(cwd) / command[-1]
-        if wave is not None:
-            shutil.copy(wave, deck.with_suffix(".txt"))
-        return subprocess.CompletedProcess(command, returncode)
-
-    monkeypatch.setattr(write_margin.subprocess, "run", run)
-
-
-def bench(tmp_path):
-    return Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, VDD)
+@pytest.mark.parametrize("line", [
+    "stderr Error on line 12: unknown model",
+    "stderr doAnalyses: TRAN:  Timestep too small; time = 2.1e-09, timestep = 1.25e-22",
+    "stderr tran simulation(s) aborted",
+    "stderr Simulation interrupted due to error!",
+])
+def test_failure_lines(line):
+    assert Ngspice.FAILURE.search(line)
 
 
-def test_simulate_reads_its_step(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, "No. of Data Rows : 17\n", CASES / "write1_flips.txt")
-    subject = bench(tmp_path)
+@pytest.mark.parametrize("line", [
+    "stderr Warning: singular matrix:  check node n.xcontrol.xmnwg.nsg13_lv_nmos#NOI",
+    "stderr Note: Starting dynamic gmin stepping",
+    "stdout Circuit: * write_margin: write 1 into row 15",
+    "stdout xcolumn.xcell15.q                            0",
+])
+def test_ordinary_lines(line):
+    assert not Ngspice.FAILURE.search(line)
+
+
+# ngspice, stood in for
+
+class FakeSession:
+    """Answers every transient with a case waveform and the supplies at their altered levels."""
+
+    def __init__(self, case=None, supply_error=0.0):
+        self.commands = []
+        self.case = case
+        self.supply_error = supply_error
+        self.levels = {}
+        self.wave = None
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("alter"):
+            source, level = re.fullmatch(r"alter (\S+) dc = (\S+)", text).groups()
+            self.levels[source] = float(level)
+        elif text.startswith("tran"):
+            data = int(re.search(r" data=(\d)", self.deck.read_text())[1])
+            self.wave = read_wrdata(self.case or CASES / f"write{data}_flips.txt")
+        elif text.startswith("source"):
+            self.deck = Path(text.split()[1])
+
+    def vector(self, name):
+        supplies = {"v(vddw)": "vvddw", "v(vssw)": "vvssw", "v(vdda_row)": "vvdda_row"}
+        if name in supplies:
+            return np.full(len(self.wave["time"]), self.levels[supplies[name]] + self.supply_error)
+        # ngspice names a saved node both ways
+        return self.wave[name if name in self.wave else f"v({name})"]
+
+    def names(self):
+        return ["time", "wwl15", "xcolumn.xcell15.q", "vvdda#branch", "n.xcontrol.xmnwg.nsg13_lv_nmos#NOI"]
+
+
+def bench(tmp_path, session):
+    return Bench(session, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, VDD)
+
+
+def test_first_trial_captures_the_operating_point(tmp_path):
+    session = FakeSession()
+    subject = bench(tmp_path, session)
     assert subject.writes(WRITE_1)
     assert subject.count == 1
-    deck = (tmp_path / "step01.sp").read_text()
-    assert deck.startswith("* write_margin step 1")
-    assert "set num_threads=1" in deck and ".param vddw=1.080000 vssw=0.000000" in deck
+
+    deck = (tmp_path / "write_margin_capture.sp").read_text()
+    assert ".save" not in deck and ".param vddw=1.080000 vssw=0 wwl_high=1.080000 data=1" in deck
+    assert ".ic v(xcolumn.xcell15.q)=0.000000 v(xcolumn.xcell15.qb)=1.080000" in deck
+    assert session.commands[0] == f"source {tmp_path / 'write_margin_capture.sp'}"
+    assert session.commands[-2:] == ["destroy all", "remcirc"]
+
+    nodesets = (tmp_path / "write_margin_nodesets.inc").read_text().splitlines()
+    assert nodesets == [".nodeset v(wwl15)=0", ".nodeset v(xcolumn.xcell15.q)=0"]
 
 
-@pytest.mark.parametrize("log, returncode", [
-    ("Error on line 12: unknown model\n", 0),
-    ("doAnalyses: TRAN:  Timestep too small\n", 0),
-    ("", 1),
-])
-def test_failed_simulation(tmp_path, monkeypatch, log, returncode):
-    fake_ngspice(monkeypatch, log, CASES / "write1_flips.txt", returncode)
-    with pytest.raises(SimulationError):
-        bench(tmp_path).writes(WRITE_1)
+def test_later_trials_use_the_nodesets(tmp_path):
+    session = FakeSession()
+    subject = bench(tmp_path, session)
+    subject.writes(WRITE_1)
+    assert subject.writes(Trial(1, 0.6, 0.0, 1.0))
+    assert subject.writes(Trial(0, VDD, 0.25, VDD))
+    assert subject.count == 3
+
+    deck = (tmp_path / "write_margin_1.sp").read_text()
+    assert f".include {tmp_path / 'write_margin_nodesets.inc'}" in deck
+    assert ".save v(wwl15) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(vddw) v(vssw) v(vdda_row)" in deck
+    deck = (tmp_path / "write_margin_0.sp").read_text()
+    assert " data=0" in deck and ".ic v(xcolumn.xcell15.q)=1.080000 v(xcolumn.xcell15.qb)=0.000000" in deck
+
+    assert session.commands[-5:-1] == ["alter vvddw dc = 1.080000", "alter vvssw dc = 0.250000",
+                                       "alter vvdda_row dc = 1.080000", "tran 50p 8.0n"]
+    assert "alter vvddw dc = 0.600000" in session.commands
+    assert "alter vvdda_row dc = 1.000000" in session.commands
+    assert session.commands.count("remcirc") == 2
+    assert session.commands.count("tran 50p 8.0n") == 3
 
 
-def test_no_waveform_written(tmp_path, monkeypatch):
-    # a waveform left from an earlier run must not be read
-    shutil.copy(CASES / "write1_flips.txt", tmp_path / "step01.txt")
-    fake_ngspice(monkeypatch, "")
-    with pytest.raises(SimulationError):
-        bench(tmp_path).writes(WRITE_1)
+def test_repeated_trial_is_not_simulated_again(tmp_path):
+    session = FakeSession()
+    subject = bench(tmp_path, session)
+    subject.writes(WRITE_1)
+    subject.writes(WRITE_1)
+    assert subject.count == 1 and session.commands.count("tran 50p 8.0n") == 1
+
+
+def test_cell_that_starts_in_the_written_state(tmp_path):
+    with pytest.raises(SimulationError, match="does not start from 0"):
+        bench(tmp_path, FakeSession(CASES / "write0_flips.txt")).writes(WRITE_1)
+
+
+def test_supply_that_misses_its_level(tmp_path):
+    with pytest.raises(SimulationError, match="v\\(vddw\\) ends at"):
+        bench(tmp_path, FakeSession(supply_error=0.01)).writes(WRITE_1)
+
+
+def test_run_that_stops_early(tmp_path):
+    path = garbled(tmp_path, lambda lines: lines[:-4])
+    with pytest.raises(SimulationError, match="short of"):
+        bench(tmp_path, FakeSession(path)).writes(WRITE_1)
 
 
 # Figures from a cell with known thresholds
@@ -142,7 +234,11 @@ class ThresholdBench:
     vdd = vddp = VDD
     count = 0
 
+    def __init__(self):
+        self.trials = set()
+
     def writes(self, trial):
+        self.trials.add(trial)
         if trial.data == 1:
             return trial.vddw >= 0.52 and trial.wwl_high >= 0.98
         return trial.vssw <= 0.33
@@ -153,13 +249,17 @@ class ThresholdBench:
 
 
 def test_figures_from_known_thresholds():
-    figures = dict(measure(ThresholdBench(), steps=8))
-    step = VDD / 256
-    assert 560 - step * 1e3 <= figures["write1_margin_mv"] <= 560
-    assert 330 - step * 1e3 <= figures["write0_margin_mv"] <= 330
-    assert 100 - (VDD + 0.3) / 256 * 1e3 <= figures["write1_wordline_margin_mv"] <= 100
+    subject = ThresholdBench()
+    figures = dict(measure(subject))
+    step = VDD / 128 * 1e3
+    assert 560 - step <= figures["write1_margin_mv"] <= 560
+    assert 330 - step <= figures["write0_margin_mv"] <= 330
+    assert 98 - 1e-9 <= figures["write1_wordline_margin_mv"] <= 100 + 1e-9
     assert figures["t_write1_flip_ns"] == pytest.approx(0.325)
     assert figures["t_write0_flip_ns"] == pytest.approx(0.575)
+    # the two nominal trials, then walk and bisection: 3 and 6 for the WBL high
+    # level, 2 and 5 for WWL, 2 and 5 for the WBL low level
+    assert len(subject.trials) == 2 + 9 + 7 + 7
 
 
 def test_cell_that_never_writes_a_one():
@@ -171,7 +271,7 @@ def test_cell_that_never_writes_a_one():
             name = "write1_holds.txt" if trial.data == 1 else "write0_flips.txt"
             return read_waveform(CASES / name)
 
-    figures = dict(measure(Stuck(), steps=8))
+    figures = dict(measure(Stuck()))
     for name in ("write1_margin_mv", "t_write1_flip_ns", "write1_wordline_margin_mv"):
         assert isinstance(figures[name], Exception)
     assert isinstance(figures["write0_margin_mv"], float)
@@ -184,11 +284,11 @@ def test_cell_that_needs_a_boosted_wordline():
                 return trial.vddw >= 0.52 and trial.wwl_high >= 1.15
             return trial.vssw <= 0.33
 
-    figures = dict(measure(Boosted(), steps=8))
+    figures = dict(measure(Boosted()))
     assert isinstance(figures["write1_margin_mv"], Exception)
     # its waveform shows a flip, but the write does not hold
     assert isinstance(figures["t_write1_flip_ns"], Exception)
-    assert -70 - (VDD + 0.3) / 256 * 1e3 <= figures["write1_wordline_margin_mv"] <= -70
+    assert -72 - 1e-9 <= figures["write1_wordline_margin_mv"] <= -70 + 1e-9
 
 
 def test_failed_simulation_stops_the_figures():
@@ -197,10 +297,51 @@ def test_failed_simulation_stops_the_figures():
             raise SimulationError("ngspice failed")
 
     with pytest.raises(SimulationError):
-        dict(measure(Broken(), steps=8))
+        dict(measure(Broken()))
 
 
 def test_main_needs_the_signoff_environment(monkeypatch):
     for key in ("DIR", "HEADER", "NETLIST", "VDD", "VDDP"):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
     assert write_margin.main([]) != 0
+
+
+def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
+    class Failing:
+        def __init__(self, log):
+            pass
+
+        def start(self):
+            raise SimulationError("ngspice failed on 'osdi psp103.osdi'")
+
+    for key, value in {"DIR": tmp_path, "HEADER": tmp_path / "header.spice",
+                       "NETLIST": tmp_path / "cells.spice", "VDD": VDD, "VDDP": VDD}.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    monkeypatch.setattr(write_margin, "Ngspice", Failing)
+    assert write_margin.main([]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# The shared library itself, on an RC step with a known answer
+
+def test_ngspice_library(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc step\nvin in 0 pwl(0 0 1n 1)\nr1 in out 1k\nc1 out 0 1n\n.end\n")
+    session = Ngspice(tmp_path / "ngspice.log")
+    session.start()
+    session.command(f"source {deck}")
+    session.command("tran 10n 3u")
+    time, out = session.vector("time"), session.vector("v(out)")
+    # 1 - exp(-1) one time constant after the step
+    assert np.interp(1.001e-6, time, out) == pytest.approx(0.632, abs=0.005)
+    assert "out" in session.names()
+    with pytest.raises(SimulationError):
+        session.vector("v(nowhere)")
+    session.command("destroy all")
+
+    # ngspice gives up after an error, and so does every later command
+    with pytest.raises(SimulationError):
+        session.command(f"source {tmp_path / 'none.sp'}")
+    with pytest.raises(SimulationError, match="exited"):
+        session.command("destroy all")
