@@ -326,10 +326,11 @@ right. The findings below were fixed in the design.
        inside CI's 120 minutes, with the drawn column, the model, the flow and
        four faults still to come.
      - serious
-     - write_margin runs one ngspice process a sample, and the keeper's
+     - write_margin runs one ngspice process a sample, the function deck
+       sets its charge tolerance to 3e-14 (design failures), and the keeper's
        mismatch samples run on a one-cycle bench rather than the 64-cycle
-       column bench. The README records the CPU time of the CI run.
-     - the README's CI time section.
+       column bench.
+     - the README's CI time section (178 CPU minutes in the clean-clone run).
    * - DR20
      - The wordline-margin bisection resolved 10.8 mV against a row whose
        minimum is 10 mV, so a cell at 12 mV and one at 2 mV read the same.

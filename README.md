@@ -36,44 +36,55 @@ writing a 1 through the NMOS port is what sets its sizes.
 
 ## Results
 
-Every figure below comes from the CI run of 24 December 2026 (`signoff run`
-on a clean clone), simulated on the schematic: the xschem netlists of the leaf
-cells, the hand-written and generated SPICE above them, and the kit's wire-load
-capacitors. No block is drawn yet, so no figure comes from an extracted
-layout, and the model is not built. Rows with samples take 30 mismatch
-samples with fixed seeds, and give the worst unless the limit says otherwise.
+Every figure below comes from the clean-clone run of `.ci/run` on 24 December
+2026 at commit 2666fce (`signoff run`), simulated on the schematic: the xschem
+netlists of the leaf cells, the hand-written and generated SPICE above them,
+and the kit's wire-load capacitors. No block is drawn yet, so no figure comes
+from an extracted layout, and the model is not built. The rows that the
+specification puts on the extracted column (read_access, write1_margin,
+write0_margin) name the cell sram_column and pass on its schematic until it is
+drawn. Rows with samples take 30 mismatch samples with fixed seeds, and give
+the worst unless the limit says otherwise.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt | function |
 | function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function |
 | wordline_errors | 0 lines | 0 lines at each corner | tt, ss, ff, sf, fs | function |
-| read_access | at most 5 ns | 0.985 ns (-40 C), 0.961 ns (105 C) | ss, 1.08 V | read_access |
-| write1_margin | at least 50 mV | 388 mV | ss, -40 C | write_margin |
+| read_access | at most 5 ns | 1.145 ns (-40 C), 1.101 ns (105 C) | ss, 1.08 V | read_access |
+| write1_margin | at least 50 mV | 338 mV | ss, -40 C | write_margin |
 | write0_margin | at least 200 mV | 262 mV | ss, -40 C | write_margin |
-| write1_wordline_margin | mean less 3 sigma at least 10 mV | 12.8 mV (ss), 62.0 mV (sf) | ss and sf, -40 C | write_margin |
+| write1_wordline_margin | mean less 3 sigma at least 10 mV | 19.8 mV (ss), 70.3 mV (sf) | ss and sf, -40 C | write_margin |
 | hold_snm | at least 100 mV | 193 mV (ff), 231 mV (fs), 316 mV (tt), 380 mV (sf), 415 mV (ss) | every corner at 1.08 V | hold_snm |
-| standby_leakage | at most 250 nA | 116 nA | tt | standby |
-| standby_leakage_hot (stretch) | at most 1000 nA | 4310 nA, missed | ff, 1.32 V, 105 C | standby |
+| standby_leakage | at most 250 nA | 126 nA | tt | standby |
+| standby_leakage_hot (stretch) | at most 1000 nA | 4321 nA, missed | ff, 1.32 V, 105 C | standby |
 | retention_errors | 0 cells | 0 cells at each corner | tt, ss, ff, sf, fs | standby |
-| read_energy | at most 2 pJ | 2.53 pJ, missed | tt | read_energy |
+| read_energy | at most 2 pJ | 1.637 pJ | tt | read_energy |
+| read_energy_word_errors | 0 bits | 0 bits | tt | read_energy |
+| keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column |
+| keeper_hold_mismatch | at least 100 mV | 431 mV | ff and fs, 105 C | keeper |
 
-At ss the wordline margin has a mean of 43.9 mV and a sigma of 10.4 mV, so the
-mean is 4.2 sigma above zero. The Q=0 lobe sets the hold margin at fs and ff,
-105 C. The block benches hold the timing of the control at every corner. The
-data latches, the last input latches to close, close 0.17 ns after CLK rises at
-ss (against the 0.3 ns hold time), and the keeper holds RBL at least 426 mV
-above the sense trip point (sf).
+The wordline search now resolves 2 mV (it resolved 10.8 mV before), which is
+most of the rise of the ss figure from 12.8 mV. The worst write-1 margin at ss
+fell from 388 to 338 mV (sample 14) in the same change, which also moved the
+control's timing and the search, and the two causes were not separated. The
+Q=0 lobe sets the hold margin at fs and ff, 105 C. The block benches hold the
+timing of the control at every corner: the data latches, the last input
+latches to close, close 0.195 ns after CLK rises at ss (against the 0.3 ns hold
+time), and the wordlines are below 10 % at least 0.31 ns before precharge
+starts (ff).
 
-Read energy is the one binding row that is missed. RWL stays open for the
-whole high phase, so every RBL swings the full supply. The replica column that
-ends the read early is not built yet. Rows not met, and parts not built yet,
-are listed in `signoff/pending`, which CI prints.
+Every binding row on the schematic is met. Read energy came down from 2.53 pJ
+with the output latch, row driver and control changes described in the design
+failures, and what is left is mostly the full swing of the 16 RBLs. The stretch
+leakage at ff stays missed. Rows not met, and parts not built yet, are listed
+in `signoff/pending`, which CI prints.
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice, xschem, Python 3 with numpy and pytest, and `signoff`, the
+ngspice with its shared library libngspice (the write_margin bench runs it
+inside Python), xschem, Python 3 with numpy and pytest, and `signoff`, the
 sign-off command that judges every figure against the specification. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
@@ -125,23 +136,37 @@ high until VDDP is back and two cycles have run.
 |---|---|
 | xschem/ | leaf cells as xschem schematics, one block a file |
 | spice/ | the column (hand-written) and the top level (typed out by `gen_sram256.py`) |
-| benches/ | ngspice testbenches; the macro benches are typed out by `gen_benches.py` |
-| sram256/ | the measurements that the benches run (noise margin, bisection, access time, bit and wordline errors) |
+| benches/ | ngspice testbenches; the macro benches are typed out by `gen_benches.py`; design studies that split a bench's supply current by block or device |
+| sram256/ | the measurements that the benches run (noise margin, searches, access time, bit and wordline errors) |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| study/ | the corner crossings, a configuration run outside CI by `make crossings` |
 | doc/ | design review, design failures |
 | tests/ | unit tests of the measurements |
 
 ## CI time
 
-Four CI runs of 24 December 2026 took 39 to 48 minutes of wall time on
-8 cores, from installing the Python packages to printing the open items,
-against an aim of 30 minutes. They are bound by CPU
-time, about 320 core-minutes in the first of them. The function bench
-dominates, since its march of 67 cycles runs at 244 to 276 timepoints a cycle
-(its figure timepoints_per_cycle, 264 at tt) and took 24 to 33 minutes a
-corner. The 60 write_margin runs (27 ngspice runs each) took
-about 2.7 minutes each, and standby about 3 minutes a corner.
+The clean-clone run of `.ci/run` at commit 2666fce, with an empty HOME and
+CI=true, ended with exit 0 and SIGNOFF OPEN in 22.8 minutes of wall time on
+8 cores. It took 178 CPU minutes (user 10643 s, system 38 s, from
+/usr/bin/time), against an aim of 180, so a 2-core machine needs about 90
+minutes. Each bench's share below is the sum of its runs' times in that run
+(one ngspice process a run).
 
-Each bench's time limit in `signoff/sram256.toml` is about twice the longest
-run of that bench: 60 minutes for function, and 10 for standby and
-write_margin. The other benches take under 3 minutes and keep the default of 30.
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| function | 5 | 94.6 |
+| write_margin | 60 | 47.3 |
+| standby | 5 | 14.9 |
+| read_access | 2 | 5.4 |
+| control | 5 | 5.1 |
+| column | 5 | 3.6 |
+| keeper | 60 | 3.3 |
+| read_energy | 1 | 2.6 |
+| hold_snm | 150 | 1.5 |
+
+The function bench runs at 142 to 152 timepoints a cycle, against 244 to 276
+before its charge tolerance was set (see the design failures), and write_margin
+runs about 22 transients a sample in one ngspice process. Each bench's time
+limit in `signoff/sram256.toml` is about twice its longest run on a loaded
+machine: 60 minutes for function, 10 for standby and 5 for write_margin. The
+other benches take under 3 minutes and keep the default of 30.
