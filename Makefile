@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sim-typical energy-split standby-split crossings clean
+.PHONY: all netlists test unit signoff sim-typical energy-split standby-split crossings layout clean
 
 all: netlists
 
@@ -35,6 +35,13 @@ signoff: netlists
 # the whole macro at typical: the function bench's march
 sim-typical: netlists
 	signoff sim signoff/sram256.toml function --corner tt
+
+# the drawn cell, written into build/layout (not yet in a sign-off configuration)
+layout: build/layout/sram7t_cell.gds
+
+build/layout/sram7t_cell.gds: layout/sram7t_cell.tcl
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
+	@test -s $@
 
 # read energy by block group, from a read_energy run at typical
 energy-split: netlists
