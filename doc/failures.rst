@@ -79,7 +79,9 @@ With ``sg13g2_dlhr_1`` as the output latch (taking its Q_N output), SO to Q took
 0.44 ns at ss, -40 C, against an aim of 0.3 ns. The latch is now a tristate
 inverter (``sg13g2_einvn_2``) that passes SO to Q while SAE is high, with an
 inverter and a second tristate inverter holding Q while SAE is low. SO to Q is
-now 0.11 ns at ss, -40 C (column bench).
+now 0.11 ns at ss, -40 C (column bench). For read energy the einvn_2 pair was
+later replaced by a clocked-CMOS latch of minimum devices, which takes 0.25 ns
+at ss (column bench in the CI run), still inside the 0.3 ns aim.
 
 Sense trip point below 0.7 VDD at ss
 ------------------------------------

@@ -8,7 +8,7 @@ T {RBL sense stage and inverting output latch (VDDP)} -80 -420 0 0 0.3 0.3 {}
 T {MPS 2u/0.13u: wide against the weak pull-down, which lifts the trip point to 0.56 to 0.65 VDD, so SO flips once RBL has fallen 0.45 to 0.48 V} 60 -360 0 0 0.2 0.2 {}
 T {MNS1, MNS2 0.15u/0.13u: minimum and stacked, the weak side of the skew. They only pull SO down during precharge} 60 -330 0 0 0.2 0.2 {}
 T {MPE, MNE: local SAE_B, minimum, since it drives only two gates} 60 -300 0 0 0.2 0.2 {}
-T {MPP1, MPP2 0.6u and MNP1, MNP2 0.3u: clocked inverter that drives Q from SO while SAE is high. It replaces the kit's einvn_2, whose enable inverter and wide stacks cost 35 fJ a column each cycle} 60 -270 0 0 0.2 0.2 {}
+T {MPP1, MPP2 0.6u and MNP1, MNP2 0.3u: clocked inverter that drives Q from SO while SAE is high. It replaces a latch of two kit einvn_2 cells, whose enable inverters and wide stacks cost 35 fJ a column each cycle. SO to Q is 0.25 ns at ss} 60 -270 0 0 0.2 0.2 {}
 T {MPI, MNI and MPH1, MPH2, MNH1, MNH2: minimum hold loop, closed while SAE is low, which keeps Q through precharge and later cycles} 60 -240 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -60 -140 0 0 {name=p2 lab=SAE}

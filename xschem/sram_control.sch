@@ -22,7 +22,7 @@ T {MPWW, MPWG 0.5u: hold only} 1250 720 0 0 0.2 0.2 {}
 T {MNWG, MNWK, MNWW 8u: as for RPH_B} 250 880 0 0 0.2 0.2 {}
 T {inv_2: SAE (about 65 fF) is not time critical, and a small input keeps RPH_B light} 310 1050 0 0 0.2 0.2 {}
 T {nand2_1: high while a phase is active} 1310 1050 0 0 0.2 0.2 {}
-T {MPDLY1, MNDLY1, MPDLY2, MNDLY2 at 0.6u length, then xphase_buffer: lets every wordline fall below 10 % before precharge starts. Two long-channel stages give the delay of eleven kit inverters (0.40 ns at ff against 0.23 ns) for a fifth of their switched charge} 2310 1050 0 0 0.2 0.2 {}
+T {MPDLY1, MNDLY1, MPDLY2, MNDLY2 at 0.6u length, then xphase_buffer: lets every wordline fall below 10 % before precharge starts. Two long-channel stages give at least the delay of eleven kit inverters (0.40 ns at ff against 0.23 ns) for a third of their energy a read} 2310 1050 0 0 0.2 0.2 {}
 T {MPPC 3u: turns precharge off (about 35 fF) well before any RWL rises} 1250 1680 0 0 0.2 0.2 {}
 T {MPPP 1u: holds PCH_B high from the falling edge until the phases have ended} 2250 1680 0 0 0.2 0.2 {}
 T {MNPC, MNPP 2u: stack that turns precharge on} 250 1840 0 0 0.2 0.2 {}

@@ -126,8 +126,9 @@ then lowers SLEEP.
 While VDDP is off, CLK, CE, WE, A and D may sit at any steady level from 0 V
 to VDDA, because SLEEP holds every WWL low and RWL has no supply. The standby
 bench parks every one of them at VDDA (CLK held high) for the measured window,
-which draws 126 nA at tt against 116 nA with all of them at 0 V (both from
-`signoff sim` of the standby bench on the schematic). SLEEP itself must stay
+which draws 126 nA at tt against 116 nA with all of them at 0 V (the first
+from `signoff sim` of the standby bench, the second from the same deck with
+its input sources at 0 V, run by hand, both on the schematic). SLEEP itself must stay
 high until VDDP is back and two cycles have run.
 
 ## Layout of the repository
