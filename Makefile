@@ -7,10 +7,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := sram7t_cell rbl_precharge rbl_sense wbl_driver predecoder row_driver sram_control
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch)))))
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit signoff sim-typical energy-split standby-split crossings layout clean
+.PHONY: all netlists test unit layout-rules layout-plots signoff sim-typical energy-split standby-split crossings layout clean
 
 all: netlists
 
@@ -23,12 +24,12 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # unit tests, then every sign-off configuration whole and the open items
-test: unit signoff
+test: unit layout-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending || status=1; exit $$status
 
@@ -36,22 +37,41 @@ signoff: netlists
 sim-typical: netlists
 	signoff sim signoff/sram256.toml function --corner tt
 
-# the drawn cell, written into build/layout (not yet in a sign-off configuration)
-layout: build/layout/sram7t_cell.gds
+# the drawn blocks, then the column that places them, written into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := sram7t_cell rbl_precharge rbl_sense wbl_driver
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(BLOCKS) sram_column)
 
-build/layout/sram7t_cell.gds: layout/sram7t_cell.tcl
-	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	PDK=ihp-sg13g2 $(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@
+
+build/layout/sram_column.gds: $(patsubst %,build/layout/%.gds,$(BLOCKS))
+
+# plots of the drawn column for the documents, with the kit's colours
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/sram_column.gds doc/sram_column.png --top sram_column --size 160 1000
+	$(PYTHON_EXE) layout/plot.py build/layout/sram_column.gds doc/sram_column_foot.png --top sram_column --size 300 1000 --window -0.5 -0.5 5.5 38.2
+
+# LU.b and the wide-line spacing on the drawn column, by our own script; it
+# stands in for the layout_rules bench, which signoff can't run (signoff/pending)
+layout-rules: layout
+	$(PYTHON) -m sram256.layout_rules build/layout/sram_column.gds --top sram_column >build/layout/rules.txt
+	@cat build/layout/rules.txt
+	@grep -qx "lu_b_violations = 0" build/layout/rules.txt && grep -qx "wide_space_violations = 0" build/layout/rules.txt
 
 # read energy by block group, from a read_energy run at typical
 energy-split: netlists
-	signoff sim signoff/sram256.toml read_energy --corner tt --out build/signoff/energy
+	signoff sim signoff/sram256.toml read_energy --corner tt --schematic --out build/signoff/energy
 	$(PYTHON) benches/energy_split.py
 
 # standby current by device at tt and ff; the ff run misses the 250 nA row,
 # which --corner puts there too, so its status is left to the script
 standby-split: netlists
-	-signoff sim signoff/sram256.toml standby --corner tt,ff --out build/signoff/standby-split -j 2
+	-signoff sim signoff/sram256.toml standby --corner tt,ff --schematic --out build/signoff/standby-split -j 2
 	$(PYTHON) benches/standby_split.py --corner tt
 	$(PYTHON) benches/standby_split.py --corner ff
 

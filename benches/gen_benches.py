@@ -56,12 +56,13 @@ def stop_ns(cycles):
 LONG_RUN_OPTIONS = ".options klu"
 
 
-# cell instances inside a column, as spice/sram_column.spice names them
-CELL = "xcell{row}"
+# A cell's nodes as the extracted column names them: the flat netlist turns
+# xcell3/q of spice/sram_column.spice into xcell3_q.
+CELL_NODE = "xcell{row}_{node}"
 
 
 def storage(column, row, node="q"):
-    return f"v(xdut.xcolumn{column}.{CELL.format(row=row)}.{node})"
+    return f"v(xdut.xcolumn{column}.{CELL_NODE.format(row=row, node=node)})"
 
 
 def initial_state(words):

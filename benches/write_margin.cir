@@ -79,21 +79,21 @@ xload14 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
 xload15 wwl15 wbl_other 0 vddp vdda 0 sram7t_cell
 
 * rows 0 to 14 of the column hold 0
-.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
-.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
-.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
-.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
-.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
-.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
-.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
-.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
-.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
-.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
-.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
-.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
-.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
-.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
-.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
+.ic v(xcolumn.xcell0_q)=0 v(xcolumn.xcell0_qb)={vdd}
+.ic v(xcolumn.xcell1_q)=0 v(xcolumn.xcell1_qb)={vdd}
+.ic v(xcolumn.xcell2_q)=0 v(xcolumn.xcell2_qb)={vdd}
+.ic v(xcolumn.xcell3_q)=0 v(xcolumn.xcell3_qb)={vdd}
+.ic v(xcolumn.xcell4_q)=0 v(xcolumn.xcell4_qb)={vdd}
+.ic v(xcolumn.xcell5_q)=0 v(xcolumn.xcell5_qb)={vdd}
+.ic v(xcolumn.xcell6_q)=0 v(xcolumn.xcell6_qb)={vdd}
+.ic v(xcolumn.xcell7_q)=0 v(xcolumn.xcell7_qb)={vdd}
+.ic v(xcolumn.xcell8_q)=0 v(xcolumn.xcell8_qb)={vdd}
+.ic v(xcolumn.xcell9_q)=0 v(xcolumn.xcell9_qb)={vdd}
+.ic v(xcolumn.xcell10_q)=0 v(xcolumn.xcell10_qb)={vdd}
+.ic v(xcolumn.xcell11_q)=0 v(xcolumn.xcell11_qb)={vdd}
+.ic v(xcolumn.xcell12_q)=0 v(xcolumn.xcell12_qb)={vdd}
+.ic v(xcolumn.xcell13_q)=0 v(xcolumn.xcell13_qb)={vdd}
+.ic v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)={vdd}
 .ic v(xload1.q)=0 v(xload1.qb)={vdd}
 .ic v(xload2.q)=0 v(xload2.qb)={vdd}
 .ic v(xload3.q)=0 v(xload3.qb)={vdd}

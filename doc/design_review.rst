@@ -407,6 +407,24 @@ them.
      - 479 mV
      - 390 mV
      - 457 mV
+   * - column, extracted
+     - bits wrong
+     - 0
+     - 0
+     - 0
+     - 0
+   * - column, extracted
+     - keeper margin
+     - 479 mV
+     - 479 mV
+     - 391 mV
+     - 457 mV
+   * - column, extracted
+     - SO to Q
+     - 0.288 ns
+     - 0.271 ns
+     - 0.181 ns
+     - 0.135 ns
    * - control (control, predecoders, row drivers)
      - wordline errors
      - 0
@@ -437,6 +455,12 @@ them.
      - 439, 278, 46 mV
      - 743, 262, 500 mV
      - 969, 289, 726 mV
+
+The rows marked extracted come from the same study run again on the drawn
+column (``signoff sim study/crossings.toml column``), with its extracted
+netlist in place of the schematic. Its capacitances are Magic's nominal ones,
+which do not follow the wire-load corner, so ss and ss_bcs differ there only
+through the bench's own wire load on Q.
 
 Every block works at every crossing and holds its rows. The fast process at
 low supply and 105 C is the weakest point for both the hold margin and the

@@ -270,3 +270,23 @@ deck with ``.options klu`` found the operating point, and so did the first
 write-1 and write-0 steps of all 30 samples at ss and at sf. The write_margin
 circuit now uses KLU, as the macro benches do, and all 30 samples at sf ran in
 the CI run.
+
+Edge supply stacks of the array too close to the wordlines
+----------------------------------------------------------
+
+The first column script put the same 0.40 um via stack on every VSS rail of
+the array, centred on the rail. The rails at the bottom and top ends of the
+array belong to one cell only and are 0.30 um tall, so the stack's Metal3 pad
+came 0.19 um from the WWL of the end cell (M3.b asks for 0.21 um). Magic's DRC
+in the script found it. The end stacks now sit 0.08 um off the rail's centre,
+away from the wordline, on Metal1 grown 0.15 um past the rail, and the column
+is clean in Magic and in the kit's deck.
+
+A column saved by an earlier run was placed over itself
+-------------------------------------------------------
+
+``load sram_column -force`` in the column script loads the column that an
+earlier run saved into build/layout, so a second ``make layout`` placed every
+block a second time over the first and Magic refused it ("Can't place a cell
+on an exact copy of itself"). The script now deletes the saved column before
+it starts. The leaf scripts only paint, which gives the same cell on every run.

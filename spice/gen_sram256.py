@@ -6,12 +6,14 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wire loads at about 0.18 fF/um: wordlines run over 16 cells of about 3.5 um,
-# the control lines along the 16 columns' periphery, the predecode lines along
-# the 16 row drivers
-WORDLINE_WIRE_FF = 10
-CONTROL_WIRE_FF = 11
-PREDECODE_WIRE_FF = 9
+# Wire loads at about 0.18 fF/um, from the drawn pitch. The wordlines and the
+# column controls cross each 5.00 um column inside its extracted layout, so only
+# the stubs from the row drivers and the control block stay here. The phase and
+# predecode lines run along the 16 row drivers at the 6.30 um row pitch.
+WORDLINE_WIRE_FF = 0.5
+CONTROL_WIRE_FF = 2
+PHASE_WIRE_FF = 18
+PREDECODE_WIRE_FF = 18
 
 
 def bus(name, count):
@@ -30,7 +32,8 @@ def netlist():
         "xpredecode_high AL2 AL3 PB0 PB1 PB2 PB3 VDDP VSS predecoder",
         "",
         "* control and predecode wires",
-        *[f"xc{net.lower()} {net} VSS cparasitic c={CONTROL_WIRE_FF}f" for net in ("RPH_B", "WPH_B", "PCH_B", "SAE", "DGATE_N")],
+        *[f"xc{net.lower()} {net} VSS cparasitic c={PHASE_WIRE_FF}f" for net in ("RPH_B", "WPH_B")],
+        *[f"xc{net.lower()} {net} VSS cparasitic c={CONTROL_WIRE_FF}f" for net in ("PCH_B", "SAE", "DGATE_N")],
         *[f"xc{line.lower()} {line} VSS cparasitic c={PREDECODE_WIRE_FF}f" for line in [f"PA{i}" for i in range(4)] + [f"PB{i}" for i in range(4)]],
         "",
         "* row drivers, row 4*j+i on PA[i] and PB[j]",

@@ -8,19 +8,19 @@ xpredecode_low AL0 AL1 PA0 PA1 PA2 PA3 VDDP VSS predecoder
 xpredecode_high AL2 AL3 PB0 PB1 PB2 PB3 VDDP VSS predecoder
 
 * control and predecode wires
-xcrph_b RPH_B VSS cparasitic c=11f
-xcwph_b WPH_B VSS cparasitic c=11f
-xcpch_b PCH_B VSS cparasitic c=11f
-xcsae SAE VSS cparasitic c=11f
-xcdgate_n DGATE_N VSS cparasitic c=11f
-xcpa0 PA0 VSS cparasitic c=9f
-xcpa1 PA1 VSS cparasitic c=9f
-xcpa2 PA2 VSS cparasitic c=9f
-xcpa3 PA3 VSS cparasitic c=9f
-xcpb0 PB0 VSS cparasitic c=9f
-xcpb1 PB1 VSS cparasitic c=9f
-xcpb2 PB2 VSS cparasitic c=9f
-xcpb3 PB3 VSS cparasitic c=9f
+xcrph_b RPH_B VSS cparasitic c=18f
+xcwph_b WPH_B VSS cparasitic c=18f
+xcpch_b PCH_B VSS cparasitic c=2f
+xcsae SAE VSS cparasitic c=2f
+xcdgate_n DGATE_N VSS cparasitic c=2f
+xcpa0 PA0 VSS cparasitic c=18f
+xcpa1 PA1 VSS cparasitic c=18f
+xcpa2 PA2 VSS cparasitic c=18f
+xcpa3 PA3 VSS cparasitic c=18f
+xcpb0 PB0 VSS cparasitic c=18f
+xcpb1 PB1 VSS cparasitic c=18f
+xcpb2 PB2 VSS cparasitic c=18f
+xcpb3 PB3 VSS cparasitic c=18f
 
 * row drivers, row 4*j+i on PA[i] and PB[j]
 xrow0 PA0 PB0 RPH_B WPH_B SLEEP RWL0 WWL0 VDDP VDDA VSS row_driver
@@ -41,38 +41,38 @@ xrow14 PA2 PB3 RPH_B WPH_B SLEEP RWL14 WWL14 VDDP VDDA VSS row_driver
 xrow15 PA3 PB3 RPH_B WPH_B SLEEP RWL15 WWL15 VDDP VDDA VSS row_driver
 
 * wordline wires
-xcrwl0 RWL0 VSS cparasitic c=10f
-xcwwl0 WWL0 VSS cparasitic c=10f
-xcrwl1 RWL1 VSS cparasitic c=10f
-xcwwl1 WWL1 VSS cparasitic c=10f
-xcrwl2 RWL2 VSS cparasitic c=10f
-xcwwl2 WWL2 VSS cparasitic c=10f
-xcrwl3 RWL3 VSS cparasitic c=10f
-xcwwl3 WWL3 VSS cparasitic c=10f
-xcrwl4 RWL4 VSS cparasitic c=10f
-xcwwl4 WWL4 VSS cparasitic c=10f
-xcrwl5 RWL5 VSS cparasitic c=10f
-xcwwl5 WWL5 VSS cparasitic c=10f
-xcrwl6 RWL6 VSS cparasitic c=10f
-xcwwl6 WWL6 VSS cparasitic c=10f
-xcrwl7 RWL7 VSS cparasitic c=10f
-xcwwl7 WWL7 VSS cparasitic c=10f
-xcrwl8 RWL8 VSS cparasitic c=10f
-xcwwl8 WWL8 VSS cparasitic c=10f
-xcrwl9 RWL9 VSS cparasitic c=10f
-xcwwl9 WWL9 VSS cparasitic c=10f
-xcrwl10 RWL10 VSS cparasitic c=10f
-xcwwl10 WWL10 VSS cparasitic c=10f
-xcrwl11 RWL11 VSS cparasitic c=10f
-xcwwl11 WWL11 VSS cparasitic c=10f
-xcrwl12 RWL12 VSS cparasitic c=10f
-xcwwl12 WWL12 VSS cparasitic c=10f
-xcrwl13 RWL13 VSS cparasitic c=10f
-xcwwl13 WWL13 VSS cparasitic c=10f
-xcrwl14 RWL14 VSS cparasitic c=10f
-xcwwl14 WWL14 VSS cparasitic c=10f
-xcrwl15 RWL15 VSS cparasitic c=10f
-xcwwl15 WWL15 VSS cparasitic c=10f
+xcrwl0 RWL0 VSS cparasitic c=0.5f
+xcwwl0 WWL0 VSS cparasitic c=0.5f
+xcrwl1 RWL1 VSS cparasitic c=0.5f
+xcwwl1 WWL1 VSS cparasitic c=0.5f
+xcrwl2 RWL2 VSS cparasitic c=0.5f
+xcwwl2 WWL2 VSS cparasitic c=0.5f
+xcrwl3 RWL3 VSS cparasitic c=0.5f
+xcwwl3 WWL3 VSS cparasitic c=0.5f
+xcrwl4 RWL4 VSS cparasitic c=0.5f
+xcwwl4 WWL4 VSS cparasitic c=0.5f
+xcrwl5 RWL5 VSS cparasitic c=0.5f
+xcwwl5 WWL5 VSS cparasitic c=0.5f
+xcrwl6 RWL6 VSS cparasitic c=0.5f
+xcwwl6 WWL6 VSS cparasitic c=0.5f
+xcrwl7 RWL7 VSS cparasitic c=0.5f
+xcwwl7 WWL7 VSS cparasitic c=0.5f
+xcrwl8 RWL8 VSS cparasitic c=0.5f
+xcwwl8 WWL8 VSS cparasitic c=0.5f
+xcrwl9 RWL9 VSS cparasitic c=0.5f
+xcwwl9 WWL9 VSS cparasitic c=0.5f
+xcrwl10 RWL10 VSS cparasitic c=0.5f
+xcwwl10 WWL10 VSS cparasitic c=0.5f
+xcrwl11 RWL11 VSS cparasitic c=0.5f
+xcwwl11 WWL11 VSS cparasitic c=0.5f
+xcrwl12 RWL12 VSS cparasitic c=0.5f
+xcwwl12 WWL12 VSS cparasitic c=0.5f
+xcrwl13 RWL13 VSS cparasitic c=0.5f
+xcwwl13 WWL13 VSS cparasitic c=0.5f
+xcrwl14 RWL14 VSS cparasitic c=0.5f
+xcwwl14 WWL14 VSS cparasitic c=0.5f
+xcrwl15 RWL15 VSS cparasitic c=0.5f
+xcwwl15 WWL15 VSS cparasitic c=0.5f
 
 * columns, write driver on the periphery supply
 xcolumn0 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 PCH_B SAE DGATE_N D0 Q0 VDDA VDDP VDDP VSS VSS sram_column

@@ -28,10 +28,4 @@ xprecharge PCH_B SO RBL VDDP VSS rbl_precharge
 xsense RBL SAE SO Q VDDP VSS rbl_sense
 xdriver D DGATE_N WBL VDDP VDDW VSSW VSS wbl_driver
 
-* bitline wires
-* Each line runs about 52 um (16 cells at 2.6 um and the way down to the periphery).
-* 13 fF brings RBL to about 25 fF with the junctions that the models add.
-xwire_rbl RBL VSS cparasitic c=13f
-xwire_wbl WBL VSS cparasitic c=13f
-
 .ends sram_column

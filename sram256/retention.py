@@ -9,7 +9,7 @@ def retention_errors(waves, words, supply):
     errors = 0
     for row, word in words.items():
         for bit in range(timing.BITS):
-            q = column(waves, f"v(xdut.xcolumn{bit}.xcell{row}.q)")[-1]
+            q = column(waves, f"v(xdut.xcolumn{bit}.xcell{row}_q)")[-1]
             errors += logic(q, supply) != (word >> bit & 1)
     return errors
 

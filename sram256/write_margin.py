@@ -17,11 +17,11 @@ from sram256.waveform import WaveformError, check_time, crossings
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "benches" / "write_margin.cir"
 
-# cell under test and its probes
+# cell under test and its probes, as the extracted column names them
 CELL = "xcolumn.xcell15"
 WORDLINE = "v(wwl15)"
-NODE_Q = f"v({CELL}.q)"
-NODE_QB = f"v({CELL}.qb)"
+NODE_Q = f"v({CELL}_q)"
+NODE_QB = f"v({CELL}_qb)"
 PROBES = (WORDLINE, NODE_Q, NODE_QB)
 
 # trial sources by Trial field, and the supplies behind their resistors
@@ -230,7 +230,7 @@ class Bench:
             f".include {self.netlist}",
             f".include {CIRCUIT}",
             f".param vddw={self.vddp:.6f} vssw=0 wwl_high={self.vdd:.6f} data={data}",
-            f".ic v({CELL}.q)={q:.6f} v({CELL}.qb)={qb:.6f}",
+            f".ic v({CELL}_q)={q:.6f} v({CELL}_qb)={qb:.6f}",
         ]
         if probes:
             lines.append(f".save {' '.join(PROBES)} {' '.join(SUPPLIES.values())}")
@@ -325,20 +325,25 @@ def _nominal_flip_time(bench, trial):
         return error
 
 
-def measure(bench):
-    """Yield (name, value) for every figure, or (name, error) where the cell gives none."""
+def measure(bench, wordline_only=False):
+    """Yield (name, value) for every figure, or (name, error) where the cell gives none.
+
+    With wordline_only, only the WWL search runs, for corners where the WBL
+    margins are not asked for.
+    """
     vdd, vddp = bench.vdd, bench.vddp
     write_1 = Trial(1, vddp, 0.0, vdd)
     write_0 = Trial(0, vddp, 0.0, vdd)
     first, finest = MARGIN_FIRST_STEP * vddp, MARGIN_FINEST * vddp
 
     # write 1, WBL high level, down from VDDP
-    try:
-        level = _threshold(bench, lambda v: Trial(1, v, 0.0, vdd), vddp, 0.0, first, finest)
-        yield "write1_margin_mv", (vdd - level) * 1e3
-    except BisectError as error:
-        yield "write1_margin_mv", error
-    yield "t_write1_flip_ns", _nominal_flip_time(bench, write_1)
+    if not wordline_only:
+        try:
+            level = _threshold(bench, lambda v: Trial(1, v, 0.0, vdd), vddp, 0.0, first, finest)
+            yield "write1_margin_mv", (vdd - level) * 1e3
+        except BisectError as error:
+            yield "write1_margin_mv", error
+        yield "t_write1_flip_ns", _nominal_flip_time(bench, write_1)
 
     # write 1, WWL high level
     # A cell that fails at VDDA is searched up into a boosted wordline, so that
@@ -351,6 +356,9 @@ def measure(bench):
     except BisectError as error:
         yield "write1_wordline_margin_mv", error
 
+    if wordline_only:
+        return
+
     # write 0, WBL low level, up from 0 V
     try:
         level = _threshold(bench, lambda v: Trial(0, vddp, v, vdd), 0.0, vddp, first, finest)
@@ -362,7 +370,8 @@ def measure(bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sram256.write_margin")
-    parser.parse_args(argv)
+    parser.add_argument("--wordline-only", action="store_true", help="run the WWL search alone")
+    options = parser.parse_args(argv)
 
     try:
         environment = {key: os.environ[f"SIGNOFF_{key}"]
@@ -385,7 +394,7 @@ def main(argv=None):
         session.command("optran 1 1 1 1n 100n 0")
         bench = Bench(session, environment["DIR"], environment["HEADER"], environment["NETLIST"],
                       vdd, vddp)
-        for name, value in measure(bench):
+        for name, value in measure(bench, options.wordline_only):
             if isinstance(value, Exception):
                 problems.append(f"no {name}: {value}")
             else:
@@ -395,9 +404,11 @@ def main(argv=None):
         failed = True
 
     cpu = resource.getrusage(resource.RUSAGE_SELF)
+    resolution = f"{WORDLINE_FINEST * 1e3:.1f} mV or finer on WWL"
+    if not options.wordline_only:
+        resolution = f"{MARGIN_FINEST * vddp * 1e3:.1f} mV on WBL and {resolution}"
     print(f"write_margin: {bench.count if bench else 0} trials, {cpu.ru_utime + cpu.ru_stime:.1f} s CPU, "
-          f"resolution {MARGIN_FINEST * vddp * 1e3:.1f} mV on WBL and "
-          f"{WORDLINE_FINEST * 1e3:.1f} mV or finer on WWL", file=sys.stderr)
+          f"resolution {resolution}", file=sys.stderr)
     # A figure that the cell gives no value for is left out, which fails its row.
     for problem in problems:
         print(f"write_margin: {problem}", file=sys.stderr)

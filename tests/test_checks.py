@@ -171,10 +171,10 @@ def test_retention_counts_flipped_cells():
     waves = {}
     for row, word in words.items():
         for bit in range(16):
-            waves[f"v(xdut.xcolumn{bit}.xcell{row}.q)"] = np.array([0.0, VDD * (word >> bit & 1)])
+            waves[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = np.array([0.0, VDD * (word >> bit & 1)])
     assert retention.retention_errors(waves, words, VDD) == 0
-    waves["v(xdut.xcolumn2.xcell1.q)"][-1] = VDD
-    waves["v(xdut.xcolumn3.xcell1.q)"][-1] = VDD / 2
+    waves["v(xdut.xcolumn2.xcell1_q)"][-1] = VDD
+    waves["v(xdut.xcolumn3.xcell1_q)"][-1] = VDD / 2
     assert retention.retention_errors(waves, words, VDD) == 2
 
 
