@@ -44,7 +44,7 @@ LAYOUTS := $(patsubst %,build/layout/%.gds,$(BLOCKS) sram_column)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	PDK=ihp-sg13g2 $(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@

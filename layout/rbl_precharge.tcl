@@ -1,21 +1,7 @@
 # rbl_precharge layout for IHP SG13G2, one column pitch wide
 
-set out build/layout
-file mkdir $out
-drc off
-snap internal
+source layout/common.tcl
 load rbl_precharge -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 set width 5.00
 set height 6.00
@@ -85,16 +71,4 @@ pin RBL metal2 3.70 5.70 3.90 6.00
 pin VDD metal1 0 4.30 0.30 4.70
 pin VSS metal1 0 0.35 0.30 0.75
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule: [llength $boxes]"
-}
-
-cd $out
-gds write rbl_precharge.gds
-save rbl_precharge.mag
-quit -noprompt
+finish rbl_precharge

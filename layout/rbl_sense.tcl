@@ -2,22 +2,8 @@
 # Run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rbl_sense.tcl
 
-set out build/layout
-file mkdir $out
-drc off
-snap internal
+source layout/common.tcl
 load rbl_sense -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 set width 5.00
 set height 5.82
@@ -192,17 +178,4 @@ pin Q metal2 4.40 0.40 4.60 0.60
 pin VDD metal1 0 3.23 0.30 3.53
 pin VSS metal1 0 0.30 0.30 0.60
 
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc: $errors"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule: [llength $boxes]"
-}
-
-cd $out
-gds write rbl_sense.gds
-save rbl_sense.mag
-quit -noprompt
+finish rbl_sense

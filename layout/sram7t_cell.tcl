@@ -2,22 +2,8 @@
 # Run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sram7t_cell.tcl
 
-set out build/layout
-file mkdir $out
-drc off
-snap internal
+source layout/common.tcl
 load sram7t_cell -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 set width 5.00
 set height 6.30
@@ -126,17 +112,4 @@ pin RBL metal2 3.70 5.00 3.90 5.20
 pin VDD metal1 0 5.77 0.30 6.30
 pin VSS metal1 0 0 0.30 0.30
 
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc: $errors"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule: [llength $boxes]"
-}
-
-cd $out
-gds write sram7t_cell.gds
-save sram7t_cell.mag
-quit -noprompt
+finish sram7t_cell

@@ -2,33 +2,13 @@
 # write driver, the sense stage and the precharge
 # Needs build/layout/{sram7t_cell,wbl_driver,rbl_sense,rbl_precharge}.mag
 
-set out build/layout
-file mkdir $out
-drc off
-snap internal
+source layout/common.tcl
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 addpath $out
-# a saved column from an earlier run would be loaded and placed over
+# a column saved by an earlier run would be loaded, and every block placed twice
 file delete -force $out/sram_column.mag
 load sram_column -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc note {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
 
 proc place {cell y {orientation 0}} {
     select clear
@@ -136,16 +116,4 @@ for {set row 0} {$row < $rows} {incr row} {
     note xcell${row}_qb metal1 2.58 $y1 2.74 $y2
 }
 
-select top cell
-drc on
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule: [llength $boxes]"
-}
-
-cd $out
-gds write sram_column.gds
-save sram_column.mag
-quit -noprompt
+finish sram_column

@@ -2,27 +2,13 @@
 # Run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/wbl_driver.tcl
 
-set out build/layout
-file mkdir $out
-drc off
-snap internal
+source layout/common.tcl
 
 # The latch is the kit's own cell. Reading it read-only keeps its GDS as the
 # kit drew it, and gds write copies it from the kit file.
 gds readonly true
 gds read $PDKPATH/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 load wbl_driver -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
 
 set width 5.00
 set height 13.60
@@ -149,15 +135,7 @@ pin VDDW metal1 0 12.08 0.30 12.38
 pin VSSW metal1 0 10.39 0.30 10.69
 pin VSS metal1 0 0.30 0.30 0.60
 
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "magic drc: $errors"
-foreach {rule boxes} [drc listall why] {
-    puts "  $rule: [llength $boxes]"
-}
+report_drc
 
 cd $out
 gds write wbl_driver.gds

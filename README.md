@@ -84,7 +84,8 @@ in `signoff/pending`, which CI prints.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice with its shared library libngspice (the write_margin bench runs it
-inside Python), xschem, Python 3 with numpy and pytest, and `signoff`, the
+inside Python), xschem, Magic, Python 3 with numpy, pytest and the klayout
+module, and `signoff`, the
 sign-off command that judges every figure against the specification. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
@@ -94,8 +95,9 @@ march of the function bench, about 25 minutes):
 
     make sim-typical
 
-Run the tests (unit tests of the measurements, then `signoff run` on every
-configuration in `signoff/`, then the open items):
+Run the tests (unit tests of the measurements, the layout and its rule
+script, then `signoff run` on every configuration in `signoff/`, then the open
+items):
 
     make test
 
@@ -131,18 +133,91 @@ from `signoff sim` of the standby bench, the second from the same deck with
 its input sources at 0 V, run by hand, both on the schematic). SLEEP itself must stay
 high until VDDP is back and two cycles have run.
 
+## Layout
+
+One column (sram_column) is drawn in Magic Tcl, one script a block in
+layout/, and `make layout` writes each block and the column into build/layout.
+The 16 cells stand in mirrored pairs, so that neighbours share either the VDDA
+rail and n-well or the VSS rail and substrate tie row, above the precharge, the
+sense stage and the write driver. The column is 5.00 um wide and 126.37 um
+tall, 631.85 um2 (the `sram_column.area_um2` figure of `signoff run
+signoff/column.toml`).
+
+| Block | Height | Contents |
+|---|---|---|
+| sram7t_cell, 16 times | 6.30 um | the cell, with its tie row under the VSS rail and its n-well tie under the VDDA rail |
+| rbl_precharge | 6.00 um | precharge device and the long-gate keeper, in a VDDP n-well |
+| rbl_sense | 5.82 um | skewed inverter, SAE inverter and the clocked-CMOS output latch |
+| wbl_driver | 13.60 um | the kit latch sg13g2_dllrq_1, placed from the kit's own layout and turned by 90 degrees, and the WBL driver in an n-well of its own on VDDW |
+
+The write driver is taller than the others because its VDDW n-well must stay
+1.8 um from the VDDP n-well of the latch, and the 5.00 um pitch leaves no room
+beside the turned latch. Signals that run along the column use Metal2 at fixed
+tracks (WBL, D, SO, RBL and Q), those that run across the 16 columns use
+Metal3 (the wordlines, PCH_B, SAE and DGATE_N), and three Metal4 straps carry
+VSS, VDDP and VDDA down the column, with a via stack on every rail.
+
+| Net | Layer | x in the column (um) |
+|---|---|---|
+| WBL | Metal2 | 0.25 to 0.45 |
+| D | Metal2 | 1.00 to 1.20 |
+| VSS | Metal4 | 1.50 to 2.00 |
+| SO | Metal2 | 2.40 to 2.60 |
+| VDDP (periphery), VDDA (array) | Metal4 | 3.00 to 3.50 |
+| RBL | Metal2 | 3.70 to 3.90 |
+| Q | Metal2 | 4.40 to 4.60 |
+
+![The foot of the column: write driver, sense stage, precharge and the first cells](doc/sram_column_foot.png)
+
+Each block and the column have zero errors in the kit's KLayout DRC deck and
+match their schematics in LVS. The column's extracted netlist holds 649
+capacitors. From it, RBL carries 14.3 fF of wiring, WBL 20.4 fF and one WWL
+1.2 fF in each column, against the 13 fF that the schematic assumed for each
+bitline. Every bench that holds the column simulates this netlist, 16 times
+over in the macro, with the decoder and control still as schematics in front.
+The wire loads that stay in spice/gen_sram256.py are estimated again from the
+drawn pitch: the phase and predecode lines run along 16 row drivers at the
+6.30 um row pitch (18 fF each), and only short stubs are left on the wordlines
+and column controls, whose runs across the columns are now extracted.
+
+The whole macro is estimated at about 0.013 mm2 from the column: 16 columns
+make an 80 um by 126 um core (10,110 um2), and the row drivers, predecoders
+and control, not drawn yet, are taken as a 20 um strip beside it.
+
+Our own script (sram256/layout_rules.py, `make layout-rules`) measures two
+rules of the kit again on the column: LU.b, that every part of an N+ area
+outside an n-well lies within 20 um of a substrate tie with a contact, and the
+spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The column has no
+violation of either, and its farthest N+ point is 4.15 um from a tie. The
+script is stricter than the kit's deck in two places, found on small test
+layouts: the deck reports no gap between two lines that are both wide, and it
+passes an N+ area when any part of it is within reach of a tie, even one
+without a contact. signoff can't run the script as a bench (see
+signoff/pending), so CI runs it through make and fails on any violation.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of
+the project, and the check named must then fail.
+
+| Fault | Patch | Slip | Caught by |
+|---|---|---|---|
+| fault_layout | precharge_via.patch | the via from the precharge and keeper drains to the RBL track is left out of layout/rbl_precharge.tcl | lvs of rbl_precharge and sram_column (signoff/column.toml) |
+| fault_circuit_2 | pullup_gate.patch | the gate label of the cell's PL pull-up reads Q in place of QB, so PL is diode-connected | hold_snm, 0 mV against 100 (signoff/sram256.toml) |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, one block a file |
 | spice/ | the column (hand-written) and the top level (typed out by `gen_sram256.py`) |
-| benches/ | ngspice testbenches; the macro benches are typed out by `gen_benches.py`; design studies that split a bench's supply current by block or device |
-| sram256/ | the measurements that the benches run (noise margin, searches, access time, bit and wordline errors) |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the drawn blocks and the column as Magic Tcl scripts, and the plot script for the layout figures |
+| benches/ | ngspice testbenches; the macro benches are typed out by `gen_benches.py`; design studies that split a bench's supply current by block or device, run on the schematic |
+| sram256/ | the measurements that the benches run (noise margin, searches, access time, bit and wordline errors) and the layout rule script |
+| signoff/ | the sign-off configurations of the macro and of the drawn column, the locked limits and the list of open items |
 | study/ | the corner crossings, a configuration run outside CI by `make crossings` |
-| doc/ | design review, design failures |
-| tests/ | unit tests of the measurements |
+| doc/ | design review, design failures, layout plots (made by `make layout-plots`) |
+| tests/ | unit tests of the measurements and of the rule script, and the planted faults |
 
 ## CI time
 
