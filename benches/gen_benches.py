@@ -121,13 +121,12 @@ def transient(step, stop, file_name):
 def function_deck():
     cycles = timing.march()
     control = transient("1n", stop_ns(cycles), "function.txt")
-    # A march of 67 cycles on about 3,000 devices. Every node holds less than the
-    # default chgtol of 1e-14 C, so the step control worked to a few electrons;
-    # 3e-14 halves the timepoints. 1e-13 and the default both stop with a
-    # timestep too small at VDDA at one corner or another, so 3e-14 is the setting
-    # that was run through the whole march at all five corners.
+    # A march of 67 cycles on about 3,000 devices, where the step control stops
+    # with a timestep too small at VDDA unless the charge tolerance is set
+    # (see the design failures). With the extracted columns 3e-14 stops at both -40 C
+    # corners, and 1.5e-14 is the setting that ran the whole march at all five.
     return deck("* function: checkerboard and inverse in march order", cycles, {}, control,
-                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS, ".options chgtol=3e-14"])
+                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS, ".options chgtol=1.5e-14"])
 
 
 ACCESS_CYCLES = timing.access_cycles()

@@ -49,8 +49,11 @@ xcontrol clk ce we a0 a1 a2 a3 al0 al1 al2 al3 rph_b wph_b pch_b sae dgate_n vdd
 xpredecode_low al0 al1 pa0 pa1 pa2 pa3 vddp 0 predecoder
 xpredecode_high al2 al3 pb0 pb1 pb2 pb3 vddp 0 predecoder
 xrow15 pa3 pb3 rph_b wph_b sleep rwl15 wwl15 vddp vdda_row 0 row_driver
-xwwl_wire wwl15 0 cparasitic c=10f
-xrwl_wire rwl15 0 cparasitic c=10f
+
+* the wordline wire across the other 15 columns (1.17 fF on WWL and 0.91 fF
+* on RWL in each extracted column) and its stub from the row driver
+xwwl_wire wwl15 0 cparasitic c=18f
+xrwl_wire rwl15 0 cparasitic c=14f
 
 * column, with the wordlines of rows 0 to 14 tied low
 xcolumn

@@ -290,3 +290,57 @@ earlier run saved into build/layout, so a second ``make layout`` placed every
 block a second time over the first and Magic refused it ("Can't place a cell
 on an exact copy of itself"). The script now deletes the saved column before
 it starts. The leaf scripts only paint, which gives the same cell on every run.
+
+Function bench stops at -40 C on the extracted columns
+------------------------------------------------------
+
+With the 16 columns extracted, the function deck at chgtol 3e-14 stopped with a
+timestep too small at VDDA at ss (452.6 ns into the march) and sf (71.7 ns),
+both at -40 C, and ran through at tt, ff and fs. Both stops fell inside the
+high phase of a write cycle. The settings below were tried on copies of the
+CI run's folders (plain ngspice, the same extracted netlist):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, on top of chgtol 3e-14 unless stated
+     - ss
+     - sf
+   * - none (the CI run)
+     - stops at 452.6 ns
+     - stops at 71.7 ns
+   * - itl4 100, gmin 1e-11, newtrunc or cshunt 1e-17
+     - not run
+     - stops at 71.1 to 71.7 ns
+   * - largest step 0.3 ns
+     - stops at 62.8 ns
+     - runs to 120 ns (short run)
+   * - reltol 1e-3 with the 0.3 ns step
+     - stops at 102.7 ns
+     - stops at 65.7 ns
+   * - rshunt 1e10 ohm
+     - stops at 13.2 ns
+     - runs to 100 ns (short run)
+   * - trapezoidal method
+     - stops at 152.7 ns
+     - runs to 100 ns (short run)
+   * - VDDA source resistance 0.1 ohm
+     - stops at 13.2 ns
+     - not run
+   * - coupling capacitors of the columns removed (a diagnosis only)
+     - stops at 6.3 ns
+     - not run
+   * - chgtol 2e-14
+     - stops at 13.8 ns
+     - not run
+   * - chgtol 1.5e-14
+     - whole march, no error
+     - whole march, no error
+
+Removing the coupling capacitors made it worse, so the stop comes from the
+transistors with their drawn junctions at -40 C, not from the wiring. The
+stops move with any change of the step sequence, which is why a short run
+that passes proves little. The function deck now sets chgtol to 1.5e-14. That
+ran the whole march at all five corners with no bit or wordline error, at 192
+to 194 timepoints a cycle at the cold corners against 145 before, and about
+the same CPU time as before at tt, ff and fs.
