@@ -29,8 +29,12 @@ test: unit layout-rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every ngspice run here takes 10 to 20 % more CPU time when all cores are
+# busy (memory bandwidth), so at most 6 run at once.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending || status=1; exit $$status
 
 # the whole macro at typical: the function bench's march

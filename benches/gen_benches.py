@@ -120,13 +120,25 @@ def transient(step, stop, file_name):
 
 def function_deck():
     cycles = timing.march()
-    control = transient("1n", stop_ns(cycles), "function.txt")
+    march = transient("1n", stop_ns(cycles), "function.txt")
+
     # A march of 67 cycles on about 3,000 devices, where the step control stops
-    # with a timestep too small at VDDA unless the charge tolerance is set
-    # (see the design failures). With the extracted columns 3e-14 stops at both -40 C
-    # corners, and 1.5e-14 is the setting that ran the whole march at all five.
+    # with a timestep too small at VDDA unless the charge tolerance is set (see
+    # the design failures). With the extracted columns 3e-14 stops at both -40 C
+    # corners, where 1.5e-14 runs the whole march, and the warm corners keep
+    # 3e-14, which saves a fifth of their timepoints.
+    def control(nodes):
+        return [
+            "if $temp < 0",
+            "  option chgtol=1.5e-14",
+            "else",
+            "  option chgtol=3e-14",
+            "end",
+            *march(nodes),
+        ]
+
     return deck("* function: checkerboard and inverse in march order", cycles, {}, control,
-                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS, ".options chgtol=1.5e-14"])
+                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS])
 
 
 ACCESS_CYCLES = timing.access_cycles()

@@ -340,7 +340,9 @@ CI run's folders (plain ngspice, the same extracted netlist):
 Removing the coupling capacitors made it worse, so the stop comes from the
 transistors with their drawn junctions at -40 C, not from the wiring. The
 stops move with any change of the step sequence, which is why a short run
-that passes proves little. The function deck now sets chgtol to 1.5e-14. That
-ran the whole march at all five corners with no bit or wordline error, at 192
-to 194 timepoints a cycle at the cold corners against 145 before, and about
-the same CPU time as before at tt, ff and fs.
+that passes proves little. Set to 1.5e-14, chgtol ran the whole march at all five
+corners with no bit or wordline error, at 192 to 194 timepoints a cycle at the
+cold corners and 175 to 187 at the warm ones, against 145 before. The function
+deck now picks chgtol by the corner's temperature in its control block: 1.5e-14
+below 0 C, and 3e-14 above, where the CI run of the extracted columns went
+through at all three warm corners.
