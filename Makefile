@@ -29,8 +29,8 @@ test: unit layout-rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every ngspice run here takes 10 to 20 % more CPU time when all cores are
-# busy (memory bandwidth), so at most 6 run at once.
+# An ngspice run takes more CPU time when every core is busy, so at most 6
+# run at once.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 signoff: netlists layout

@@ -327,10 +327,12 @@ right. The findings below were fixed in the design.
        four faults still to come.
      - serious
      - write_margin runs one ngspice process a sample, the function deck
-       sets its charge tolerance to 3e-14 (design failures), and the keeper's
+       sets its charge tolerance (design failures), and the keeper's
        mismatch samples run on a one-cycle bench rather than the 64-cycle
-       column bench.
-     - the README's CI time section (178 CPU minutes in the clean-clone run).
+       column bench. With the column drawn, the sf half of the wordline
+       margin runs the WWL search alone, and at most 6 runs go at once.
+     - the README's CI time section: 178 CPU minutes on the schematic, and
+       189 with the extracted columns, above the aim of 180.
    * - DR20
      - The wordline-margin bisection resolved 10.8 mV against a row whose
        minimum is 10 mV, so a cell at 12 mV and one at 2 mV read the same.

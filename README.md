@@ -36,49 +36,50 @@ writing a 1 through the NMOS port is what sets its sizes.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 24 December
-2026 at commit 2666fce (`signoff run`), simulated on the schematic: the xschem
-netlists of the leaf cells, the hand-written and generated SPICE above them,
-and the kit's wire-load capacitors. No block is drawn yet, so no figure comes
-from an extracted layout, and the model is not built. The rows that the
-specification puts on the extracted column (read_access, write1_margin,
-write0_margin) name the cell sram_column and pass on its schematic until it is
-drawn. Rows with samples take 30 mismatch samples with fixed seeds, and give
-the worst unless the limit says otherwise.
+Every figure below comes from the clean-clone run of `.ci/run` on 25 December
+2026 at commit f8aa43f (`signoff run` on signoff/sram256.toml and
+signoff/column.toml). The column is drawn, and every bench that holds it
+simulates its extracted netlist (Magic, capacitance only), 16 times over in
+the macro benches. The control, predecoders and row drivers are still xschem
+schematics with the kit's wire-load capacitors, and so are the cell and the
+control in their own block benches. signoff's table calls a run "on the
+schematic" as soon as any block in it is a schematic, so it says that of every
+macro row. The model is not built. Rows with samples take 30 mismatch samples
+with fixed seeds, and give the worst unless the limit says otherwise.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt | function |
-| function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function |
-| wordline_errors | 0 lines | 0 lines at each corner | tt, ss, ff, sf, fs | function |
-| read_access | at most 5 ns | 1.145 ns (-40 C), 1.101 ns (105 C) | ss, 1.08 V | read_access |
-| write1_margin | at least 50 mV | 338 mV | ss, -40 C | write_margin |
-| write0_margin | at least 200 mV | 262 mV | ss, -40 C | write_margin |
-| write1_wordline_margin | mean less 3 sigma at least 10 mV | 19.8 mV (ss), 70.3 mV (sf) | ss and sf, -40 C | write_margin |
-| hold_snm | at least 100 mV | 193 mV (ff), 231 mV (fs), 316 mV (tt), 380 mV (sf), 415 mV (ss) | every corner at 1.08 V | hold_snm |
-| standby_leakage | at most 250 nA | 126 nA | tt | standby |
-| standby_leakage_hot (stretch) | at most 1000 nA | 4321 nA, missed | ff, 1.32 V, 105 C | standby |
-| retention_errors | 0 cells | 0 cells at each corner | tt, ss, ff, sf, fs | standby |
-| read_energy | at most 2 pJ | 1.637 pJ | tt | read_energy |
-| read_energy_word_errors | 0 bits | 0 bits | tt | read_energy |
-| keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column |
-| keeper_hold_mismatch | at least 100 mV | 431 mV | ff and fs, 105 C | keeper |
+| Row | Limit | Figure | Corner | Bench | Column |
+|---|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt | function | extracted |
+| function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function | extracted |
+| wordline_errors | 0 lines | 0 lines at each corner | tt, ss, ff, sf, fs | function | extracted |
+| column_function (column alone) | 0 bits | 0 bits at each corner | tt, ss, ff | column | extracted |
+| read_access | at most 5 ns | 1.217 ns (-40 C), 1.178 ns (105 C) | ss, 1.08 V | read_access | extracted |
+| write1_margin | at least 50 mV | 244.7 mV | ss, -40 C | write_margin | extracted |
+| write0_margin | at least 200 mV | 261.6 mV | ss, -40 C | write_margin | extracted |
+| write1_wordline_margin | mean less 3 sigma at least 10 mV | 10.26 mV (ss), 62.5 mV (sf) | ss and sf, -40 C | write_margin, wordline_margin | extracted |
+| hold_snm | at least 100 mV | 193 mV (ff) | every corner at 1.08 V | hold_snm | schematic cell |
+| standby_leakage | at most 250 nA | 135 nA | tt | standby | extracted |
+| standby_leakage_hot (stretch) | at most 1000 nA | 4314 nA, missed | ff, 1.32 V, 105 C | standby | extracted |
+| retention_errors | 0 cells | 0 cells at each corner | tt, ss, ff, sf, fs | standby | extracted |
+| read_energy | at most 2 pJ | 1.745 pJ | tt | read_energy | extracted |
+| read_energy_word_errors | 0 bits | 0 bits | tt | read_energy | extracted |
+| keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column | extracted |
+| keeper_hold_mismatch | at least 100 mV | 437 mV | ff and fs, 105 C | keeper | extracted |
+| sram_column area | reported | 631.85 um2 | | drawn column | |
 
-The wordline search now resolves 2 mV (it resolved 10.8 mV before), which is
-most of the rise of the ss figure from 12.8 mV. The worst write-1 margin at ss
-fell from 388 to 338 mV (sample 14) in the same change, which also moved the
-control's timing and the search, and the two causes were not separated. The
-Q=0 lobe sets the hold margin at fs and ff, 105 C. The block benches hold the
-timing of the control at every corner: the data latches, the last input
-latches to close, close 0.195 ns after CLK rises at ss (against the 0.3 ns hold
-time), and the wordlines are below 10 % at least 0.31 ns before precharge
-starts (ff).
+The extracted column costs some of the margins that the schematic had. The
+worst write-1 margin fell from 338 to 245 mV and read energy rose from 1.64 to
+1.75 pJ. The extraction brings the drawn junctions and the bitline wiring
+(20 fF on WBL against the 13 fF assumed), and the two were not separated. The wordline margin at
+ss is the tightest row: 10.26 mV against 10 mV, after the wordline load in the
+write_margin bench was estimated again from the drawn pitch (18 fF of wire in
+place of 10 fF, 10.3 mV against 11.1 mV before). The block benches hold the
+control's timing at every corner: the data latches close 0.204 ns after CLK
+rises at ss (against the 0.3 ns hold time), and the wordlines are below 10 %
+at least 0.28 ns before precharge starts (ff).
 
-Every binding row on the schematic is met. Read energy came down from 2.53 pJ
-with the output latch, row driver and control changes described in the design
-failures, and what is left is mostly the full swing of the 16 RBLs. The stretch
-leakage at ff stays missed. Rows not met, and parts not built yet, are listed
-in `signoff/pending`, which CI prints.
+Every binding row is met. The stretch leakage at ff stays missed. Rows not met,
+and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -91,7 +92,7 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, about 25 minutes):
+march of the function bench, about 20 minutes):
 
     make sim-typical
 
@@ -221,28 +222,36 @@ the project, and the check named must then fail.
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 2666fce, with an empty HOME and
-CI=true, ended with exit 0 and SIGNOFF OPEN in 22.8 minutes of wall time on
-8 cores. It took 178 CPU minutes (user 10643 s, system 38 s, from
-/usr/bin/time), against an aim of 180, so a 2-core machine needs about 90
-minutes. Each bench's share below is the sum of its runs' times in that run
-(one ngspice process a run).
+The clean-clone run of `.ci/run` at commit f8aa43f, with an empty HOME and
+CI=true, ended with exit 0 and SIGNOFF OPEN for both configurations in 32.4
+minutes of wall time on 8 cores. It took 189 CPU minutes (user 11299 s,
+system 57 s, from /usr/bin/time), under the 200 that CI allows but above the
+aim of 180, so a 2-core machine needs about 95 minutes. Each bench's share
+below is the sum of its runs' times in that run (one ngspice process a run,
+from the times of each run folder's files).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 94.6 |
-| write_margin | 60 | 47.3 |
-| standby | 5 | 14.9 |
-| read_access | 2 | 5.4 |
-| control | 5 | 5.1 |
-| column | 5 | 3.6 |
-| keeper | 60 | 3.3 |
-| read_energy | 1 | 2.6 |
-| hold_snm | 150 | 1.5 |
+| function | 5 | 110.2 |
+| write_margin | 30 | 24.8 |
+| standby | 5 | 15.0 |
+| wordline_margin | 30 | 10.4 |
+| control | 5 | 7.1 |
+| read_access | 2 | 5.1 |
+| column (both configurations) | 8 | 6.3 |
+| keeper | 60 | 3.4 |
+| read_energy | 1 | 3.0 |
+| hold_snm | 150 | 1.3 |
 
-The function bench runs at 142 to 152 timepoints a cycle, against 244 to 276
-before its charge tolerance was set (see the design failures), and write_margin
-runs about 22 transients a sample in one ngspice process. Each bench's time
-limit in `signoff/sram256.toml` is about twice its longest run on a loaded
-machine: 60 minutes for function, 10 for standby and 5 for write_margin. The
-other benches take under 3 minutes and keep the default of 30.
+The function bench is the cost of the extracted columns. At the two -40 C
+corners it needs a charge tolerance of 1.5e-14 to run through (see the design
+failures) and takes 192 to 194 timepoints a cycle and about 25 minutes; the
+warm corners run at 3e-14 with 135 to 145 timepoints a cycle and about 20
+minutes. The sf half of the wordline margin runs the WWL search alone (8
+transients a sample in place of 22). An ngspice run takes more CPU time when every
+core is busy (the function run at tt took 1302 s with 8 runs at once against
+1099 s beside a few others), so `make signoff` runs at most 6 at once. Each
+bench's time limit in `signoff/sram256.toml` is about twice its longest run on
+a loaded machine: 60 minutes for function, 10 for standby and 5 for the two
+margin benches. The other benches take under 3 minutes and keep the default of
+30.
