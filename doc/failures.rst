@@ -330,9 +330,24 @@ CI run's folders (plain ngspice, the same extracted netlist):
    * - coupling capacitors of the columns removed (a diagnosis only)
      - stops at 6.3 ns
      - not run
+   * - vntol 1e-5 and abstol 1e-10
+     - not run
+     - stops at 101.7 ns
+   * - reltol 5e-5
+     - stops at 13.2 ns
+     - not run
+   * - chgtol 5e-14
+     - not run
+     - stops at 31.5 ns
    * - chgtol 2e-14
      - stops at 13.8 ns
      - not run
+   * - chgtol 1.5e-14 with reltol 1e-3
+     - stops at 13.2 ns
+     - not run
+   * - chgtol 1e-14 (the default)
+     - not run
+     - runs to 120 ns (short run), with 1.6 times the timepoints a ns of 3e-14
    * - chgtol 1.5e-14
      - whole march, no error
      - whole march, no error

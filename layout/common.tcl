@@ -1,9 +1,19 @@
-# Drawing helpers of the layout scripts, in um, run from the repository root
+# Drawing helpers of the layout scripts, in um. Each script runs from the
+# repository root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/CELL.tcl
 
 set out build/layout
 file mkdir $out
 drc off
 snap internal
+
+# The kit's standard cells, read-only so that gds write copies them from the
+# kit file as drawn
+proc read_kit_cells {} {
+    global env
+    gds readonly true
+    gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+}
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -1,6 +1,4 @@
 # rbl_sense layout for IHP SG13G2
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rbl_sense.tcl
 
 source layout/common.tcl
 load rbl_sense -force

@@ -1,6 +1,4 @@
 # sram7t_cell layout for IHP SG13G2
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sram7t_cell.tcl
 
 source layout/common.tcl
 load sram7t_cell -force

@@ -3,8 +3,7 @@
 # Needs build/layout/{sram7t_cell,wbl_driver,rbl_sense,rbl_precharge}.mag
 
 source layout/common.tcl
-gds readonly true
-gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+read_kit_cells
 addpath $out
 # a column saved by an earlier run would be loaded, and every block placed twice
 file delete -force $out/sram_column.mag

@@ -1,13 +1,8 @@
 # wbl_driver layout for IHP SG13G2
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/wbl_driver.tcl
 
 source layout/common.tcl
 
-# The latch is the kit's own cell. Reading it read-only keeps its GDS as the
-# kit drew it, and gds write copies it from the kit file.
-gds readonly true
-gds read $PDKPATH/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+read_kit_cells
 load wbl_driver -force
 
 set width 5.00

@@ -76,7 +76,7 @@ write_margin bench was estimated again from the drawn pitch (18 fF of wire in
 place of 10 fF, 10.3 mV against 11.1 mV before). The block benches hold the
 control's timing at every corner: the data latches close 0.204 ns after CLK
 rises at ss (against the 0.3 ns hold time), and the wordlines are below 10 %
-at least 0.28 ns before precharge starts (ff).
+at least 0.28 ns before precharge starts (sf).
 
 Every binding row is met. The stretch leakage at ff stays missed. Rows not met,
 and parts not built yet, are listed in `signoff/pending`, which CI prints.
@@ -249,8 +249,10 @@ failures) and takes 192 to 194 timepoints a cycle and about 25 minutes; the
 warm corners run at 3e-14 with 135 to 145 timepoints a cycle and about 20
 minutes. The sf half of the wordline margin runs the WWL search alone (8
 transients a sample in place of 22). An ngspice run takes more CPU time when every
-core is busy (the function run at tt took 1302 s with 8 runs at once against
-1099 s beside a few others), so `make signoff` runs at most 6 at once. Each
+core is busy: the function run at tt with the extracted columns took 1302 s
+in the CI run of db88b82, with 8 runs at once (from its file times), against
+1099 s of CPU beside a few others. So `make signoff` runs at most 6 at once,
+which lowers the measured CPU time without removing any work. Each
 bench's time limit in `signoff/sram256.toml` is about twice its longest run on
 a loaded machine: 60 minutes for function, 10 for standby and 5 for the two
 margin benches. The other benches take under 3 minutes and keep the default of
