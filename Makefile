@@ -29,9 +29,9 @@ test: unit layout-rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# An ngspice run takes more CPU time when every core is busy, so at most 6
-# run at once.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# An ngspice run of the whole macro takes about a tenth more CPU time with six
+# others beside it than alone, so at most 4 run at once.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \

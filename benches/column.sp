@@ -155,7 +155,7 @@ meas dc trip_found when v(trip_so)=$&half
 set trip = $&trip_found
 
 save v(q) v(xcolumn.so) v(xcolumn.rbl) v(xcolumn.wbl) v(pch_b) v(d) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
-tran 50p 645n
+tran 0.1n 645n
 
 let half = vsupply/2
 let high = 0.95*vsupply

@@ -153,7 +153,7 @@ xcwwl14 wwl14 0 cparasitic c=99f
 
 .control
 set num_threads=1
-tran 20p 94n
+tran 0.1n 94n
 
 * wordlines and data latch gate, one window per cycle from the first wake-up edge
 compose edges values 25n 35n 45n 55n 65n 75n 85n

@@ -145,7 +145,7 @@ ACCESS_CYCLES = timing.access_cycles()
 
 
 def read_access_deck():
-    control = transient("0.1n", stop_ns(ACCESS_CYCLES), "read_access.txt")
+    control = transient("0.25n", stop_ns(ACCESS_CYCLES), "read_access.txt")
     return deck("* read_access: row 15 after row 14 holding the opposite word", ACCESS_CYCLES,
                 checkerboard_words(), control, options=["", LONG_RUN_OPTIONS])
 
@@ -165,7 +165,7 @@ def read_energy_deck():
 
     def control(nodes):
         return [
-            f"tran 0.2n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n",
+            f"tran 0.5n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n",
             f"meas tran e_cycle integ v(power) from={start:.3f}n to={start + timing.PERIOD_NS:.3f}n",
             f"meas tran p_quiet avg v(power) from={quiet + 2:.3f}n to={quiet + timing.PERIOD_NS:.3f}n",
             f"let e_read_pj = (e_cycle - p_quiet*{timing.PERIOD_NS}e-9)*1e12",

@@ -345,7 +345,7 @@ rd15 d15_src d15 100
 
 .control
 set num_threads=1
-tran 0.1n 50.5n
+tran 0.25n 50.5n
 set wr_singlescale
 set wr_vecnames
 wrdata read_access.txt v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -346,7 +346,7 @@ bpower power 0 v=-(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp))
 
 .control
 set num_threads=1
-tran 0.2n 60.0n
+tran 0.5n 60.0n
 meas tran e_cycle integ v(power) from=30.000n to=40.000n
 meas tran p_quiet avg v(power) from=52.000n to=60.000n
 let e_read_pj = (e_cycle - p_quiet*10.0e-9)*1e12
