@@ -11,7 +11,8 @@ PYTHON_EXE ?= $(PYTHON)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit layout-rules layout-plots signoff sim-typical energy-split standby-split crossings layout clean
+.PHONY: all netlists test unit layout-rules layout-plots signoff sim-typical energy-split standby-split crossings layout clean \
+	model-parameters model-records standby-temperature datasheet-plots
 
 all: netlists
 
@@ -26,7 +27,8 @@ build/xschem/%.spice: xschem/%.sch
 # unit tests, then every sign-off configuration whole and the open items
 test: unit layout-rules signoff
 
-unit:
+# the block-run tests compare their copies of the cell with its netlist
+unit: netlists
 	$(PYTHON) -m pytest -q tests
 
 # An ngspice run of the whole macro takes about a tenth more CPU time with six
@@ -88,3 +90,28 @@ crossings: netlists
 
 clean:
 	rm -rf build
+
+# The model's typical parameters, which the logic benches read, and the records
+# that the model gives over supply, temperature and mismatch, both from the
+# model bench of a sign-off run (RUN names that run in what is written).
+MODEL_RUN ?= build/signoff/sram256/spec/model
+model-parameters:
+	@test -n "$(RUN)" || { echo "give RUN, the run that made $(MODEL_RUN)" >&2; exit 1; }
+	$(PYTHON) -m sram256.records --models $(MODEL_RUN) --run "$(RUN)" --parameters sram256/parameters/tt.json
+
+model-records:
+	@test -n "$(RUN)" || { echo "give RUN, the run that made $(MODEL_RUN)" >&2; exit 1; }
+	$(PYTHON) -m sram256.records --models $(MODEL_RUN) --run "$(RUN)"
+
+# standby current at tt and 1.2 V over temperature, for the datasheet
+standby-temperature: netlists layout
+	signoff sim signoff/sram256.toml standby --corner tt --at temp=-40,0,27,70,105 \
+		--out build/signoff/standby-temperature -j $(JOBS)
+
+# the datasheet's plots and its table by corner, from a sign-off run
+# (SIGNOFF_RUN, its spec folder) and the standby sweep above
+SIGNOFF_RUN ?= build/signoff/sram256/spec
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "give RUN, the run that made $(SIGNOFF_RUN)" >&2; exit 1; }
+	$(PYTHON) doc/plots.py --run $(SIGNOFF_RUN) --run-name "$(RUN)"
+
