@@ -361,3 +361,47 @@ cold corners and 175 to 187 at the warm ones, against 145 before. The function
 deck now picks chgtol by the corner's temperature in its control block: 1.5e-14
 below 0 C, and 3e-14 above, where the CI run of the extracted columns went
 through at all three warm corners.
+
+Looser tolerance on the function bench stops at the warm corners
+----------------------------------------------------------------
+
+To cut the function bench's CPU time, the deck was run with reltol 1e-3 in its
+control block at tt, ff and fs (copies of the CI run's folders of f8aa43f).
+ff and fs stopped with a timestep too small at VDDA, at 35.5 ns and 76.1 ns.
+The run at tt was stopped by hand once the other two had failed. The deck keeps
+the project's reltol of 1e-4. The time went instead from the block benches,
+whose largest step was finer than their measurements need (commit fb4fda4).
+
+Model read access 16 % short at ss
+----------------------------------
+
+The first fit added the RBL discharge at the stack's full current to the
+wordline delay taken at the RWL's 50 % point. That gave 0.625 ns at tt and
+1.020 ns at ss against 0.719 and 1.210 ns on the extracted column, 16 % short
+at ss. RWL rises in 0.29 ns (tt) to 0.42 ns (ss) from 10 % to 90 %, and the
+stack conducts only above about 0.72 V, so most of RBL's swing happens on the
+ramp at a rising current. The model now takes the RWL rise time from the
+same block run and integrates the stack current over the ramp. It agrees
+within 0.3 % to 5 % at the five corners.
+
+Model write-0 margin 90 mV above the transistors
+------------------------------------------------
+
+The first write-path block drove WBL from a bench source, and the model gave a
+write-0 margin of 367 mV at ss against 278 mV from the write_margin bench at
+nominal matching. In the bench the level is set by VSSW behind the column's
+WBL driver. At VSSW 0.30 V the cell's pull-up current through NW lifts WBL to
+0.46 V, and with MNW's source that high Q settles at 0.74 V, so the write
+fails. The block now holds the column's own WBL driver between the swept
+supply and the cell, and gives 260 mV at ss.
+
+Planted read-stack fault hidden by the wordline load
+----------------------------------------------------
+
+The first planted model fault drew MNR, the RWL-gated device, at 0.15 um. The
+model's stack current halved, but the 15 schematic cells that load RWL15 in the
+column benches also lost gate area, so RWL rose faster in both the model's
+block and the extracted column's read. The model then missed by 12.9 % at tt,
+inside the 15 % row. The fault now draws MNG, gated by QB and off the
+wordline, with the pull-up's 0.15 by 0.3 um size, and the model misses by 26 %
+(ss) and 31 % (tt).
