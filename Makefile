@@ -31,8 +31,9 @@ test: unit layout-rules signoff
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
-# An ngspice run of the whole macro takes about a tenth more CPU time with six
-# others beside it than alone, so at most 4 run at once.
+# An ngspice run of the whole macro took about a tenth more CPU time a
+# timepoint in a run of 6 at once than alone, so at most 4 run
+# at once.
 JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 signoff: netlists layout

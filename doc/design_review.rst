@@ -280,7 +280,9 @@ through it. Each held for the plan as it was written.
        bench times the data latches, the last to close, against it. The
        self-test controller's outputs must be constrained with it.
      - control bench, row input_hold at every corner; function bench; the
-       controller's row on the pending list.
+       flow script's constraint set_output_delay -min -0.3 on the
+       controller's outputs, rows bist_hold_slow and bist_hold_fast (CI run
+       of f226248: 0.46 and 0.20 ns).
 
 Review of the first cut
 -----------------------
@@ -330,9 +332,13 @@ right. The findings below were fixed in the design.
        sets its charge tolerance (design failures), and the keeper's
        mismatch samples run on a one-cycle bench rather than the 64-cycle
        column bench. With the column drawn, the sf half of the wordline
-       margin runs the WWL search alone, and at most 6 runs go at once.
-     - the README's CI time section: 178 CPU minutes on the schematic, and
-       189 with the extracted columns, above the aim of 180.
+       margin runs the WWL search alone. The block benches and the two short
+       macro benches step no finer than their measurements need, and at most
+       4 runs go at once.
+     - the README's CI time section: 178 CPU minutes on the schematic, 189
+       with the extracted columns, and 180 with the model, the self-test
+       controller and all four planted faults (CI run of f226248), of which
+       about 171 are the benches before the model.
    * - DR20
      - The wordline-margin bisection resolved 10.8 mV against a row whose
        minimum is 10 mV, so a cell at 12 mV and one at 2 mV read the same.

@@ -1,0 +1,401 @@
+sram256 datasheet
+=================
+
+sram256 is a 256-bit synchronous SRAM macro on IHP SG13G2 for the always-on
+domain of sensor-interface chips. It holds 16 words of 16 bits in a 16 by 16
+array of read-decoupled seven-transistor cells, and runs from 1.08 to 1.32 V
+over -40 to 105 C. The array and the write wordline drivers sit on the
+always-on supply VDDA. The periphery sits on VDDP, which can be switched off in
+standby while the cells keep their data.
+
+Each cell is a latch written through one NMOS device from the write bitline
+WBL. A two-transistor stack, gated by the cell's QB node and the read
+wordline, discharges a separate read bitline RBL, so a read never disturbs the
+latch. A skewed inverter senses RBL, and a clocked output latch drives Q.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Supply
+     - Function
+   * - CLK
+     - in
+     - VDDP
+     - low phase: input latches open, decode and WBL settle, RBL precharges; high phase: latches hold, one wordline opens
+   * - CE
+     - in
+     - VDDP
+     - chip enable; no wordline opens when it is low at the rising edge
+   * - WE
+     - in
+     - VDDP
+     - 1 writes D to word A, 0 reads word A to Q
+   * - A[3:0]
+     - in
+     - VDDP
+     - word address
+   * - D[15:0]
+     - in
+     - VDDP
+     - write data
+   * - Q[15:0]
+     - out
+     - VDDP
+     - read data, valid by the access time and held until the next read
+   * - SLEEP
+     - in
+     - VDDA
+     - 1 holds every WWL low, so VDDP can be switched off or ramped
+   * - VDDA
+     - supply
+     -
+     - array and WWL drivers, always on
+   * - VDDP
+     - supply
+     -
+     - periphery, at most 50 mV below VDDA, off in standby
+   * - VSS
+     - ground
+     -
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - VDDA
+     - 1.08 to 1.32 V
+   * - VDDP
+     - VDDA, or at most 50 mV below it; 0 V in standby
+   * - Temperature
+     - -40 to 105 C
+   * - Clock period
+     - 10 ns, the period of every bench
+
+Timing
+------
+
+The macro latches A, CE, WE and D while CLK is high and opens one wordline in
+that phase. A read puts the word on Q within the access time after the rising
+edge. Q then holds until the next read, so a read can be sampled at the next
+rising edge.
+
+.. code-block:: text
+
+              setup                hold 0.3 ns
+            |<------>|             |<->|
+   CLK  ____/‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾‾\_________
+   A, D ==X=====================X=========================
+   CE, WE   (stable from CLK falling to 0.3 ns after CLK rises)
+   Q    ===========================X=====================
+                                   |<--->|
+                                   access
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Note
+   * - Setup of A, CE, WE, D
+     - stable by the falling edge of CLK
+     - the input latches are transparent while CLK is low; every bench changes the inputs 9.7 ns before the edge, and no shorter setup was simulated
+   * - Hold of A, CE, WE, D
+     - 0.3 ns after CLK's rising 50 % crossing
+     - the data latches, the last to close, close 0.20 ns after the edge at ss (control bench)
+   * - Access, CLK to Q
+     - at most 5 ns (specification)
+     - 1.216 ns at ss, 1.08 V and -40 C, and 1.178 ns at 105 C, on the 16 extracted columns
+   * - Cycle
+     - 10 ns
+     - every bench runs at 10 ns
+
+Standby
+-------
+
+Standby is entered by holding CE low for one full cycle after the last write,
+then raising SLEEP and switching VDDP off. Wake-up raises VDDP, runs two clock
+cycles with CE low, then lowers SLEEP. While VDDP is off, CLK, CE, WE, A and D
+may sit at any steady level from 0 V to VDDA, because SLEEP holds every WWL
+low and RWL has no supply. The standby bench writes a word, parks the inputs at
+VDDA, switches VDDP off, and then wakes the macro with CE and WE high and
+inverted data during the VDDP ramp. No cell changed at any corner.
+
+.. image:: standby.png
+
+At tt, 1.2 V and 27 C the array draws 135 nA in standby against the
+specification's 250 nA (CI run, 16 extracted columns). The current grows with
+temperature, from 73 nA at -40 C to 880 nA at 105 C at tt and 1.2 V (the
+points on the plot, from `make standby-temperature`, run by signoff sim on the
+sources of commit fb4fda4, whose standby bench and column are those of the CI
+run). At ff, 1.32 V and 105 C it is 4.31 uA, which misses the 1 uA stretch
+figure. Most of it flows through the latches' own devices, the two pull-ups
+from VDDA and the two pull-downs to VSS (the split by device, on the
+schematic, is in the design failures).
+
+Results
+-------
+
+Every figure in this section comes from the clean-clone CI run of commit
+f226248 on 25 December 2026 (`signoff run` on signoff/sram256.toml, SIGNOFF
+PASS, and on signoff/column.toml), unless it names another run. The column is
+drawn, and every bench that holds it simulates its extracted netlist (Magic,
+capacitance only). The control, predecoders, row drivers and the cell in its
+own bench are xschem schematics with the kit's wire-load capacitors. Rows with
+samples take 30 mismatch samples with fixed seeds, and give the worst unless
+the limit says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Corner
+     - Source
+   * - function
+     - 0 bits
+     - 0 bits at every corner
+     - tt, ss, ff, fs, sf
+     - extracted columns
+   * - read_access
+     - at most 5 ns
+     - 1.216 ns (-40 C), 1.178 ns (105 C)
+     - ss, 1.08 V
+     - extracted columns
+   * - write1_margin
+     - at least 50 mV
+     - 244.7 mV, worst of 30
+     - ss, 1.08 V, -40 C
+     - extracted column
+   * - write0_margin
+     - at least 200 mV
+     - 261.6 mV, worst of 30
+     - ss, 1.08 V, -40 C
+     - extracted column
+   * - write1_wordline_margin
+     - mean less 3 sigma at least 10 mV
+     - 10.26 mV (ss), 62.5 mV (sf)
+     - ss and sf, -40 C
+     - extracted column
+   * - hold_snm
+     - at least 100 mV
+     - 193.3 mV, worst of 30 (ff)
+     - every corner, 1.08 V
+     - schematic cell
+   * - standby_leakage
+     - at most 250 nA
+     - 135 nA
+     - tt
+     - extracted columns
+   * - standby_leakage_hot (stretch)
+     - at most 1000 nA
+     - 4313 nA, missed
+     - ff, 1.32 V, 105 C
+     - extracted columns
+   * - read_energy
+     - at most 2 pJ
+     - 1.745 pJ
+     - tt
+     - extracted columns
+   * - model_agreement
+     - at most 15 %
+     - 0.3 to 5.0 % (worst at fs)
+     - every corner
+     - model against one extracted column
+   * - keeper_hold_mismatch
+     - at least 100 mV
+     - 437 mV, worst of 30
+     - ff and fs
+     - extracted column
+   * - input_hold
+     - at most 0.3 ns
+     - 0.204 ns
+     - ss
+     - schematic control
+
+By corner
+~~~~~~~~~
+
+Every row below is the worst over the run's samples at that corner, from the
+same run. The macro rows (function, wordline and retention errors) simulate
+the 16 extracted columns with the decoder and control as schematics, the
+keeper rows the extracted column alone, the control rows the control,
+predecoders and row drivers as schematics, and hold_snm the schematic cell.
+
+.. include:: corner_results.rst
+
+Read access
+~~~~~~~~~~~
+
+.. image:: access.png
+
+The model (lines) takes read access as the wordline delay to the RWL's 50 %
+point, the RBL discharge down to the sense trip point, and the sense and latch
+delay. The discharge integrates the read stack's current over the RWL's rising
+edge, with the stack's current fitted over supply and temperature and RBL's
+capacitance taken from the extracted column. The points are transistor runs:
+squares for the whole macro at ss, circles for one extracted column at each
+corner's own supply and temperature. The tables over 1.08 to 1.32 V and -40 to
+105 C are in the model records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (ns)
+     - Extracted column (ns)
+     - Difference
+   * - tt, 1.2 V, 27 C
+     - 0.741
+     - 0.719
+     - 3.0 %
+   * - ss, 1.08 V, -40 C
+     - 1.218
+     - 1.210
+     - 0.7 %
+   * - ff, 1.32 V, 105 C
+     - 0.519
+     - 0.498
+     - 4.2 %
+   * - fs, 1.08 V, 105 C
+     - 0.952
+     - 0.906
+     - 5.0 %
+   * - sf, 1.08 V, -40 C
+     - 0.942
+     - 0.939
+     - 0.3 %
+
+The extracted column here is one column with the control, predecoders and two
+row drivers in front, read in the model bench itself. At ss it reads in
+1.210 ns against 1.216 ns for the whole macro. Over the whole range the model's
+slowest access is 1.235 ns (ss, 1.08 V, 27 C), and at 3 sigma of read-stack
+mismatch it is 1.249 ns at ss and -40 C.
+
+Write and hold margins
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: write_margins.png
+
+.. image:: butterfly.png
+
+The histogram holds the 30 mismatch samples of the write_margin bench on the
+extracted column. The model's write margins come from the WBL driver's supply
+level at which NW's pass level reaches the QB inverter's trip point, the Q
+level at which the inverter moves QB by half the supply within the WWL pulse,
+moved by the trip point's mismatch spread. At ss and nominal matching the
+model gives 386 mV on write 1, 260 mV on write 0 and 32 mV on the wordline,
+against 430, 278 and 40 mV from the write_margin bench at nominal matching
+(signoff sim with no samples, on the sources of the CI run). Write 1 is a
+cliff. Once the trip point nears the highest level that NW can pass, the
+margin falls fast, and the model puts the write-1 and wordline limits at 4 to
+5 sigma (the model records). The butterfly is the worst of the 150 hold
+samples of the CI run. The model's hold margin at 1.08 V is 187 mV at 3 sigma
+at ff, the worst corner.
+
+Area
+----
+
+The drawn column is 5.00 by 126.37 um (631.85 um2). Sixteen columns make an
+80 by 126 um core, and with a 20 um strip for the row drivers, predecoders and
+control, which are not drawn yet, the macro comes to about 0.013 mm2.
+
+.. image:: sram_column.png
+
+Self-test
+---------
+
+rtl/bist_march.sv runs March C- over the 16 words, {up(w0); up(r0,w1);
+up(r1,w0); down(r0,w1); down(r1,w0); up(r0)}, once for each of five data
+backgrounds (0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, each with its inverse
+through the w1 operations), so that coupling between any two bits of a word is
+reached. It issues one access every cycle and compares Q at the second rising
+edge after the access leaves it. A run takes 802 cycles from start to done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the macro's CLK
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - start
+     - in
+     - starts a run when idle
+   * - ce, we, a[3:0], d[15:0]
+     - out
+     - to the macro, from registers on the rising edge
+   * - q[15:0]
+     - in
+     - from the macro
+   * - done
+     - out
+     - set when the last read has been compared
+   * - fail
+     - out
+     - set on the first miscompare, held to the end of the run
+   * - fail_address[3:0], fail_bit[3:0]
+     - out
+     - word and lowest failing bit of the first miscompare
+
+Its outputs to the macro must change no earlier than the macro's 0.3 ns hold
+time after CLK rises, and settle before CLK falls. The flow script
+(flow/bist_flow.py) constrains them so, with set_output_delay -min -0.3 and
+-max 5.0 against the 10 ns clock, and takes Q with an input delay of up to
+5 ns, the specification's access limit.
+
+In the CI run the controller, routed by the stock flow at a 10 ns clock with a
+5 % derate, had no router violation, a worst setup slack of 2.70 ns (slow
+Liberty, 1.08 V and 125 C) and 4.06 ns (fast, 1.32 V and -40 C), and a worst
+hold slack of 0.46 ns (slow) and 0.20 ns (fast). The flow's hold repair adds
+buffers on the outputs to the macro and on Q, because Q's minimum input delay
+is taken as 0 ns. The cocotb bench had 0 failed checks, and the reset test
+left no output unknown.
+
+The cocotb bench runs the controller in Icarus against the behavioural memory
+(sram256/memory.py), whose Q follows a read by the model's access time at tt,
+1.2 V and 27 C, and which refuses any input that changes within 0.3 ns after
+CLK rises. A wrapper delays the controller's outputs by 1 ns, standing for the
+routed path, which the flow holds to at least 0.3 ns. The same build with no
+delay is refused by the memory's hold check, as it must be.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault injected
+     - Cases
+     - Caught
+   * - stuck-at 0 and 1, four cells
+     - 4
+     - 4
+   * - transition, 0 to 1 and 1 to 0
+     - 2
+     - 2
+   * - inversion coupling, both edges, both directions, neighbouring bits of a word and the same bit of neighbouring words
+     - 8
+     - 8
+   * - idempotent coupling, as above, setting 0 and setting 1
+     - 16
+     - 16
+   * - address decoder: an address that reaches no word, another word, or two words (read as AND and as OR)
+     - 6
+     - 6
+
+No injected fault is a known miss of March C- with these backgrounds. The
+bench prints the whole table, with the first failing address and bit of each
+case.

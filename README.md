@@ -37,15 +37,17 @@ writing a 1 through the NMOS port is what sets its sizes.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 25 December
-2026 at commit f8aa43f (`signoff run` on signoff/sram256.toml and
-signoff/column.toml). The column is drawn, and every bench that holds it
-simulates its extracted netlist (Magic, capacitance only), 16 times over in
-the macro benches. The control, predecoders and row drivers are still xschem
-schematics with the kit's wire-load capacitors, and so are the cell and the
-control in their own block benches. signoff's table calls a run "on the
-schematic" as soon as any block in it is a schematic, so it says that of every
-macro row. The model is not built. Rows with samples take 30 mismatch samples
-with fixed seeds, and give the worst unless the limit says otherwise.
+2026 at commit f226248 (`signoff run` on signoff/sram256.toml, which ended in
+SIGNOFF PASS, and on signoff/column.toml). The column is drawn, and every
+bench that holds it simulates its extracted netlist (Magic, capacitance only),
+16 times over in the macro benches. The control, predecoders and row drivers
+are still xschem schematics with the kit's wire-load capacitors, and so are the
+cell and the control in their own block benches. signoff's table calls a run
+"on the schematic" as soon as any block in it is a schematic, so it says that
+of every macro row. Rows with samples take 30 mismatch samples with fixed
+seeds, and give the worst unless the limit says otherwise. The datasheet
+(doc/datasheet.rst) has the same run's results by corner, its plots and the
+model's records.
 
 | Row | Limit | Figure | Corner | Bench | Column |
 |---|---|---|---|---|---|
@@ -53,7 +55,7 @@ with fixed seeds, and give the worst unless the limit says otherwise.
 | function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function | extracted |
 | wordline_errors | 0 lines | 0 lines at each corner | tt, ss, ff, sf, fs | function | extracted |
 | column_function (column alone) | 0 bits | 0 bits at each corner | tt, ss, ff | column | extracted |
-| read_access | at most 5 ns | 1.217 ns (-40 C), 1.178 ns (105 C) | ss, 1.08 V | read_access | extracted |
+| read_access | at most 5 ns | 1.216 ns (-40 C), 1.178 ns (105 C) | ss, 1.08 V | read_access | extracted |
 | write1_margin | at least 50 mV | 244.7 mV | ss, -40 C | write_margin | extracted |
 | write0_margin | at least 200 mV | 261.6 mV | ss, -40 C | write_margin | extracted |
 | write1_wordline_margin | mean less 3 sigma at least 10 mV | 10.26 mV (ss), 62.5 mV (sf) | ss and sf, -40 C | write_margin, wordline_margin | extracted |
@@ -65,6 +67,10 @@ with fixed seeds, and give the worst unless the limit says otherwise.
 | read_energy_word_errors | 0 bits | 0 bits | tt | read_energy | extracted |
 | keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column | extracted |
 | keeper_hold_mismatch | at least 100 mV | 437 mV | ff and fs, 105 C | keeper | extracted |
+| model_agreement | at most 15 % | 0.3 to 5.0 % (fs worst) | every corner | model | model against one extracted column |
+| bist_bench, bist_reset | 0 checks, 0 outputs | 0, 0 | | bist, bist_reset | behavioural memory from the model |
+| bist_route, bist_period, bist_derate | 0, at most 10 ns, at least 5 % | 0 violations, 10 ns, 5 % | | bist_flow | routed controller |
+| bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast); hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow | routed controller |
 | sram_column area | reported | 631.85 um2 | | drawn column | |
 
 The extracted column costs some of the margins that the schematic had. The
@@ -78,18 +84,27 @@ control's timing at every corner: the data latches close 0.204 ns after CLK
 rises at ss (against the 0.3 ns hold time), and the wordlines are below 10 %
 at least 0.28 ns before precharge starts (sf).
 
-Every binding row is met. The stretch leakage at ff stays missed. Rows not met,
-and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Every binding row is met. The stretch leakage at ff stays missed. Parts not
+built yet (the write assist and the 64-word bank, which are later work of the
+specification) and the two layout-rule rows that signoff can't run are
+listed in `signoff/pending`, which CI prints.
+
+The model (sram256/model.py) is fitted at each corner from block runs in the
+model bench and agrees with the extracted column's own read access within 5 %.
+The March C- self-test controller (rtl/bist_march.sv) catches each of the 36
+faults injected into the behavioural memory, and the stock OpenROAD flow routes
+it at 10 ns with positive slack at both corners (flow/bist_flow.py).
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice with its shared library libngspice (the write_margin bench runs it
-inside Python), xschem, Magic, Python 3 with numpy, pytest and the klayout
-module, and `signoff`, the
-sign-off command that judges every figure against the specification. Only a
-run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+inside Python), xschem, Magic, Icarus Verilog, Yosys with its slang front end,
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3
+with numpy, scipy, matplotlib, pytest, cocotb and the klayout module, and
+`signoff`, the sign-off command that judges every figure against the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
 march of the function bench, about 20 minutes):
@@ -205,6 +220,8 @@ the project, and the check named must then fail.
 |---|---|---|---|
 | fault_layout | precharge_via.patch | the via from the precharge and keeper drains to the RBL track is left out of layout/rbl_precharge.tcl | lvs of rbl_precharge and sram_column (signoff/column.toml) |
 | fault_circuit_2 | pullup_gate.patch | the gate label of the cell's PL pull-up reads Q in place of QB, so PL is diode-connected | hold_snm, 0 mV against 100 (signoff/sram256.toml) |
+| fault_circuit_1 | read_stack_width.patch | the cell's QB-gated read device MNG is drawn 0.15 by 0.3 um, the pull-up's size, in place of 0.6 by 0.13 um | model_agreement, through the model bench (signoff/sram256.toml) |
+| fault_logic | compare_width.patch | the self-test controller's compare vector is one bit short, so a miscompare on bit 15 never sets fail | bist_bench, the stuck-at-1 on bit 15 of word 15 goes uncaught (signoff/sram256.toml) |
 
 ## Layout of the repository
 
@@ -214,46 +231,62 @@ the project, and the check named must then fail.
 | spice/ | the column (hand-written) and the top level (typed out by `gen_sram256.py`) |
 | layout/ | the drawn blocks and the column as Magic Tcl scripts, and the plot script for the layout figures |
 | benches/ | ngspice testbenches; the macro benches are typed out by `gen_benches.py`; design studies that split a bench's supply current by block or device, run on the schematic |
-| sram256/ | the measurements that the benches run (noise margin, searches, access time, bit and wordline errors) and the layout rule script |
+| sram256/ | the measurements that the benches run (noise margin, searches, access time, bit and wordline errors), the layout rule script, the timing and margin model with its block runs and records, and the behavioural memory of the logic benches |
+| rtl/ | the March C- self-test controller |
+| flow/ | the controller's configuration, constraints and script for the stock OpenROAD flow |
 | signoff/ | the sign-off configurations of the macro and of the drawn column, the locked limits and the list of open items |
 | study/ | the corner crossings, a configuration run outside CI by `make crossings` |
-| doc/ | design review, design failures, layout plots (made by `make layout-plots`) |
-| tests/ | unit tests of the measurements and of the rule script, and the planted faults |
+| doc/ | datasheet with its plots and results by corner (`make datasheet-plots`), model records (`make model-records`), design review, design failures, layout plots (`make layout-plots`) |
+| tests/ | unit tests of the measurements, the model and the rule script, the controller's cocotb bench and reset test (tests/bist), and the planted faults |
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit f8aa43f, with an empty HOME and
-CI=true, ended with exit 0 and SIGNOFF OPEN for both configurations in 32.4
-minutes of wall time on 8 cores. It took 189 CPU minutes (user 11299 s,
-system 57 s, from /usr/bin/time), under the 200 that CI allows but above the
-aim of 180, so a 2-core machine needs about 95 minutes. Each bench's share
-below is the sum of its runs' times in that run (one ngspice process a run,
-from the times of each run folder's files).
+The clean-clone run of `.ci/run` at commit f226248, with an empty HOME and
+CI=true, ended with exit 0 in 47.3 minutes of wall time on 8 cores: SIGNOFF
+PASS for sram256 and SIGNOFF OPEN for column (the two layout-rule rows). It
+took 180.0 CPU minutes (user 10722 s, system 81 s, from /usr/bin/time), under
+the 200 that CI allows, so a 2-core machine needs about 90 minutes. Each
+bench's share below is the sum of its runs' times in that run (from the times
+of each run folder's files). The planted faults took 183 s more, most of it
+the model bench again at five corners.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 110.2 |
-| write_margin | 30 | 24.8 |
-| standby | 5 | 15.0 |
-| wordline_margin | 30 | 10.4 |
-| control | 5 | 7.1 |
-| read_access | 2 | 5.1 |
-| column (both configurations) | 8 | 6.3 |
-| keeper | 60 | 3.4 |
-| read_energy | 1 | 3.0 |
-| hold_snm | 150 | 1.3 |
+| function | 5 | 101.4 |
+| write_margin | 30 | 22.3 |
+| standby | 5 | 15.3 |
+| wordline_margin | 30 | 8.8 |
+| column (both configurations) | 8 | 5.0 |
+| read_access | 2 | 4.4 |
+| keeper | 60 | 3.6 |
+| control | 5 | 3.5 |
+| model | 5 | 3.5 |
+| read_energy | 1 | 3.2 |
+| bist_flow | 1 | 1.9 |
+| hold_snm | 150 | 1.2 |
+| bist, bist_reset, layout_rules | 5 | 0.2 |
 
 The function bench is the cost of the extracted columns. At the two -40 C
 corners it needs a charge tolerance of 1.5e-14 to run through (see the design
-failures) and takes 192 to 194 timepoints a cycle and about 25 minutes; the
-warm corners run at 3e-14 with 135 to 145 timepoints a cycle and about 20
-minutes. The sf half of the wordline margin runs the WWL search alone (8
-transients a sample in place of 22). An ngspice run takes more CPU time when every
-core is busy: the function run at tt with the extracted columns took 1302 s
-in the CI run of db88b82, with 8 runs at once (from its file times), against
-1099 s of CPU beside a few others. So `make signoff` runs at most 6 at once,
-which lowers the measured CPU time without removing any work. Each
-bench's time limit in `signoff/sram256.toml` is about twice its longest run on
-a loaded machine: 60 minutes for function, 10 for standby and 5 for the two
-margin benches. The other benches take under 3 minutes and keep the default of
-30.
+failures), and takes 192 to 194 timepoints a cycle and about 25 minutes. The
+warm corners run at 3e-14, with 135 to 145 timepoints a cycle and about 20
+minutes. The model, the self-test controller's benches and flow, and their two
+planted faults add about 9 CPU minutes, so the rest of the run takes about 171.
+
+Two changes brought the run down from 189 minutes (commit f8aa43f, before the
+model and the controller). The block benches and the two short macro benches
+now step no finer than their measurements need (largest step 0.1 ns in the
+control and column benches, 0.25 ns in read_access and 0.5 ns in
+read_energy). On copies of the earlier run's folders, every figure moved by
+9 ps or less and the read energy by 0.01 %, with 35 to 58 % fewer timepoints in
+the block benches. And `make signoff` runs at most 4 ngspice runs at once,
+because a whole-macro run takes more CPU time with many others beside it: the
+function run at tt cost 0.110 s an accepted timepoint in a short run alone,
+and 0.124 s in the earlier CI run with 6 at once. The second change lowers
+the measured CPU time without removing any work. With it and the new
+benches, the run took 47 minutes of wall time against 32 before.
+
+Each bench's time limit in `signoff/sram256.toml` is about twice its longest
+run on a loaded machine: 60 minutes for function, 10 for standby, the model and
+the flow, and 5 for the two margin benches and the logic benches. The other
+benches take under 3 minutes and keep the default of 30.
