@@ -397,27 +397,16 @@ def fit(blocks):
             discharge_factor(stack_runs[p]["rbl_v"], stack_runs[p]["amps"], p[0], slope * p[0] + offset)
             for p in points]))
 
-        model = CornerModel(
-            corner_vdd=corner_vdd,
-            corner_temp_c=corner_temp_c,
-            stack=stack,
-            stack_sigma_rel=_number(blocks["read_stack_sigma_rel"], "read_stack_sigma_rel"),
-            discharge=discharge,
-            rbl_capacitance_f=_number(blocks["rbl_capacitance_f"], "rbl_capacitance_f"),
-            qb_capacitance_f=_number(blocks["qb_capacitance_f"], "qb_capacitance_f"),
-            sense_trip=(float(slope), float(offset)),
-            t_wordline_ns=_number(blocks["t_wordline_ns"], "t_wordline_ns"),
-            t_wordline_rise_ns=_number(blocks["t_wordline_rise_ns"], "t_wordline_rise_ns"),
-            t_sense_ns=_number(blocks["t_sense_ns"], "t_sense_ns"),
-            wwl_pulse_ns=_number(blocks["wwl_pulse_ns"], "wwl_pulse_ns"),
-            trip_sigma_v=_number(blocks["qb_trip_sigma_v"], "qb_trip_sigma_v"),
-            vtc_sigma_v={name: _number(blocks["vtc_sigma_v"][name], f"vtc_sigma_v {name}")
-                         for name in ("q_inverter", "qb_inverter")},
-            qb_inverter=_grid(blocks["qb_inverter"], "qb_inverter", ("q_v", "pull_down_a", "pull_up_a")),
-            write_path=_grid(blocks["write_path"], "write_path",
-                             ("wbl_v", "q_high_v", "wwl_v", "q_wwl_v", "q_low_v")),
-            vtc=_grid(blocks["vtc"], "vtc", ("vin", "q_inverter_out", "qb_inverter_out")),
-        )
+        model = CornerModel.from_json({
+            "corner_vdd": corner_vdd, "corner_temp_c": corner_temp_c,
+            "stack": list(stack), "stack_sigma_rel": blocks["read_stack_sigma_rel"],
+            "discharge": discharge, "rbl_capacitance_f": blocks["rbl_capacitance_f"],
+            "qb_capacitance_f": blocks["qb_capacitance_f"], "sense_trip": [float(slope), float(offset)],
+            "t_wordline_ns": blocks["t_wordline_ns"], "t_wordline_rise_ns": blocks["t_wordline_rise_ns"],
+            "t_sense_ns": blocks["t_sense_ns"], "wwl_pulse_ns": blocks["wwl_pulse_ns"],
+            "trip_sigma_v": blocks["qb_trip_sigma_v"], "vtc_sigma_v": blocks["vtc_sigma_v"],
+            "qb_inverter": blocks["qb_inverter"], "write_path": blocks["write_path"], "vtc": blocks["vtc"],
+        })
     except (KeyError, TypeError) as error:
         raise ModelError(f"a block run is missing or garbled ({error!r})") from None
 
