@@ -27,8 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 # unit tests, then every sign-off configuration whole and the open items
 test: unit layout-rules signoff
 
-# the block-run tests compare their copies of the cell with its netlist
-unit: netlists
+unit:
 	$(PYTHON) -m pytest -q tests
 
 # An ngspice run of the whole macro took about a tenth more CPU time a

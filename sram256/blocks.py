@@ -14,14 +14,15 @@ from typing import Optional
 
 import numpy as np
 
+from sram256 import model
 from sram256.waveform import WaveformError, check_time, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
 
-# grid of the DC blocks
-SUPPLIES = (1.08, 1.20, 1.32)
-TEMPERATURES = (-40, 27, 105)
+# grid of the DC blocks, the model's own
+SUPPLIES = model.SUPPLIES
+TEMPERATURES = model.TEMPERATURES
 READ_STEP = 0.01
 CELL_STEP = 0.005
 TRIP_STEP = 0.002
@@ -30,6 +31,23 @@ TRIP_STEP = 0.002
 COPIES = 32
 MISMATCH_STEP = 0.002
 VTC_SUPPLY = 1.08
+
+# Test subcircuits built from the cell's device lines: their ports, the node
+# that each cell net of a device becomes, and lines added around them.
+CELL_SUBCIRCUITS = {
+    "cell_qb_inverter": ("q qb_up qb_down vdd vss",
+                         {"XMPB": {"QB": "qb_up", "Q": "q", "VDD": "vdd"},
+                          "XMNB": {"QB": "qb_down", "Q": "q", "VSS": "vss"}}, []),
+    "cell_q_inverter": ("qb q vdd vss",
+                        {"XMPL": {"Q": "q", "QB": "qb", "VDD": "vdd"},
+                         "XMNL": {"Q": "q", "QB": "qb", "VSS": "vss"}}, []),
+    "cell_write_path": ("wwl d vddw vssw q qb vdd vss",
+                        {"XMNW": {"WBL": "wbl", "WWL": "wwl", "Q": "q", "VSS": "vss"},
+                         "XMPL": {"Q": "q", "QB": "qb", "VDD": "vdd"},
+                         "XMNL": {"Q": "q", "QB": "qb", "VSS": "vss"}},
+                        ["xdriver d vss wbl vdd vddw vssw vss wbl_driver"]),
+}
+CELL_BLOCK = re.compile(r"^\.subckt\s+sram7t_cell\b.*?$(.*?)^\.ends\b", re.I | re.M | re.S)
 
 # AC probe sweep, half decades. The capacitance is read at the lowest point
 # where the conductance is at most a tenth of the susceptance, and must hold to
@@ -240,6 +258,33 @@ def mismatch_header(text):
     return changed
 
 
+def cell_subcircuits(netlist_text):
+    """The test subcircuits, with each device's model, size and instance parameters as the cell has them."""
+    found = CELL_BLOCK.search(netlist_text)
+    if not found:
+        raise BlockError("the netlist has no subcircuit sram7t_cell")
+    devices = {}
+    for line in found.group(1).splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X"):
+            devices[fields[0].upper()] = fields
+    text = []
+    for name, (ports, members, extra) in CELL_SUBCIRCUITS.items():
+        text.append(f".subckt {name} {ports}")
+        text += extra
+        for device, nets in members.items():
+            if device not in devices or len(devices[device]) < 6:
+                raise BlockError(f"sram7t_cell has no device line {device}")
+            fields = devices[device]
+            try:
+                nodes = [nets[net.upper()] for net in fields[1:5]]
+            except KeyError as error:
+                raise BlockError(f"{device} of sram7t_cell reaches {error}, which {name} does not hold") from None
+            text.append(" ".join([device, *nodes, *fields[5:]]))
+        text += [f".ends {name}", ""]
+    return "\n".join(text)
+
+
 def check_finite(value, where="result"):
     if isinstance(value, dict):
         for key, item in value.items():
@@ -280,6 +325,7 @@ class Runner:
     def run(self, name, template, runs, mismatch=False, **fields):
         text = (BENCHES / template).read_text()
         fields = {"HEADER": self.mismatch() if mismatch else self.header, "NETLIST": self.netlist,
+                  "CELL_SUBCIRCUITS": cell_subcircuits(self.netlist.read_text()),
                   "CIRCUIT": BENCHES / "column_read.cir", "RUNS": "\n".join(runs), **fields}
         for key, value in fields.items():
             text = text.replace(f"@{key}@", str(value))
@@ -321,13 +367,13 @@ def read_stack(runner):
         for vdd in SUPPLIES:
             runs += [f"alter vsupply dc={vdd}", f"alter vwwl dc={vdd}", f"alter vrwl dc={vdd}",
                      f"dc vrbl 0 {vdd} {READ_STEP}", "let amps = -i(vrbl)",
-                     f"wrdata read_stack_{vdd:.2f}_{temp}.txt amps"]
+                     f"wrdata read_stack_{vdd:.2f}_{temp:g}.txt amps"]
     runner.run("read_stack", "read_stack.sp", runs)
 
     curves = []
     for temp in TEMPERATURES:
         for vdd in SUPPLIES:
-            name = f"read_stack_{vdd:.2f}_{temp}.txt"
+            name = f"read_stack_{vdd:.2f}_{temp:g}.txt"
             table = runner.table(name, ["amps"])
             rbl = sweep_axis(table["scale"], vdd, READ_STEP, name)
             curves.append({"vdd": vdd, "temp_c": temp, "rbl_v": rbl.tolist(),
@@ -429,18 +475,18 @@ def cell_dc(runner):
         for vdd in SUPPLIES:
             runs += [f"alter vsupply dc={vdd}", f"alter vhalf dc={vdd / 2}",
                      f"dc vsweep 0 {vdd} {CELL_STEP}", *_vector_lines(outputs.items()),
-                     f"wrdata cell_dc_{vdd:.2f}_{temp}.txt {' '.join(outputs)}"]
+                     f"wrdata cell_dc_{vdd:.2f}_{temp:g}.txt {' '.join(outputs)}"]
     runner.run("cell_dc", "cell_dc.sp", runs)
 
     inverter, write, vtc = [], [], []
     for vdd in SUPPLIES:
-        ends = [runner.table(f"cell_dc_{vdd:.2f}_{temp}.txt", ["pull_down"])["pull_down"][-1]
+        ends = [runner.table(f"cell_dc_{vdd:.2f}_{temp:g}.txt", ["pull_down"])["pull_down"][-1]
                 for temp in TEMPERATURES]
         if (max(ends) - min(ends)) < SENSITIVITY * max(ends):
             raise BlockError(f"the QB inverter at {vdd} V does not move with temperature")
     for temp in TEMPERATURES:
         for vdd in SUPPLIES:
-            name = f"cell_dc_{vdd:.2f}_{temp}.txt"
+            name = f"cell_dc_{vdd:.2f}_{temp:g}.txt"
             table = runner.table(name, list(outputs))
             sweep = sweep_axis(table["scale"], vdd, CELL_STEP, name).tolist()
             if table["pull_down"][-1] <= 0 or table["pull_up"][0] <= 0:

@@ -7,7 +7,6 @@ import pytest
 from sram256 import blocks
 from sram256.blocks import BlockError
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "blocks"
 
 
@@ -151,23 +150,37 @@ def test_mismatch_header_without_mos():
         blocks.mismatch_header(".lib /nokit/models.lib typical\n.temp 27\n")
 
 
-def device_lines(text, names):
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] in names:
-            found.setdefault(fields[0], set()).add(" ".join(fields[5:]))
-    return found
+def test_cell_subcircuits_take_the_netlist_devices():
+    text = blocks.cell_subcircuits((CASES / "cell.spice").read_text())
+    lines = text.splitlines()
+    assert "XMPB qb_up q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1" in lines
+    assert "XMNB qb_down q vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1" in lines
+    assert "XMNW wbl wwl q vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1" in lines
+    assert lines.count("XMPL q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1") == 2
+    assert not any(line.startswith(("XMNR", "XMNG")) for line in lines)
 
 
-@pytest.mark.parametrize("deck", ["cell_dc.sp", "cell_mismatch.sp"])
-def test_cell_copies_follow_schematic(deck):
-    names = {"XMNW", "XMPL", "XMNL", "XMPB", "XMNB"}
-    schematic = device_lines((ROOT / "build" / "xschem" / "sram7t_cell.spice").read_text(), names)
-    copied = device_lines((blocks.BENCHES / deck).read_text(), names)
-    assert copied
-    for name, lines in copied.items():
-        assert lines == schematic[name], name
+def test_cell_subcircuits_follow_a_changed_cell():
+    cell = (CASES / "cell.spice").read_text()
+    # a pull-up with its gate on its own drain, and a wider pull-down
+    changed = cell.replace("XMPL Q QB VDD VDD", "XMPL Q Q VDD VDD").replace("XMNB QB Q VSS VSS sg13_lv_nmos w=3u",
+                                                                         "XMNB QB Q VSS VSS sg13_lv_nmos w=4u")
+    lines = blocks.cell_subcircuits(changed).splitlines()
+    assert "XMPL q q vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1" in lines
+    assert "XMNB qb_down q vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1" in lines
+
+
+@pytest.mark.parametrize("damage", ["no cell", "no device", "unreachable net"])
+def test_cell_subcircuits_refuse_a_cell_they_cannot_build(damage):
+    cell = (CASES / "cell.spice").read_text()
+    if damage == "no cell":
+        cell = cell.replace("sram7t_cell", "other_cell")
+    elif damage == "no device":
+        cell = cell.replace("XMNB QB Q VSS VSS", "* XMNB QB Q VSS VSS")
+    else:
+        cell = cell.replace("XMPB QB Q VDD VDD", "XMPB QB RBL VDD VDD")
+    with pytest.raises(BlockError):
+        blocks.cell_subcircuits(cell)
 
 
 def test_templates_have_titles():

@@ -2,33 +2,14 @@
 .include @HEADER@
 .include @NETLIST@
 
-* The test subcircuits copy the device lines of the sram7t_cell schematic
-* (models, sizes and instance parameters), because its inner devices cannot be
-* reached through the cell's pins. Keep them in step with the schematic.
-
-* QB inverter, with the drains of MPB and MNB on pins of their own
-.subckt cell_qb_inverter q qb_up qb_down vdd vss
-XMPB qb_up q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XMNB qb_down q vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-.ends cell_qb_inverter
-
-* Q inverter
-.subckt cell_q_inverter qb q vdd vss
-XMPL q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
-XMNL q qb vss vss sg13_lv_nmos w=0.15u l=3u ng=1 m=1
-.ends cell_q_inverter
-
-* Write port and Q inverter behind the column's own WBL driver, whose supply
-* (VDDW for a 1, VSSW for a 0) sets the WBL level as the write margins define
-* it. The driver's output stage drops part of that level under the cell's
-* current. The gates of MPB, MNB and MNG load Q and QB only in transients, so
-* they are left out at DC.
-.subckt cell_write_path wwl d vddw vssw q qb vdd vss
-xdriver d vss wbl vdd vddw vssw vss wbl_driver
-XMNW wbl wwl q vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMPL q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
-XMNL q qb vss vss sg13_lv_nmos w=0.15u l=3u ng=1 m=1
-.ends cell_write_path
+* The cell's inner devices can't be reached through its pins, so
+* sram256.blocks builds test subcircuits from the device lines of sram7t_cell
+* in the netlist: cell_qb_inverter (MPB and MNB, their drains on pins of their
+* own), cell_q_inverter (MPL and MNL), and cell_write_path (MNW, MPL and MNL
+* behind the column's own WBL driver, whose supply, VDDW for a 1 and VSSW for
+* a 0, sets the WBL level as the write margins define it). The gates of MPB,
+* MNB and MNG load Q and QB only in transients, so they are left out at DC.
+@CELL_SUBCIRCUITS@
 
 vsupply vdd 0 {vdd}
 vhalf half 0 {vdd/2}

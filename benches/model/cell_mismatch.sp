@@ -4,16 +4,8 @@
 .include @HEADER@
 .include @NETLIST@
 
-* device lines copied from the sram7t_cell schematic
-.subckt cell_qb_inverter q qb_up qb_down vdd vss
-XMPB qb_up q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XMNB qb_down q vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-.ends cell_qb_inverter
-
-.subckt cell_q_inverter qb q vdd vss
-XMPL q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 m=1
-XMNL q qb vss vss sg13_lv_nmos w=0.15u l=3u ng=1 m=1
-.ends cell_q_inverter
+* the cell's inverters, built from its device lines in the netlist
+@CELL_SUBCIRCUITS@
 
 * QB inverters run at the corner's supply with QB held at half of it, and
 * the transfer curves at 1.08 V. Every copy draws its own mismatch.

@@ -1,4 +1,4 @@
-* model block circuit: one extracted column behind the macro's control, decode and rows 14 and 15
+* model block circuit: one extracted column behind the macro's control, decode and row drivers
 * Included by column_timing.sp and column_access.sp, which add the inputs and
 * the stored values.
 
@@ -17,19 +17,30 @@ rvddp vddp_source vddp 1
 vsleep sleep_source 0 0
 rsleep sleep_source sleep 100
 
-* control, decode and the drivers of rows 14 and 15
+* control, decode and the 16 row drivers, as in the macro
 xcontrol clk ce we a0 a1 a2 a3 al0 al1 al2 al3 rph_b wph_b pch_b sae dgate_n vddp 0 sram_control
 xpredecode_low al0 al1 pa0 pa1 pa2 pa3 vddp 0 predecoder
 xpredecode_high al2 al3 pb0 pb1 pb2 pb3 vddp 0 predecoder
+xrow0 pa0 pb0 rph_b wph_b sleep rwl0 wwl0 vddp vdda 0 row_driver
+xrow1 pa1 pb0 rph_b wph_b sleep rwl1 wwl1 vddp vdda 0 row_driver
+xrow2 pa2 pb0 rph_b wph_b sleep rwl2 wwl2 vddp vdda 0 row_driver
+xrow3 pa3 pb0 rph_b wph_b sleep rwl3 wwl3 vddp vdda 0 row_driver
+xrow4 pa0 pb1 rph_b wph_b sleep rwl4 wwl4 vddp vdda 0 row_driver
+xrow5 pa1 pb1 rph_b wph_b sleep rwl5 wwl5 vddp vdda 0 row_driver
+xrow6 pa2 pb1 rph_b wph_b sleep rwl6 wwl6 vddp vdda 0 row_driver
+xrow7 pa3 pb1 rph_b wph_b sleep rwl7 wwl7 vddp vdda 0 row_driver
+xrow8 pa0 pb2 rph_b wph_b sleep rwl8 wwl8 vddp vdda 0 row_driver
+xrow9 pa1 pb2 rph_b wph_b sleep rwl9 wwl9 vddp vdda 0 row_driver
+xrow10 pa2 pb2 rph_b wph_b sleep rwl10 wwl10 vddp vdda 0 row_driver
+xrow11 pa3 pb2 rph_b wph_b sleep rwl11 wwl11 vddp vdda 0 row_driver
+xrow12 pa0 pb3 rph_b wph_b sleep rwl12 wwl12 vddp vdda 0 row_driver
+xrow13 pa1 pb3 rph_b wph_b sleep rwl13 wwl13 vddp vdda 0 row_driver
 xrow14 pa2 pb3 rph_b wph_b sleep rwl14 wwl14 vddp vdda 0 row_driver
 xrow15 pa3 pb3 rph_b wph_b sleep rwl15 wwl15 vddp vdda 0 row_driver
 
 * control and predecode wires of the macro
 xcrph_b rph_b 0 cparasitic c=18f
 xcwph_b wph_b 0 cparasitic c=18f
-xcpch_b pch_b 0 cparasitic c=2f
-xcsae sae 0 cparasitic c=2f
-xcdgate_n dgate_n 0 cparasitic c=2f
 xcpa0 pa0 0 cparasitic c=18f
 xcpa1 pa1 0 cparasitic c=18f
 xcpa2 pa2 0 cparasitic c=18f
@@ -39,21 +50,57 @@ xcpb1 pb1 0 cparasitic c=18f
 xcpb2 pb2 0 cparasitic c=18f
 xcpb3 pb3 0 cparasitic c=18f
 
-* wordline wires across the other 15 columns, as estimated from the drawn pitch
-xwwl14_wire wwl14 0 cparasitic c=18f
-xrwl14_wire rwl14 0 cparasitic c=14f
+* the column controls across the other 15 columns: their extracted wire (0.95,
+* 1.92 and 1.14 fF each) and gates (1.4 fF of precharge, 3.2 fF of sense or
+* data latch), and a 2 fF stub
+xcpch_b pch_b 0 cparasitic c=37f
+xcsae sae 0 cparasitic c=79f
+xcdgate_n dgate_n 0 cparasitic c=67f
+
+* Rows 0 to 14 carry the wire across the other 15 columns (14 fF on RWL and
+* 18 fF on WWL, from the drawn pitch) and 15 cells' gates (12 and 75 fF). Row
+* 15 carries its wire and the other 15 cells of the row.
+xrwl0_load rwl0 0 cparasitic c=26f
+xwwl0_load wwl0 0 cparasitic c=93f
+xrwl1_load rwl1 0 cparasitic c=26f
+xwwl1_load wwl1 0 cparasitic c=93f
+xrwl2_load rwl2 0 cparasitic c=26f
+xwwl2_load wwl2 0 cparasitic c=93f
+xrwl3_load rwl3 0 cparasitic c=26f
+xwwl3_load wwl3 0 cparasitic c=93f
+xrwl4_load rwl4 0 cparasitic c=26f
+xwwl4_load wwl4 0 cparasitic c=93f
+xrwl5_load rwl5 0 cparasitic c=26f
+xwwl5_load wwl5 0 cparasitic c=93f
+xrwl6_load rwl6 0 cparasitic c=26f
+xwwl6_load wwl6 0 cparasitic c=93f
+xrwl7_load rwl7 0 cparasitic c=26f
+xwwl7_load wwl7 0 cparasitic c=93f
+xrwl8_load rwl8 0 cparasitic c=26f
+xwwl8_load wwl8 0 cparasitic c=93f
+xrwl9_load rwl9 0 cparasitic c=26f
+xwwl9_load wwl9 0 cparasitic c=93f
+xrwl10_load rwl10 0 cparasitic c=26f
+xwwl10_load wwl10 0 cparasitic c=93f
+xrwl11_load rwl11 0 cparasitic c=26f
+xwwl11_load wwl11 0 cparasitic c=93f
+xrwl12_load rwl12 0 cparasitic c=26f
+xwwl12_load wwl12 0 cparasitic c=93f
+xrwl13_load rwl13 0 cparasitic c=26f
+xwwl13_load wwl13 0 cparasitic c=93f
+xrwl14_load rwl14 0 cparasitic c=26f
+xwwl14_load wwl14 0 cparasitic c=93f
 xwwl15_wire wwl15 0 cparasitic c=18f
 xrwl15_wire rwl15 0 cparasitic c=14f
 
-* column, with the wordlines of rows 0 to 13 tied low
+* column
 xcolumn
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl14 wwl15
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pch_b sae dgate_n d q vdda vddp vddp 0 0 sram_column
 xq_load q_b q vddp 0 sg13g2_inv_1
 
-* the other 15 cells on row 15, with their bitlines held through 100 ohm. Row
-* 14 is read only to set Q, so its cells are left out.
+* the other 15 cells on row 15, with their bitlines held through 100 ohm
 vother other_source 0 0
 rother other_source wbl_other 100
 vother_rbl other_rbl_source 0 {vddp}
