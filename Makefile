@@ -109,9 +109,11 @@ standby-temperature: netlists layout
 		--out build/signoff/standby-temperature -j $(JOBS)
 
 # the datasheet's plots and its table by corner, from a sign-off run
-# (SIGNOFF_RUN, its spec folder) and the standby sweep above
+# (SIGNOFF_RUN, its spec folder), the standby sweep above and, if MODELS is
+# given, the model bench of another run
 SIGNOFF_RUN ?= build/signoff/sram256/spec
 datasheet-plots:
 	@test -n "$(RUN)" || { echo "give RUN, the run that made $(SIGNOFF_RUN)" >&2; exit 1; }
-	$(PYTHON) doc/plots.py --run $(SIGNOFF_RUN) --run-name "$(RUN)"
+	$(PYTHON) doc/plots.py --run $(SIGNOFF_RUN) --run-name "$(RUN)" \
+		$(if $(MODELS),--models $(MODELS))
 

@@ -244,9 +244,17 @@ point, the RBL discharge down to the sense trip point, and the sense and latch
 delay. The discharge integrates the read stack's current over the RWL's rising
 edge, with the stack's current fitted over supply and temperature and RBL's
 capacitance taken from the extracted column. The points are transistor runs:
-squares for the whole macro at ss, circles for one extracted column at each
-corner's own supply and temperature. The tables over 1.08 to 1.32 V and -40 to
-105 C are in the model records.
+squares for the whole macro at ss (CI run), circles for one extracted column
+at each corner's own supply and temperature, read in the model bench. The
+tables over 1.08 to 1.32 V and -40 to 105 C are in the model records.
+
+The model bench was changed after the CI run: its column read now carries the
+macro's 16 row drivers and the other 15 columns' loads on the control and
+wordlines, as the control bench estimates them, where the CI run's had one
+column's controls and two row drivers. The model's lines, the circles and the
+table below come from signoff sim of the model bench at each corner on the
+sources of commit 9577a9e. In the CI run, with the lighter loads, the model
+agreed within 0.3 to 5.0 %.
 
 .. list-table::
    :header-rows: 1
@@ -256,31 +264,31 @@ corner's own supply and temperature. The tables over 1.08 to 1.32 V and -40 to
      - Extracted column (ns)
      - Difference
    * - tt, 1.2 V, 27 C
-     - 0.741
-     - 0.719
-     - 3.0 %
+     - 0.766
+     - 0.745
+     - 2.9 %
    * - ss, 1.08 V, -40 C
-     - 1.218
-     - 1.210
+     - 1.252
+     - 1.243
      - 0.7 %
    * - ff, 1.32 V, 105 C
-     - 0.519
-     - 0.498
-     - 4.2 %
+     - 0.540
+     - 0.521
+     - 3.7 %
    * - fs, 1.08 V, 105 C
-     - 0.952
-     - 0.906
-     - 5.0 %
+     - 0.982
+     - 0.938
+     - 4.8 %
    * - sf, 1.08 V, -40 C
-     - 0.942
-     - 0.939
-     - 0.3 %
+     - 0.973
+     - 0.969
+     - 0.4 %
 
-The extracted column here is one column with the control, predecoders and two
-row drivers in front, read in the model bench itself. At ss it reads in
-1.210 ns against 1.216 ns for the whole macro. Over the whole range the model's
-slowest access is 1.235 ns (ss, 1.08 V, 27 C), and at 3 sigma of read-stack
-mismatch it is 1.249 ns at ss and -40 C.
+At ss the one column reads in 1.243 ns against 1.216 ns for the whole macro
+of extracted columns, so the lumped loads of the other columns are about 2 %
+pessimistic. Over the whole range the model's slowest access is 1.269 ns (ss,
+1.08 V, 27 C), and at 3 sigma of read-stack mismatch it is 1.282 ns at ss and
+-40 C.
 
 Write and hold margins
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -294,9 +302,10 @@ extracted column. The model's write margins come from the WBL driver's supply
 level at which NW's pass level reaches the QB inverter's trip point, the Q
 level at which the inverter moves QB by half the supply within the WWL pulse,
 moved by the trip point's mismatch spread. At ss and nominal matching the
-model gives 386 mV on write 1, 260 mV on write 0 and 32 mV on the wordline,
-against 430, 278 and 40 mV from the write_margin bench at nominal matching
-(signoff sim with no samples, on the sources of the CI run). Write 1 is a
+model gives 387 mV on write 1, 260 mV on write 0 and 33 mV on the wordline
+(model bench on 9577a9e), against 430, 278 and 40 mV from the write_margin
+bench at nominal matching (signoff sim with no samples, on the sources of
+commit eded3e0, whose write_margin bench is the CI run's). Write 1 is a
 cliff. Once the trip point nears the highest level that NW can pass, the
 margin falls fast, and the model puts the write-1 and wordline limits at 4 to
 5 sigma (the model records). The butterfly is the worst of the 150 hold

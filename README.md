@@ -61,7 +61,7 @@ model's records.
 | write1_wordline_margin | mean less 3 sigma at least 10 mV | 10.26 mV (ss), 62.5 mV (sf) | ss and sf, -40 C | write_margin, wordline_margin | extracted |
 | hold_snm | at least 100 mV | 193 mV (ff) | every corner at 1.08 V | hold_snm | schematic cell |
 | standby_leakage | at most 250 nA | 135 nA | tt | standby | extracted |
-| standby_leakage_hot (stretch) | at most 1000 nA | 4314 nA, missed | ff, 1.32 V, 105 C | standby | extracted |
+| standby_leakage_hot (stretch) | at most 1000 nA | 4313 nA, missed | ff, 1.32 V, 105 C | standby | extracted |
 | retention_errors | 0 cells | 0 cells at each corner | tt, ss, ff, sf, fs | standby | extracted |
 | read_energy | at most 2 pJ | 1.745 pJ | tt | read_energy | extracted |
 | read_energy_word_errors | 0 bits | 0 bits | tt | read_energy | extracted |
