@@ -146,7 +146,7 @@ Results
 -------
 
 Every figure in this section comes from the clean-clone CI run of commit
-f226248 on 25 December 2026 (`signoff run` on signoff/sram256.toml, SIGNOFF
+41fd32f on 25 December 2026 (`signoff run` on signoff/sram256.toml, SIGNOFF
 PASS, and on signoff/column.toml), unless it names another run. The column is
 drawn, and every bench that holds it simulates its extracted netlist (Magic,
 capacitance only). The control, predecoders, row drivers and the cell in its
@@ -209,7 +209,7 @@ the limit says otherwise.
      - extracted columns
    * - model_agreement
      - at most 15 %
-     - 0.3 to 5.0 % (worst at fs)
+     - 0.4 to 4.8 % (worst at fs)
      - every corner
      - model against one extracted column
    * - keeper_hold_mismatch
@@ -244,17 +244,12 @@ point, the RBL discharge down to the sense trip point, and the sense and latch
 delay. The discharge integrates the read stack's current over the RWL's rising
 edge, with the stack's current fitted over supply and temperature and RBL's
 capacitance taken from the extracted column. The points are transistor runs:
-squares for the whole macro at ss (CI run), circles for one extracted column
+squares for the whole macro at ss, circles for one extracted column
 at each corner's own supply and temperature, read in the model bench. The
 tables over 1.08 to 1.32 V and -40 to 105 C are in the model records.
 
-The model bench was changed after the CI run: its column read now carries the
-macro's 16 row drivers and the other 15 columns' loads on the control and
-wordlines, as the control bench estimates them, where the CI run's had one
-column's controls and two row drivers. The model's lines, the circles and the
-table below come from signoff sim of the model bench at each corner on the
-sources of commit 9577a9e. In the CI run, with the lighter loads, the model
-agreed within 0.3 to 5.0 %.
+The model's lines, the circles and the table below come from the model bench of
+the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +298,7 @@ level at which NW's pass level reaches the QB inverter's trip point, the Q
 level at which the inverter moves QB by half the supply within the WWL pulse,
 moved by the trip point's mismatch spread. At ss and nominal matching the
 model gives 387 mV on write 1, 260 mV on write 0 and 33 mV on the wordline
-(model bench on 9577a9e), against 430, 278 and 40 mV from the write_margin
+(model bench of the CI run), against 430, 278 and 40 mV from the write_margin
 bench at nominal matching (signoff sim with no samples, on the sources of
 commit eded3e0, whose write_margin bench is the CI run's). Write 1 is a
 cliff. Once the trip point nears the highest level that NW can pass, the

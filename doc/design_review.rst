@@ -282,7 +282,7 @@ through it. Each held for the plan as it was written.
      - control bench, row input_hold at every corner; function bench; the
        flow script's constraint set_output_delay -min -0.3 on the
        controller's outputs, rows bist_hold_slow and bist_hold_fast (CI run
-       of f226248: 0.46 and 0.20 ns).
+       of 41fd32f: 0.46 and 0.20 ns).
 
 Review of the first cut
 -----------------------
@@ -336,9 +336,9 @@ right. The findings below were fixed in the design.
        macro benches step no finer than their measurements need, and at most
        4 runs go at once.
      - the README's CI time section: 178 CPU minutes on the schematic, 189
-       with the extracted columns, and 180 with the model, the self-test
-       controller and all four planted faults (CI run of f226248), of which
-       about 171 are the benches before the model.
+       with the extracted columns, and 176 with the model, the self-test
+       controller and all four planted faults (CI run of 41fd32f), of which
+       about 166 are the benches before the model.
    * - DR20
      - The wordline-margin bisection resolved 10.8 mV against a row whose
        minimum is 10 mV, so a cell at 12 mV and one at 2 mV read the same.

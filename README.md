@@ -37,7 +37,7 @@ writing a 1 through the NMOS port is what sets its sizes.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 25 December
-2026 at commit f226248 (`signoff run` on signoff/sram256.toml, which ended in
+2026 at commit 41fd32f (`signoff run` on signoff/sram256.toml, which ended in
 SIGNOFF PASS, and on signoff/column.toml). The column is drawn, and every
 bench that holds it simulates its extracted netlist (Magic, capacitance only),
 16 times over in the macro benches. The control, predecoders and row drivers
@@ -67,7 +67,7 @@ model's records.
 | read_energy_word_errors | 0 bits | 0 bits | tt | read_energy | extracted |
 | keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column | extracted |
 | keeper_hold_mismatch | at least 100 mV | 437 mV | ff and fs, 105 C | keeper | extracted |
-| model_agreement | at most 15 % | 0.3 to 5.0 % (fs worst) | every corner | model | model against one extracted column |
+| model_agreement | at most 15 % | 0.4 to 4.8 % (fs worst) | every corner | model | model against one extracted column |
 | bist_bench, bist_reset | 0 checks, 0 outputs | 0, 0 | | bist, bist_reset | behavioural memory from the model |
 | bist_route, bist_period, bist_derate | 0, at most 10 ns, at least 5 % | 0 violations, 10 ns, 5 % | | bist_flow | routed controller |
 | bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast); hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow | routed controller |
@@ -241,29 +241,29 @@ the project, and the check named must then fail.
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit f226248, with an empty HOME and
-CI=true, ended with exit 0 in 47.3 minutes of wall time on 8 cores: SIGNOFF
+The clean-clone run of `.ci/run` at commit 41fd32f, with an empty HOME and
+CI=true, ended with exit 0 in 47.0 minutes of wall time on 8 cores: SIGNOFF
 PASS for sram256 and SIGNOFF OPEN for column (the two layout-rule rows). It
-took 180.0 CPU minutes (user 10722 s, system 81 s, from /usr/bin/time), under
-the 200 that CI allows, so a 2-core machine needs about 90 minutes. Each
+took 175.8 CPU minutes (user 10465 s, system 84 s, from /usr/bin/time), under
+the 200 that CI allows, so a 2-core machine needs about 88 minutes. Each
 bench's share below is the sum of its runs' times in that run (from the times
-of each run folder's files). The planted faults took 183 s more, most of it
+of each run folder's files). The planted faults took 250 s more, most of it
 the model bench again at five corners.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 101.4 |
-| write_margin | 30 | 22.3 |
-| standby | 5 | 15.3 |
+| function | 5 | 99.7 |
+| write_margin | 30 | 20.4 |
+| standby | 5 | 14.5 |
 | wordline_margin | 30 | 8.8 |
-| column (both configurations) | 8 | 5.0 |
-| read_access | 2 | 4.4 |
-| keeper | 60 | 3.6 |
+| column (both configurations) | 8 | 4.6 |
+| read_access | 2 | 4.0 |
+| model | 5 | 3.8 |
 | control | 5 | 3.5 |
-| model | 5 | 3.5 |
-| read_energy | 1 | 3.2 |
-| bist_flow | 1 | 1.9 |
-| hold_snm | 150 | 1.2 |
+| keeper | 60 | 2.9 |
+| read_energy | 1 | 2.9 |
+| bist_flow | 1 | 2.0 |
+| hold_snm | 150 | 1.6 |
 | bist, bist_reset, layout_rules | 5 | 0.2 |
 
 The function bench is the cost of the extracted columns. At the two -40 C
@@ -271,7 +271,7 @@ corners it needs a charge tolerance of 1.5e-14 to run through (see the design
 failures), and takes 192 to 194 timepoints a cycle and about 25 minutes. The
 warm corners run at 3e-14, with 135 to 145 timepoints a cycle and about 20
 minutes. The model, the self-test controller's benches and flow, and their two
-planted faults add about 9 CPU minutes, so the rest of the run takes about 171.
+planted faults add about 10 CPU minutes, so the rest of the run takes about 166.
 
 Two changes brought the run down from 189 minutes (commit f8aa43f, before the
 model and the controller). The block benches and the two short macro benches
@@ -284,7 +284,7 @@ because a whole-macro run takes more CPU time with many others beside it: the
 function run at tt cost 0.110 s an accepted timepoint in a short run alone,
 and 0.124 s in the earlier CI run with 6 at once. The second change lowers
 the measured CPU time without removing any work. With it and the new
-benches, the run took 47 minutes of wall time against 32 before.
+benches, the run takes 47 minutes of wall time against 32 before.
 
 Each bench's time limit in `signoff/sram256.toml` is about twice its longest
 run on a loaded machine: 60 minutes for function, 10 for standby, the model and
