@@ -4,7 +4,7 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := sram7t_cell rbl_precharge rbl_sense wbl_driver predecoder row_driver sram_control
+LEAVES := sram7t_cell row_supply rbl_precharge rbl_sense wbl_driver predecoder row_driver sram_control
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(filter $(LEAVES),$(basename $(notdir $(wildcard xschem/*.sch)))))
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)

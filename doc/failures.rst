@@ -405,3 +405,134 @@ block and the extracted column's read. The model then missed by 12.9 % at tt,
 inside the 15 % row. The fault now draws MNG, gated by QB and off the
 wordline, with the pull-up's 0.15 by 0.3 um size, and the model misses by 26 %
 (ss) and 31 % (tt).
+
+Write assist: the window of the cell against its collapsed rail
+---------------------------------------------------------------
+
+Before the row supply was sized, the window was measured on one cell with an
+ideal rail standing in for it (study/assist_window.py, run by hand outside CI,
+nominal ss and sf models at -40 C, VDDA 1.08 V, WBL high 1.03 V, the macro's
+4.85 ns WWL pulse through 300 ohm into 20 fF). Four collapse timings were
+tried, each against VDDC_low and the n-well bias: one step over the whole
+pulse, two steps (VDDC at VDDA for the first 1 ns, then collapsed until WWL
+falls), early (collapsed from the start, back at VDDA 1 ns before WWL falls)
+and a window (collapsed from 1 ns to 1 ns before WWL falls). The table gives
+the wordline margin and the write-0 margin, in mV, for the cell before the
+assist with its n-well on VDDA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDC_low
+     - one step, ss
+     - two steps, ss
+     - early, ss
+     - window, ss
+     - early, sf
+   * - 1.08 V (no collapse)
+     - 54 / 410
+     - 54 / 410
+     - 54 / 410
+     - 54 / 410
+     - 100 / 410
+   * - 0.9 V
+     - 64 / 290
+     - 62 / 338
+     -
+     -
+     -
+   * - 0.8 V
+     - 66 / 185
+     - 62 / 314
+     - 66 / 322
+     - 64 / 362
+     - 136 / 378
+   * - 0.7 V
+     - 66 / 81
+     - 62 / 306
+     - 68 / 322
+     - 64 / 362
+     - 138 / 370
+   * - 0.6 V
+     - 66 / none
+     - 62 / 306
+     - 68 / 322
+     - 64 / 354
+     - 138 / 370
+
+A collapse over the whole pulse costs the write of a 0 as the design review
+predicted (185 mV at 0.8 V and nothing below 0.65 V), while every timing that
+brings the rail back with WWL still high keeps it above 300 mV at any depth,
+because the 0 is then written on the full rail. With the n-well on VDDC the
+wordline margin was 2 to 8 mV higher (72 mV early at 0.7 V, ss), and the
+write-0 margin the same. We chose the early collapse: it gives the most
+wordline margin, needs one delay of the row's own WWL, and leaves the row to
+regenerate with WBL still driving, so no cell is left on VDDC_low when WWL
+falls. The n-well goes on VDDC, so the cell keeps its six ports and the well
+needs no tie of its own. The depth hardly matters below 0.8 V.
+
+The sweep also shows what the collapse cannot do. At ss, -40 C the wordline
+margin gains only 14 mV, because the write of a 1 there is limited by how fast
+NB discharges QB from Q at NW's pass level, about 0.47 V against an NMOS
+threshold near 0.55 V. A weaker PB no longer matters once the rail is below
+about 0.85 V. At sf, where PB is strong, the gain is 38 mV.
+
+Leaner cell writes no 1 at ss
+-----------------------------
+
+The assist was meant to let NB, NW and NL shrink. Every leaner cell tried in
+the window study but one needed a boosted wordline at ss (negative wordline
+margin). The n-well was on VDDA, the rail at 0.8 V with the early collapse,
+except attempt 1 (0.7 V over the whole pulse) and attempt 5 (0.7 V, early):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - NW, NB, NL (um)
+     - Wordline margin, ss
+     - Wordline margin, sf
+   * - 1
+     - 0.6/0.13, 0.6/0.13, 0.15/0.3
+     - -158 mV
+     - -66 mV
+   * - 2
+     - 1.5/0.13, 1.5/0.13, 0.15/0.5
+     - -24 mV
+     - 48 mV
+   * - 3
+     - 1/0.13, 2/0.13, 0.15/0.3
+     - -64 mV
+     - 12 mV
+   * - 4
+     - 2/0.13, 1.5/0.13, 0.15/0.3
+     - -6 mV
+     - 66 mV
+   * - 5
+     - 2/0.13, 4/0.13, 0.15/0.3
+     - 16 mV
+     - 92 mV
+
+Only NL can shrink. Its gate sits on the collapsed rail while a 1 is written,
+so its length no longer sets the fight with NW. With the n-well on VDDC and
+the early collapse at 0.7 V, 0.15/1.5 um came within 2 mV of 0.15/3 um (72 mV
+at ss, 144 mV at sf), while 0.15/1 um lost 4 mV at ss and 0.15/0.5 um (n-well
+on VDDA) 18 mV. The cell now has NL at
+0.15/1.5 um and keeps NW and NB at 3 um. So the cell's area, its standby
+current and its wordline margin at ss stay close to what they were, and the
+targets of the assist for them (100 mV of wordline margin at ss and sf, 50 nA
+at tt, the 1 uA stretch figure at ff) are not reached by the collapse alone.
+The lever left is the pass level itself, a WWL boosted above VDDA.
+
+Row supply level depended on the data
+-------------------------------------
+
+The first row supply collapsed the rail with a 1 um NMOS diode against a
+1 um PMOS diode, and the three delay inverters had 2 um gates. The rail was
+still falling when the header came back, so its level depended on the cells:
+a row of 16 cells that all flipped sat 70 to 95 mV lower than one where none
+did, because the QB nodes of cells that hold their 0 are tied to the rail
+through PB and slow its fall. The return also came after WWL fell at ss. With
+5 um and 10 um diodes and 1.3 um delay gates the rail settles within the
+collapse, 8 to 22 mV apart at the five corners (a deck of one row supply and
+16 cells), and is back at 95 % of VDDA 1.6 ns or more before WWL falls.

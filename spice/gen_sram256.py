@@ -6,9 +6,10 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wire loads at about 0.18 fF/um, from the drawn pitch. The wordlines and the
-# column controls cross each 5.00 um column inside its extracted layout, so only
-# the stubs from the row drivers and the control block stay here. The phase and
+# Wire loads at about 0.18 fF/um, from the drawn pitch. The wordlines, the VDDC
+# rails and the column controls carry their load across each 5.00 um column in
+# spice/sram_column.spice, so only the stubs from the row drivers, the row
+# supplies and the control block stay here. The phase and
 # predecode lines run along the 16 row drivers at the 6.30 um row pitch.
 WORDLINE_WIRE_FF = 0.5
 CONTROL_WIRE_FF = 2
@@ -41,14 +42,18 @@ def netlist():
     for row in range(ROWS):
         low, high = row % 4, row // 4
         lines.append(f"xrow{row} PA{low} PB{high} RPH_B WPH_B SLEEP RWL{row} WWL{row} VDDP VDDA VSS row_driver")
+    lines += ["", "* row supplies, one VDDC a row, beside the row drivers"]
+    for row in range(ROWS):
+        lines.append(f"xsupply{row} WWL{row} SLEEP VDDC{row} VDDA VSS row_supply")
     lines += ["", "* wordline wires"]
     for row in range(ROWS):
         lines.append(f"xcrwl{row} RWL{row} VSS cparasitic c={WORDLINE_WIRE_FF}f")
         lines.append(f"xcwwl{row} WWL{row} VSS cparasitic c={WORDLINE_WIRE_FF}f")
+        lines.append(f"xcvddc{row} VDDC{row} VSS cparasitic c={WORDLINE_WIRE_FF}f")
     lines += ["", "* columns, write driver on the periphery supply"]
     for column in range(COLUMNS):
-        lines.append(f"xcolumn{column} {bus('WWL', ROWS)} {bus('RWL', ROWS)} PCH_B SAE DGATE_N "
-                     f"D{column} Q{column} VDDA VDDP VDDP VSS VSS sram_column")
+        lines.append(f"xcolumn{column} {bus('WWL', ROWS)} {bus('RWL', ROWS)} {bus('VDDC', ROWS)} PCH_B SAE DGATE_N "
+                     f"D{column} Q{column} VDDP VDDP VSS VSS sram_column")
     lines += ["", ".ends sram256", ""]
     return "\n".join(lines)
 

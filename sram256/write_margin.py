@@ -17,12 +17,24 @@ from sram256.waveform import WaveformError, check_time, crossings
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "benches" / "write_margin.cir"
 
-# cell under test and its probes, as the extracted column names them
+# cell under test and its probes
 CELL = "xcolumn.xcell15"
 WORDLINE = "v(wwl15)"
-NODE_Q = f"v({CELL}_q)"
-NODE_QB = f"v({CELL}_qb)"
-PROBES = (WORDLINE, NODE_Q, NODE_QB)
+NODE_Q = f"v({CELL}.q)"
+NODE_QB = f"v({CELL}.qb)"
+NODE_WBL = "v(xcolumn.wbl)"
+PROBES = (WORDLINE, NODE_Q, NODE_QB, NODE_WBL)
+
+# The other 15 cells of row 15 share WWL15 and VDDC15 with the cell under test.
+# In the inverse word every one of them flips, alternating 1 and 0. In the
+# single-bit write each is written with the value it already holds, so only the
+# cell under test flips.
+OTHER_BITS = range(1, 16)
+WORDS = ("inverse", "single")
+
+
+def other_bit(bit):
+    return bit % 2
 
 # trial sources by Trial field, and the supplies behind their resistors
 SOURCES = {"vddw": "vvddw", "vssw": "vvssw", "wwl_high": "vvdda_row"}
@@ -58,9 +70,10 @@ class Trial:
     vddw: float
     vssw: float
     wwl_high: float
+    word: str = "inverse"
 
     def label(self):
-        return (f"write {self.data}, VDDW {self.vddw:.4f} V, VSSW {self.vssw:.4f} V, "
+        return (f"write {self.data} ({self.word} word), VDDW {self.vddw:.4f} V, VSSW {self.vssw:.4f} V, "
                 f"WWL {self.wwl_high:.4f} V")
 
 
@@ -91,8 +104,8 @@ def stored_bit(wave, vdd, index=-1):
     return None
 
 
-def flip_time_ns(wave, trial, vdd):
-    """WWL rising through half its high level to QB crossing VDD/2."""
+def flip_crossing(wave, trial, vdd):
+    """(WWL rising through half its high level, QB crossing VDD/2 in the written direction), in s."""
     time = wave["time"]
     rising = crossings(time, wave[WORDLINE], trial.wwl_high / 2, time[0], time[-1], direction=1)
     if not rising:
@@ -102,7 +115,19 @@ def flip_time_ns(wave, trial, vdd):
     ends = crossings(time, wave[NODE_QB], vdd / 2, start, time[-1], direction=-1 if trial.data else 1)
     if not ends:
         raise WaveformError(f"QB never crosses VDD/2 ({trial.label()})")
-    return (ends[0] - start) * 1e9
+    return start, ends[0]
+
+
+def flip_time_ns(wave, trial, vdd):
+    """WWL rising through half its high level to QB crossing VDD/2."""
+    start, end = flip_crossing(wave, trial, vdd)
+    return (end - start) * 1e9
+
+
+def wbl_at_flip(wave, trial, vdd):
+    """The WBL level at the moment the cell flips, which is what the margins are defined on."""
+    _start, end = flip_crossing(wave, trial, vdd)
+    return float(np.interp(end, wave["time"], wave[NODE_WBL]))
 
 
 # ngspice
@@ -222,7 +247,7 @@ class Bench:
         self.loaded = None
         self.nodesets = None
 
-    def deck(self, data, title, probes=True):
+    def deck(self, data, title, probes=True, word="inverse"):
         q, qb = (0.0, self.vdd) if data == 1 else (self.vdd, 0.0)
         lines = [
             f"* write_margin: {title}",
@@ -230,7 +255,8 @@ class Bench:
             f".include {self.netlist}",
             f".include {CIRCUIT}",
             f".param vddw={self.vddp:.6f} vssw=0 wwl_high={self.vdd:.6f} data={data}",
-            f".ic v({CELL}_q)={q:.6f} v({CELL}_qb)={qb:.6f}",
+            f".ic v({CELL}.q)={q:.6f} v({CELL}.qb)={qb:.6f}",
+            *self.row_lines(word),
         ]
         if probes:
             lines.append(f".save {' '.join(PROBES)} {' '.join(SUPPLIES.values())}")
@@ -238,14 +264,29 @@ class Bench:
             lines.append(f".include {self.nodesets}")
         return "\n".join(lines + [".end", ""])
 
-    def _source(self, data, name, title, probes=True):
+    def row_lines(self, word):
+        """The other cells of row 15 and the held rows 0 to 14, for one word."""
+        level = {0: 0.0, 1: self.vdd}
+        lines = ["* rows 0 to 14 of the column hold 0"]
+        lines += [f".ic v(xcolumn.xcell{row}.q)=0 v(xcolumn.xcell{row}.qb)={self.vdd:.6f}" for row in range(15)]
+        lines.append(f"* the other cells of row 15, {word} word")
+        for bit in OTHER_BITS:
+            new = other_bit(bit)
+            old = 1 - new if word == "inverse" else new
+            lines += [f"vother{bit} other_source{bit} 0 {self.vddp * new:.6f}",
+                      f"rother{bit} other_source{bit} wbl_other{bit} 100",
+                      f"xother{bit} wwl15 wbl_other{bit} 0 vddp vddc15 0 sram7t_cell",
+                      f".ic v(xother{bit}.q)={level[old]:.6f} v(xother{bit}.qb)={level[1 - old]:.6f}"]
+        return lines
+
+    def _source(self, data, name, title, probes=True, word="inverse"):
         if self.loaded is not None:
             self.session.command("remcirc")
             self.loaded = None
         path = self.folder / name
-        path.write_text(self.deck(data, title, probes))
+        path.write_text(self.deck(data, title, probes, word))
         self.session.command(f"source {path}")
-        self.loaded = data
+        self.loaded = (data, word)
 
     def _run(self, trial):
         for field, source in SOURCES.items():
@@ -259,7 +300,7 @@ class Bench:
         # operating points, at other trial levels too, then take a few dozen
         # iterations in place of hundreds, and they are hard to find at ss and
         # -40 C from scratch.
-        self._source(trial.data, "write_margin_capture.sp", "every node saved", probes=False)
+        self._source(trial.data, "write_margin_capture.sp", "every node saved", probes=False, word=trial.word)
         wave = self._run(trial)
         values = []
         for name in self.session.names():
@@ -282,8 +323,9 @@ class Bench:
         if self.nodesets is None:
             wave = self._capture(trial)
         else:
-            if self.loaded != trial.data:
-                self._source(trial.data, f"write_margin_{trial.data}.sp", f"write {trial.data} into row 15")
+            if self.loaded != (trial.data, trial.word):
+                self._source(trial.data, f"write_margin_{trial.data}_{trial.word}.sp",
+                             f"write {trial.data} into row 15, {trial.word} word", word=trial.word)
             wave = self._run(trial)
             self.session.command("destroy all")
 
@@ -325,11 +367,42 @@ def _nominal_flip_time(bench, trial):
         return error
 
 
-def measure(bench, wordline_only=False):
+def _wbl_margin(bench, trial, written_high):
+    try:
+        level = wbl_at_flip(bench.simulate(trial), trial, bench.vdd)
+    except WaveformError as error:
+        return error
+    return (bench.vdd - level) * 1e3 if written_high else level * 1e3
+
+
+def _wordline(bench, word):
+    vdd, vddp = bench.vdd, bench.vddp
+    # A cell that fails at VDDA is searched up into a boosted wordline, so that
+    # it still gets a figure, negative by the boost that it needs.
+    limit = 0.0 if bench.writes(Trial(1, vddp, 0.0, vdd, word)) else vdd + WORDLINE_BOOST
+    try:
+        level = _threshold(bench, lambda v: Trial(1, vddp, 0.0, v, word), vdd, limit,
+                           WORDLINE_FIRST_STEP, WORDLINE_FINEST)
+    except BisectError as error:
+        return error
+    return (vdd - level) * 1e3
+
+
+def worst(values):
+    """The lower of the margins, or the first error among them."""
+    for value in values:
+        if isinstance(value, Exception):
+            return value
+    if not values:
+        raise ValueError("no margin to pick from")
+    return min(values)
+
+
+def measure(bench, wordline_only=False, wordline=True):
     """Yield (name, value) for every figure, or (name, error) where the cell gives none.
 
-    With wordline_only, only the WWL search runs, for corners where the WBL
-    margins are not asked for.
+    With wordline_only, only the WWL searches run, for corners where the WBL
+    margins are not asked for. With wordline False, they are left out.
     """
     vdd, vddp = bench.vdd, bench.vddp
     write_1 = Trial(1, vddp, 0.0, vdd)
@@ -341,20 +414,17 @@ def measure(bench, wordline_only=False):
         try:
             level = _threshold(bench, lambda v: Trial(1, v, 0.0, vdd), vddp, 0.0, first, finest)
             yield "write1_margin_mv", (vdd - level) * 1e3
+            yield "write1_wbl_margin_mv", _wbl_margin(bench, Trial(1, level, 0.0, vdd), True)
         except BisectError as error:
             yield "write1_margin_mv", error
         yield "t_write1_flip_ns", _nominal_flip_time(bench, write_1)
 
-    # write 1, WWL high level
-    # A cell that fails at VDDA is searched up into a boosted wordline, so that
-    # it still gets a figure, negative by the boost that it needs.
-    limit = 0.0 if bench.writes(write_1) else vdd + WORDLINE_BOOST
-    try:
-        level = _threshold(bench, lambda v: Trial(1, vddp, 0.0, v), vdd, limit,
-                           WORDLINE_FIRST_STEP, WORDLINE_FINEST)
-        yield "write1_wordline_margin_mv", (vdd - level) * 1e3
-    except BisectError as error:
-        yield "write1_wordline_margin_mv", error
+    # write 1, WWL high level, for the inverse word and the single-bit write
+    if wordline or wordline_only:
+        margins = {word: _wordline(bench, word) for word in WORDS}
+        for word, margin in margins.items():
+            yield f"write1_wordline_margin_{word}_mv", margin
+        yield "write1_wordline_margin_mv", worst(list(margins.values()))
 
     if wordline_only:
         return
@@ -363,6 +433,7 @@ def measure(bench, wordline_only=False):
     try:
         level = _threshold(bench, lambda v: Trial(0, vddp, v, vdd), 0.0, vddp, first, finest)
         yield "write0_margin_mv", level * 1e3
+        yield "write0_wbl_margin_mv", _wbl_margin(bench, Trial(0, vddp, level, vdd), False)
     except BisectError as error:
         yield "write0_margin_mv", error
     yield "t_write0_flip_ns", _nominal_flip_time(bench, write_0)
@@ -370,7 +441,9 @@ def measure(bench, wordline_only=False):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sram256.write_margin")
-    parser.add_argument("--wordline-only", action="store_true", help="run the WWL search alone")
+    searches = parser.add_mutually_exclusive_group()
+    searches.add_argument("--wordline-only", action="store_true", help="run the WWL searches alone")
+    searches.add_argument("--no-wordline", action="store_true", help="leave the WWL searches out")
     options = parser.parse_args(argv)
 
     try:
@@ -394,7 +467,7 @@ def main(argv=None):
         session.command("optran 1 1 1 1n 100n 0")
         bench = Bench(session, environment["DIR"], environment["HEADER"], environment["NETLIST"],
                       vdd, vddp)
-        for name, value in measure(bench, options.wordline_only):
+        for name, value in measure(bench, options.wordline_only, not options.no_wordline):
             if isinstance(value, Exception):
                 problems.append(f"no {name}: {value}")
             else:

@@ -7,7 +7,7 @@ import pytest
 from sram256 import write_margin
 from sram256.waveform import read_wrdata
 from sram256.write_margin import (Bench, Ngspice, SimulationError, Trial, WaveformError, check_waveform,
-                                  flip_time_ns, measure, stored_bit)
+                                  flip_time_ns, measure, stored_bit, wbl_at_flip, worst)
 
 CASES = Path(__file__).parent / "cases" / "write_margin"
 VDD = 1.08
@@ -31,7 +31,7 @@ def garbled(tmp_path, edit):
 def test_read_waveform():
     wave = read_waveform(CASES / "write1_flips.txt")
     assert wave["time"][-1] == pytest.approx(9.5e-9)
-    assert wave["v(xcolumn.xcell15_qb)"][0] == pytest.approx(VDD)
+    assert wave["v(xcolumn.xcell15.qb)"][0] == pytest.approx(VDD)
     assert len(wave["v(wwl15)"]) == 18
 
 
@@ -44,7 +44,7 @@ def test_missing_file(tmp_path):
     lambda lines: [],
     lambda lines: lines[:1],
     lambda lines: lines[1:],
-    lambda lines: [lines[0].replace("v(xcolumn.xcell15_qb)", "v(xcolumn.xcell15_rs)")] + lines[1:],
+    lambda lines: [lines[0].replace("v(xcolumn.xcell15.qb)", "v(xcolumn.xcell15.rs)")] + lines[1:],
     lambda lines: lines[:5] + [" 1.2e-09 oops 0.5 0.5\n"] + lines[5:],
     lambda lines: lines[:5] + [lines[5].replace("1.0800000000e+00", "nan", 1)] + lines[6:],
     lambda lines: lines[:5] + [" ".join(lines[5].split()[:3]) + "\n"] + lines[6:],
@@ -78,7 +78,7 @@ def test_stored_bit_at_the_start():
 
 
 def test_nodes_not_yet_parted(tmp_path):
-    path = garbled(tmp_path, lambda lines: lines[:-1] + [" 9.5e-09 0 0.6 0.58\n"])
+    path = garbled(tmp_path, lambda lines: lines[:-1] + [" 9.5e-09 0 0.6 0.58 1.0\n"])
     assert stored_bit(read_waveform(path), VDD) is None
 
 
@@ -120,7 +120,7 @@ def test_failure_lines(line):
     "stderr Warning: singular matrix:  check node n.xcontrol.xmnwg.nsg13_lv_nmos#NOI",
     "stderr Note: Starting dynamic gmin stepping",
     "stdout Circuit: * write_margin: write 1 into row 15",
-    "stdout xcolumn.xcell15_q                            0",
+    "stdout xcolumn.xcell15.q                            0",
 ])
 def test_ordinary_lines(line):
     assert not Ngspice.FAILURE.search(line)
@@ -157,7 +157,7 @@ class FakeSession:
         return self.wave[name if name in self.wave else f"v({name})"]
 
     def names(self):
-        return ["time", "wwl15", "xcolumn.xcell15_q", "vvdda#branch", "n.xcontrol.xmnwg.nsg13_lv_nmos#NOI"]
+        return ["time", "wwl15", "xcolumn.xcell15.q", "vvdda#branch", "n.xcontrol.xmnwg.nsg13_lv_nmos#NOI"]
 
 
 def bench(tmp_path, session):
@@ -172,12 +172,12 @@ def test_first_trial_captures_the_operating_point(tmp_path):
 
     deck = (tmp_path / "write_margin_capture.sp").read_text()
     assert ".save" not in deck and ".param vddw=1.080000 vssw=0 wwl_high=1.080000 data=1" in deck
-    assert ".ic v(xcolumn.xcell15_q)=0.000000 v(xcolumn.xcell15_qb)=1.080000" in deck
+    assert ".ic v(xcolumn.xcell15.q)=0.000000 v(xcolumn.xcell15.qb)=1.080000" in deck
     assert session.commands[0] == f"source {tmp_path / 'write_margin_capture.sp'}"
     assert session.commands[-2:] == ["destroy all", "remcirc"]
 
     nodesets = (tmp_path / "write_margin_nodesets.inc").read_text().splitlines()
-    assert nodesets == [".nodeset v(wwl15)=0", ".nodeset v(xcolumn.xcell15_q)=0"]
+    assert nodesets == [".nodeset v(wwl15)=0", ".nodeset v(xcolumn.xcell15.q)=0"]
 
 
 def test_later_trials_use_the_nodesets(tmp_path):
@@ -188,11 +188,11 @@ def test_later_trials_use_the_nodesets(tmp_path):
     assert subject.writes(Trial(0, VDD, 0.25, VDD))
     assert subject.count == 3
 
-    deck = (tmp_path / "write_margin_1.sp").read_text()
+    deck = (tmp_path / "write_margin_1_inverse.sp").read_text()
     assert f".include {tmp_path / 'write_margin_nodesets.inc'}" in deck
-    assert ".save v(wwl15) v(xcolumn.xcell15_q) v(xcolumn.xcell15_qb) v(vddw) v(vssw) v(vdda_row)" in deck
-    deck = (tmp_path / "write_margin_0.sp").read_text()
-    assert " data=0" in deck and ".ic v(xcolumn.xcell15_q)=1.080000 v(xcolumn.xcell15_qb)=0.000000" in deck
+    assert ".save v(wwl15) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(xcolumn.wbl) v(vddw) v(vssw) v(vdda_row)" in deck
+    deck = (tmp_path / "write_margin_0_inverse.sp").read_text()
+    assert " data=0" in deck and ".ic v(xcolumn.xcell15.q)=1.080000 v(xcolumn.xcell15.qb)=0.000000" in deck
 
     assert session.commands[-5:-1] == ["alter vvddw dc = 1.080000", "alter vvssw dc = 0.250000",
                                        "alter vvdda_row dc = 1.080000", "tran 50p 8.0n"]
@@ -200,6 +200,24 @@ def test_later_trials_use_the_nodesets(tmp_path):
     assert "alter vvdda_row dc = 1.000000" in session.commands
     assert session.commands.count("remcirc") == 2
     assert session.commands.count("tran 50p 8.0n") == 3
+
+
+def test_words_of_the_row(tmp_path):
+    session = FakeSession()
+    subject = bench(tmp_path, session)
+    subject.writes(WRITE_1)
+    subject.writes(Trial(1, VDD, 0.0, VDD, "single"))
+    inverse = (tmp_path / "write_margin_capture.sp").read_text()
+    single = (tmp_path / "write_margin_1_single.sp").read_text()
+    # bit 1 is written 1, bit 2 is written 0; the inverse word flips both, the single-bit write neither
+    assert "vother1 other_source1 0 1.080000" in inverse and "vother2 other_source2 0 0.000000" in inverse
+    assert ".ic v(xother1.q)=0.000000 v(xother1.qb)=1.080000" in inverse
+    assert ".ic v(xother2.q)=1.080000 v(xother2.qb)=0.000000" in inverse
+    assert ".ic v(xother1.q)=1.080000 v(xother1.qb)=0.000000" in single
+    assert ".ic v(xother2.q)=0.000000 v(xother2.qb)=1.080000" in single
+    for deck in (inverse, single):
+        assert deck.count("vddc15 0 sram7t_cell") == 15
+        assert ".ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)=1.080000" in deck
 
 
 def test_repeated_trial_is_not_simulated_again(tmp_path):
@@ -257,18 +275,55 @@ def test_figures_from_known_thresholds():
     assert 98 - 1e-9 <= figures["write1_wordline_margin_mv"] <= 100 + 1e-9
     assert figures["t_write1_flip_ns"] == pytest.approx(0.325)
     assert figures["t_write0_flip_ns"] == pytest.approx(0.575)
+    # WBL falls 0.1 V a ns in the write-1 case and rises 0.1 V a ns in the
+    # write-0 case, and QB crosses VDD/2 at 1.400 and 1.650 ns
+    assert figures["write1_wbl_margin_mv"] == pytest.approx(140, abs=0.01)
+    assert figures["write0_wbl_margin_mv"] == pytest.approx(165, abs=0.01)
     # the two nominal trials, then walk and bisection: 3 and 6 for the WBL high
-    # level, 2 and 5 for WWL, 2 and 5 for the WBL low level
-    assert len(subject.trials) == 2 + 9 + 7 + 7
+    # level, 2 and 5 for WWL in each of the two words, 2 and 5 for the WBL low level
+    assert len(subject.trials) == 2 + 9 + 1 + 7 + 7 + 7
 
 
 def test_wordline_search_alone():
     subject = ThresholdBench()
     figures = dict(measure(subject, wordline_only=True))
-    assert list(figures) == ["write1_wordline_margin_mv"]
+    assert list(figures) == ["write1_wordline_margin_inverse_mv", "write1_wordline_margin_single_mv",
+                             "write1_wordline_margin_mv"]
     assert 98 - 1e-9 <= figures["write1_wordline_margin_mv"] <= 100 + 1e-9
-    # the nominal write, then walk and bisection on WWL
-    assert len(subject.trials) == 1 + 7
+    # the nominal write and a walk and bisection on WWL, for each word
+    assert len(subject.trials) == 2 * (1 + 7)
+
+
+@pytest.mark.parametrize("inverse, single", [(0.98, 1.02), (1.02, 0.98)])
+def test_wordline_margin_is_the_worse_word(inverse, single):
+    class TwoWords(ThresholdBench):
+        def writes(self, trial):
+            if trial.data == 1:
+                return trial.wwl_high >= (inverse if trial.word == "inverse" else single)
+            return trial.vssw <= 0.33
+
+    figures = dict(measure(TwoWords(), wordline_only=True))
+    assert figures["write1_wordline_margin_inverse_mv"] == pytest.approx((VDD - inverse) * 1e3, abs=2.1)
+    assert figures["write1_wordline_margin_single_mv"] == pytest.approx((VDD - single) * 1e3, abs=2.1)
+    assert figures["write1_wordline_margin_mv"] == pytest.approx(60, abs=2.1)
+
+
+def test_worst():
+    assert worst([100.0, 60.0]) == 60.0 and worst([60.0, 100.0]) == 60.0
+    assert worst([-20.0, 5.0]) == -20.0
+    error = WaveformError("no flip")
+    assert worst([50.0, error]) is error
+    with pytest.raises(ValueError):
+        worst([])
+
+
+def test_wbl_at_flip():
+    wave = read_waveform(CASES / "write1_flips.txt")
+    assert wbl_at_flip(wave, WRITE_1, VDD) == pytest.approx(0.94, abs=1e-6)
+    wave = read_waveform(CASES / "write0_flips.txt")
+    assert wbl_at_flip(wave, WRITE_0, VDD) == pytest.approx(0.165, abs=1e-6)
+    with pytest.raises(WaveformError):
+        wbl_at_flip(read_waveform(CASES / "write1_holds.txt"), WRITE_1, VDD)
 
 
 def test_cell_that_never_writes_a_one():
@@ -354,3 +409,11 @@ def test_ngspice_library(tmp_path, monkeypatch):
         session.command(f"source {tmp_path / 'none.sp'}")
     with pytest.raises(SimulationError, match="exited"):
         session.command("destroy all")
+
+
+def test_margins_without_the_wordline_searches():
+    subject = ThresholdBench()
+    figures = dict(measure(subject, wordline=False))
+    assert not any("wordline" in name for name in figures)
+    assert 330 - VDD / 128 * 1e3 <= figures["write0_margin_mv"] <= 330
+    assert len(subject.trials) == 2 + 9 + 7

@@ -94,10 +94,12 @@ xwwl15_wire wwl15 0 cparasitic c=18f
 xrwl15_wire rwl15 0 cparasitic c=14f
 
 * column
+* cell rails held at VDDA, with no row supply in front
 xcolumn
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ pch_b sae dgate_n d q vdda vddp vddp 0 0 sram_column
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ pch_b sae dgate_n d q vddp vddp 0 0 sram_column
 xq_load q_b q vddp 0 sg13g2_inv_1
 
 * the other 15 cells on row 15, with their bitlines held through 100 ohm
@@ -139,17 +141,17 @@ xload15_15 wwl15 wbl_other rwl15 rbl_other vdda 0 sram7t_cell
 .ic v(xload15_15.q)=0 v(xload15_15.qb)={vdd}
 
 * rows 0 to 13 of the column hold 0
-.ic v(xcolumn.xcell0_q)=0 v(xcolumn.xcell0_qb)={vdd}
-.ic v(xcolumn.xcell1_q)=0 v(xcolumn.xcell1_qb)={vdd}
-.ic v(xcolumn.xcell2_q)=0 v(xcolumn.xcell2_qb)={vdd}
-.ic v(xcolumn.xcell3_q)=0 v(xcolumn.xcell3_qb)={vdd}
-.ic v(xcolumn.xcell4_q)=0 v(xcolumn.xcell4_qb)={vdd}
-.ic v(xcolumn.xcell5_q)=0 v(xcolumn.xcell5_qb)={vdd}
-.ic v(xcolumn.xcell6_q)=0 v(xcolumn.xcell6_qb)={vdd}
-.ic v(xcolumn.xcell7_q)=0 v(xcolumn.xcell7_qb)={vdd}
-.ic v(xcolumn.xcell8_q)=0 v(xcolumn.xcell8_qb)={vdd}
-.ic v(xcolumn.xcell9_q)=0 v(xcolumn.xcell9_qb)={vdd}
-.ic v(xcolumn.xcell10_q)=0 v(xcolumn.xcell10_qb)={vdd}
-.ic v(xcolumn.xcell11_q)=0 v(xcolumn.xcell11_qb)={vdd}
-.ic v(xcolumn.xcell12_q)=0 v(xcolumn.xcell12_qb)={vdd}
-.ic v(xcolumn.xcell13_q)=0 v(xcolumn.xcell13_qb)={vdd}
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
+.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
+.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
+.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
+.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
+.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
+.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
+.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
+.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
+.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
+.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
+.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
+.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
+.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}

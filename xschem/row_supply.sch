@@ -1,0 +1,119 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Row supply: VDDC of one row, on VDDA, collapsed for the first part of a write pulse} -80 -560 0 0 0.3 0.3 {}
+T {MPSLP, MNSLP minimum: SLEEP is static} 60 -520 0 0 0.2 0.2 {}
+T {MPDLY1 to MNDLY3 0.15u/1.3u: three slow inverters end the collapse 1.6 ns or more before WWL falls at every corner, yet hold it for 1.9 ns at ss, long enough for the rail to settle} 60 -490 0 0 0.2 0.2 {}
+T {MPG1 to MNG3: NAND3 of WWL, the delayed WWL and SLEEP_B, so the rail collapses only in the first part of a write pulse and never under SLEEP} 60 -460 0 0 0.2 0.2 {}
+T {MPCOL 1u, MNCOL 0.5u: drive the header and enable gates (about 8 fF) within 0.1 ns} 60 -430 0 0 0.2 0.2 {}
+T {MPHEAD 2u: header, brings the rail (16 cells, wells and about 20 fF of wire) back to 95 % of VDDA in under 0.5 ns at ss} 60 -400 0 0 0.2 0.2 {}
+T {MNDIODE 5u against MPFLOOR 10u: the two diodes set VDDC_low (0.52 V at ss, 0.75 V at ff) by their own ratio, and are wide enough that the rail settles within the collapse whether 16 cells flip or none, 22 mV apart at most} 60 -370 0 0 0.2 0.2 {}
+T {MNENABLE 2u: switch under the diode, off outside the collapse, so the diode draws nothing in hold} 60 -340 0 0 0.2 0.2 {}
+C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
+C {ipin.sym} -60 -140 0 0 {name=p2 lab=SLEEP}
+C {iopin.sym} -60 -120 0 0 {name=p3 lab=VDDC}
+C {iopin.sym} -60 -100 0 0 {name=p4 lab=VDDA}
+C {iopin.sym} -60 -80 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MPSLP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 0 {name=l1 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 120 130 0 0 {name=l3 sig_type=std_logic lab=SLEEP_B}
+C {lab_pin.sym} 120 100 0 0 {name=l4 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MNSLP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l5 sig_type=std_logic lab=SLEEP_B}
+C {lab_pin.sym} 280 100 0 0 {name=l6 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 320 130 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPDLY1 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 70 0 0 {name=l9 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 480 100 0 0 {name=l10 sig_type=std_logic lab=WWL}
+C {lab_pin.sym} 520 130 0 0 {name=l11 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 520 100 0 0 {name=l12 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MNDLY1 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 70 0 0 {name=l13 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 680 100 0 0 {name=l14 sig_type=std_logic lab=WWL}
+C {lab_pin.sym} 720 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPDLY2 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 70 0 0 {name=l17 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 880 100 0 0 {name=l18 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 920 130 0 0 {name=l19 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 920 100 0 0 {name=l20 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MNDLY2 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 70 0 0 {name=l21 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 1080 100 0 0 {name=l22 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 1120 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=MPDLY3 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 220 0 0 {name=l25 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 80 250 0 0 {name=l26 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 120 280 0 0 {name=l27 sig_type=std_logic lab=DLY_B}
+C {lab_pin.sym} 120 250 0 0 {name=l28 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNDLY3 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 220 0 0 {name=l29 sig_type=std_logic lab=DLY_B}
+C {lab_pin.sym} 280 250 0 0 {name=l30 sig_type=std_logic lab=DLY2}
+C {lab_pin.sym} 320 280 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 250 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 250 0 0 {name=MPG1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 220 0 0 {name=l33 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 480 250 0 0 {name=l34 sig_type=std_logic lab=WWL}
+C {lab_pin.sym} 520 280 0 0 {name=l35 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 520 250 0 0 {name=l36 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 250 0 0 {name=MPG2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 0 {name=l37 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 680 250 0 0 {name=l38 sig_type=std_logic lab=DLY_B}
+C {lab_pin.sym} 720 280 0 0 {name=l39 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 720 250 0 0 {name=l40 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=MPG3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 220 0 0 {name=l41 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 880 250 0 0 {name=l42 sig_type=std_logic lab=SLEEP_B}
+C {lab_pin.sym} 920 280 0 0 {name=l43 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 920 250 0 0 {name=l44 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=MNG1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 220 0 0 {name=l45 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 1080 250 0 0 {name=l46 sig_type=std_logic lab=WWL}
+C {lab_pin.sym} 1120 280 0 0 {name=l47 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 1120 250 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MNG2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 370 0 0 {name=l49 sig_type=std_logic lab=G1}
+C {lab_pin.sym} 80 400 0 0 {name=l50 sig_type=std_logic lab=DLY_B}
+C {lab_pin.sym} 120 430 0 0 {name=l51 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 120 400 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNG3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l53 sig_type=std_logic lab=G2}
+C {lab_pin.sym} 280 400 0 0 {name=l54 sig_type=std_logic lab=SLEEP_B}
+C {lab_pin.sym} 320 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MPCOL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 370 0 0 {name=l57 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 480 400 0 0 {name=l58 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 520 430 0 0 {name=l59 sig_type=std_logic lab=COLLAPSE}
+C {lab_pin.sym} 520 400 0 0 {name=l60 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNCOL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 370 0 0 {name=l61 sig_type=std_logic lab=COLLAPSE}
+C {lab_pin.sym} 680 400 0 0 {name=l62 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 720 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPHEAD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l65 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 880 400 0 0 {name=l66 sig_type=std_logic lab=COLLAPSE}
+C {lab_pin.sym} 920 430 0 0 {name=l67 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 920 400 0 0 {name=l68 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MNDIODE l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 0 {name=l69 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1080 400 0 0 {name=l70 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1120 430 0 0 {name=l71 sig_type=std_logic lab=NE}
+C {lab_pin.sym} 1120 400 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 550 0 0 {name=MNENABLE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 520 0 0 {name=l73 sig_type=std_logic lab=NE}
+C {lab_pin.sym} 80 550 0 0 {name=l74 sig_type=std_logic lab=COLLAPSE}
+C {lab_pin.sym} 120 580 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 550 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 550 0 0 {name=MPFLOOR l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 520 0 0 {name=l77 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 280 550 0 0 {name=l78 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 320 580 0 0 {name=l79 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 320 550 0 0 {name=l80 sig_type=std_logic lab=VDDA}
