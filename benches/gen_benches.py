@@ -6,6 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from sram256 import cycles as timing  # noqa: E402
+from sram256.retention import storage_node as storage  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 BITS = timing.BITS
@@ -54,15 +55,6 @@ def stop_ns(cycles):
 
 
 LONG_RUN_OPTIONS = ".options klu"
-
-
-# A cell's nodes as the extracted column names them: the flat netlist turns
-# xcell3/q of spice/sram_column.spice into xcell3_q.
-CELL_NODE = "xcell{row}_{node}"
-
-
-def storage(column, row, node="q"):
-    return f"v(xdut.xcolumn{column}.{CELL_NODE.format(row=row, node=node)})"
 
 
 def initial_state(words):
@@ -119,10 +111,10 @@ def transient(step, stop, file_name):
 
 
 def function_deck():
-    cycles = timing.march()
+    cycles = timing.function_cycles()
     march = transient("1n", stop_ns(cycles), "function.txt")
 
-    # A march of 67 cycles on about 3,000 devices, where the step control stops
+    # A run of 69 cycles on about 3,000 devices, where the step control stops
     # with a timestep too small at VDDA unless the charge tolerance is set (see
     # the design failures). With the extracted columns 3e-14 stops at both -40 C
     # corners, where 1.5e-14 runs the whole march, and the warm corners keep
@@ -137,8 +129,13 @@ def function_deck():
             *march(nodes),
         ]
 
-    return deck("* function: checkerboard and inverse in march order", cycles, {}, control,
-                extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS])
+    # Each cell starts from the inverse of its first write, so that write flips
+    # every bit. Left to the operating point, the latches on their row supplies'
+    # rails settle half-way, draw about 1 mA between them, and the transient
+    # stops with a timestep too small at VDDA as they resolve.
+    inverse = {row: ~timing.checkerboard(row) & timing.MASK for row in range(ROWS)}
+    return deck("* function: checkerboard and inverse in march order, then writes read back at once", cycles, inverse,
+                control, extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS])
 
 
 ACCESS_CYCLES = timing.access_cycles()
@@ -158,28 +155,63 @@ ENERGY_CYCLES = timing.energy_cycles()
 ENERGY_QUIET = [True, True, True, True, False]
 
 
+def moving_inputs(cycles, windows):
+    """Ports among CE, WE, A and D that start to move inside any (start, stop) window in ns."""
+    moving = []
+    for name, value_of in timing.input_signals().items():
+        times = [time for time, _level in timing.input_changes(cycles, value_of)]
+        if any(start - timing.EDGE_NS < time < stop for time in times for start, stop in windows):
+            moving.append(name)
+    return moving
+
+
 def read_energy_deck():
     words = checkerboard_words() | timing.ENERGY_WORDS
     start = timing.edge_ns(2)
     quiet = timing.edge_ns(4)
+    window = (start, start + timing.PERIOD_NS)
+    quiet_window = (quiet + 2, quiet + timing.PERIOD_NS)
+
+    # The meter counts VDDA, VDDP, CLK, and every input that moves in the read
+    # window (A0, as row 3 turns to row 2). The other inputs stand still from
+    # before the window to after the quiet one, so they draw only gate leakage.
+    # An input moving in the quiet window would spoil its leakage. An input is
+    # counted as a CMOS driver on VDDP would draw it: VDDP times the charge
+    # pushed into the pin, with nothing taken back when the pin falls.
+    if moving_inputs(ENERGY_CYCLES, [quiet_window]):
+        raise ValueError("an input moves in the quiet window of the read_energy bench")
+    inputs = ["CLK"] + moving_inputs(ENERGY_CYCLES, [window])
 
     def control(nodes):
-        return [
+        lines = [
             f"tran 0.5n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n",
-            f"meas tran e_cycle integ v(power) from={start:.3f}n to={start + timing.PERIOD_NS:.3f}n",
-            f"meas tran p_quiet avg v(power) from={quiet + 2:.3f}n to={quiet + timing.PERIOD_NS:.3f}n",
+            f"meas tran e_cycle integ v(power) from={window[0]:.3f}n to={window[1]:.3f}n",
+            f"meas tran p_quiet avg v(power) from={quiet_window[0]:.3f}n to={quiet_window[1]:.3f}n",
             f"let e_read_pj = (e_cycle - p_quiet*{timing.PERIOD_NS}e-9)*1e12",
             "let p_quiet_nw = p_quiet*1e9",
             "echo \"e_read_pj = $&e_read_pj\"",
             "echo \"p_quiet_nw = $&p_quiet_nw\"",
+        ]
+        for name in inputs:
+            lines += [
+                f"meas tran e_{name.lower()} integ v(power_{name.lower()}) from={window[0]:.3f}n to={window[1]:.3f}n",
+                f"let e_{name.lower()}_pj = e_{name.lower()}*1e12",
+                f"echo \"e_{name.lower()}_pj = $&e_{name.lower()}_pj\"",
+            ]
+        return lines + [
             "set wr_singlescale",
             "set wr_vecnames",
             "wrdata read_energy.txt " + " ".join(nodes),
         ]
-    # power drawn from both supplies, as a node for the measures
-    meter = ["", "* supply power meter", "bpower power 0 v=-(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp))"]
-    return deck("* read_energy: supply energy of one all-zero read cycle, less the quiet leakage", ENERGY_CYCLES,
-                words, control, extra_nodes=["v(power)"], clock=timing.clock_pwl(ENERGY_QUIET), options=meter)
+
+    names = [name.lower() for name in inputs]
+    meter = ["", "* power meter"]
+    meter += [f"bpower_{name} power_{name} 0 v=v(vddp_src)*max(-i(v{name}), 0)" for name in names]
+    terms = " + ".join(f"v(power_{name})" for name in names)
+    meter.append(f"bpower power 0 v=-(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp)) + {terms}")
+    nodes = ["v(power)"] + [f"v(power_{name})" for name in names]
+    return deck("* read_energy: energy of one all-zero read cycle from the supplies and inputs, less the quiet leakage",
+                ENERGY_CYCLES, words, control, extra_nodes=nodes, clock=timing.clock_pwl(ENERGY_QUIET), options=meter)
 
 
 # While VDDP is off the inputs on VDDP may sit anywhere from 0 V to VDDA. Two cycles

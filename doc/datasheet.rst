@@ -58,7 +58,7 @@ Interface
    * - VDDP
      - supply
      -
-     - periphery, at most 50 mV below VDDA, off in standby
+     - periphery, from 1.08 V up to VDDA and at most 50 mV below it, off in standby
    * - VSS
      - ground
      -
@@ -75,7 +75,7 @@ Operating conditions
    * - VDDA
      - 1.08 to 1.32 V
    * - VDDP
-     - VDDA, or at most 50 mV below it; 0 V in standby
+     - 1.08 V up to VDDA, and at most 50 mV below VDDA; 0 V in standby
    * - Temperature
      - -40 to 105 C
    * - Clock period
@@ -111,7 +111,10 @@ rising edge.
      - the input latches are transparent while CLK is low; every bench changes the inputs 9.7 ns before the edge, and no shorter setup was simulated
    * - Hold of A, CE, WE, D
      - 0.3 ns after CLK's rising 50 % crossing
-     - the data latches, the last to close, close 0.20 ns after the edge at ss (control bench)
+     - a D change later than 0.146 ns after the edge no longer reaches WBL, at ss with VDDP 50 mV under VDDA, the worst case (input_hold bench, schematic, nominal devices)
+   * - CLK high
+     - at least 4.85 ns
+     - the high phase of every write bench; at ss a 0 is written about 3.1 ns after WWL rises, once the row supply is back on VDDA
    * - Access, CLK to Q
      - at most 5 ns (specification)
      - 1.216 ns at ss, 1.08 V and -40 C, and 1.178 ns at 105 C, on the 16 extracted columns

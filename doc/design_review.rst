@@ -371,6 +371,89 @@ right. The findings below were fixed in the design.
        and the function deck is written by the common deck writer.
      - unit tests of the measurements; the generated-deck test.
 
+Review of the release
+---------------------
+
+The release was read again as netlists, benches, model code and records, with
+the wordline search run at two supply splits. Its findings were fixed while
+the write assist was built. DR30 and DR31 belong to the model and are fixed
+where the model is rebuilt for the assisted macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - With VDDP 50 mV under VDDA, which the interface allows, the wordline
+       margin at ss, 1.08 V, -40 C fell from 10.26 to 7.13 mV (mean less 3
+       sigma of 30 samples) against its 10 mV minimum, because WBL high comes
+       from VDDP and no bench moved VDDP.
+     - serious
+     - The interface states VDDP's range (1.08 V up to VDDA, at most 50 mV
+       under it). Both write margins and the wordline searches run at VDDA
+       1.08 V and VDDP 1.03 V, at ss and sf, and the write assist raises the
+       wordline margin.
+     - write_margin_split (ss) and wordline_margin (sf) at the split, 30
+       samples each.
+   * - DR30
+     - The model's read access takes its wordline and sense delays from a read
+       of the same extracted column that it is judged against, so only the
+       RBL discharge is modelled.
+     - serious
+     - Not fixed yet. The wordline delay is to be fitted from the control and
+       row-driver block and the sense delay from the sense stage on a ramped
+       RBL, with a planted fault that doubles the model's RBL capacitance.
+     - signoff/pending, until the model is rebuilt for the assisted macro.
+   * - DR31
+     - The model's write-margin sigma shifts only the QB trip point, from the
+       inverters' mismatch, and leaves out NW and NL.
+     - serious
+     - Not fixed yet. The sigma is to come from the whole write path, and to
+       agree with the 30 samples of the wordline search within 25 %.
+     - signoff/pending, until the model is rebuilt for the assisted macro.
+   * - DR32
+     - The read-energy meter left out the charge drawn through CLK (about
+       0.07 pJ).
+     - minor
+     - The meter adds the CLK source's power to VDDA's and VDDP's.
+     - read_energy at tt.
+   * - DR33
+     - The hold time was taken at DGATE_N's 50 % crossing, not where the data
+       latch stops sampling, and never with VDDP under VDDA.
+     - minor
+     - A search of the latest D change after CLK rises that still reaches
+       WBL in that write cycle, both edges of D, at every corner and at the
+       split.
+     - input_hold and input_hold_split.
+   * - DR34
+     - The write margins were reported as the driver supply that the search
+       moves, while the specification defines them on the WBL level.
+     - minor
+     - The bench also prints the WBL level at the moment the cell flips
+       (write1_wbl_margin_mv, write0_wbl_margin_mv). The rows stay on the
+       supply, which is the safe side.
+     - write_margin and write_margin_split.
+   * - DR35
+     - t_sae_off_to_pch_ns, the ordering that protects Q at the falling edge,
+       was printed but held by no row.
+     - minor
+     - Row sense_latch_before_precharge, at least 0.1 ns.
+     - control, at every corner.
+   * - DR36
+     - The interface gave no minimum CLK high time, although the WWL pulse is
+       the high phase and a 1 took up to 2.55 ns to write at ss.
+     - minor
+     - The interface states it from the write benches. With the write assist
+       a 0 is written after the row supply's return, about 3.1 ns after WWL
+       rises at ss.
+     - write_margin (t_write0_flip_ns, t_write1_flip_ns) and row_supply
+       (vddc_return).
+
 Corner crossings
 ----------------
 

@@ -536,3 +536,77 @@ through PB and slow its fall. The return also came after WWL fell at ss. With
 5 um and 10 um diodes and 1.3 um delay gates the rail settles within the
 collapse, 8 to 22 mV apart at the five corners (a deck of one row supply and
 16 cells), and is back at 95 % of VDDA 1.6 ns or more before WWL falls.
+
+Wordline margin at ss stays short of 100 mV
+-------------------------------------------
+
+The write assist was to lift the wordline margin to 100 mV (mean less 3 sigma
+of 30 samples) at ss and sf with VDDP 50 mV under VDDA. With the row supply in
+the macro's write_margin bench (VDDA 1.08 V, VDDP 1.03 V, -40 C) three designs
+were run at nominal matching:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Wordline margin, ss
+     - Write-0 margin, ss
+   * - 1
+     - early collapse, delay inverters 0.15/1.3 um, NB 3 um (the design)
+     - 58 mV
+     - 298 mV
+   * - 2
+     - delay inverters 0.15/2 um, so the rail stays down about 1 ns longer
+     - 54 mV
+     - 129 mV
+   * - 3
+     - NB 4 um
+     - 64 mV
+     - 290 mV
+
+A longer collapse leaves too little of the pulse to write a 0 on the full
+rail and gains nothing for the 1, and a wider NB gains 6 mV for a third more
+gate area and off current. The design keeps attempt 1. Over 30 samples it
+gives 31.4 mV at ss and 86.5 mV at sf (mean less 3 sigma), against 7.1 mV at
+ss before the assist. As the window study showed, the write of a 1 at ss is
+limited by NB's current with its gate at NW's pass level, which no change of
+the rail raises.
+
+Function bench stops at VDDA with the row supplies
+--------------------------------------------------
+
+With the row supplies in the macro, the function deck stopped in its first
+idle cycle with a timestep too small at VDDA, at tt as well as the cold
+corners, whatever the charge tolerance, solver, gmin or integration method.
+The deck set no initial contents, and the operating point left every latch
+half-way between its states, drawing 1.07 mA from VDDA through the headers,
+so each rail sat 34 mV under VDDA until the cells resolved in the transient.
+Before the assist the cells sat on VDDA itself and the operating point found
+stored states. The deck now starts every cell from the inverse of its first
+write (.ic on Q and QB), as the other macro benches do.
+
+Model bench's node capacitance on the leaner NL
+-----------------------------------------------
+
+The model bench's QB capacitance probe takes B/(2 pi f) at the lowest of its
+frequencies where G is a tenth of B or less, and checks it against the next
+one up. With NL's gate halved, QB's capacitance fell and that point moved to
+31.6 GHz, where the next point (100 GHz) read 2.8 % less and the bench
+stopped. The sweep now takes four points a decade in place of two, so the
+value and its check lie a quarter decade apart, and the model bench runs at
+tt with the model 2.5 % from the schematic column.
+
+Row supplies leaked 0.76 uA at ff
+---------------------------------
+
+The first standby run at ff, 1.32 V and 105 C with the row supplies gave
+5181 nA, of which the cells and row drivers were 4425 nA (standby split by
+device, benches/standby_split.py on that run) and the 16 row supplies the
+remaining 756 nA, about 47 nA each. Two devices sat off across the full
+supply in hold: the 2 um enable switch under the collapse diode, and the 2 um
+PMOS of the inverter that drives COLLAPSE. The switch is now two 3 um devices
+in series, and that PMOS 1 um long 0.3 um, since the collapse may start a few
+tens of ps later. Standby at ff fell to 4884 nA (standby bench, schematic),
+with VDDC_low, its spread and the return time within 3 mV and 0.2 ns of
+before.

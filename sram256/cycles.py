@@ -64,6 +64,36 @@ def march():
     return cycles
 
 
+# After the march every row holds the inverse checkerboard. A write then moves
+# one bit of row 1 from 0 to 1 and leaves fifteen alone, and the word is read in
+# the very next cycle. The march already writes a whole row and reads it in the
+# next cycle (row 15, where the second pass ends and the last pass starts).
+SINGLE_BIT_ROW = 1
+SINGLE_BIT = 15
+
+
+def march_contents():
+    """Words that the rows hold when the march ends."""
+    return {cycle.address: cycle.data for cycle in march() if cycle.writes}
+
+
+def single_bit_word():
+    stored = march_contents()[SINGLE_BIT_ROW]
+    if stored >> SINGLE_BIT & 1:
+        raise ValueError(f"bit {SINGLE_BIT} of row {SINGLE_BIT_ROW} already holds 1 after the march")
+    return stored | 1 << SINGLE_BIT
+
+
+def write_read_cycles():
+    single = single_bit_word()
+    return [write(SINGLE_BIT_ROW, single), read(SINGLE_BIT_ROW, single)]
+
+
+def function_cycles():
+    """The march, then the single-bit write read back at once."""
+    return march() + write_read_cycles()
+
+
 def expected_reads(cycles, memory=None):
     """(cycle index, address, word) for every read, from a behavioural memory."""
     memory = dict(memory or {})
@@ -89,16 +119,25 @@ def clock_pulse(vsupply="vddp"):
     return f"pulse(0 {{{vsupply}}} {delay:.3f}n {EDGE_NS}n {EDGE_NS}n {high:.3f}n {PERIOD_NS}n)"
 
 
+def input_changes(cycles, value_of):
+    """(time in ns, new level) where an input starts to move, HOLD_NS after cycle k-1's edge."""
+    level = value_of(cycles[0])
+    changes = []
+    for index, cycle in enumerate(cycles[1:], start=1):
+        new = value_of(cycle)
+        if new != level:
+            changes.append((edge_ns(index - 1) + HOLD_NS, new))
+            level = new
+    return changes
+
+
 def input_pwl(cycles, value_of, vsupply="vddp"):
     """An input that takes cycle k's value HOLD_NS after cycle k-1's edge."""
     level = value_of(cycles[0])
     points = [(0.0, level)]
-    for index, cycle in enumerate(cycles[1:], start=1):
-        new = value_of(cycle)
-        if new != level:
-            start = edge_ns(index - 1) + HOLD_NS
-            points += [(start, level), (start + EDGE_NS, new)]
-            level = new
+    for start, new in input_changes(cycles, value_of):
+        points += [(start, level), (start + EDGE_NS, new)]
+        level = new
     return _pwl(points, vsupply)
 
 
@@ -107,11 +146,17 @@ def _pwl(points, vsupply):
     return f"pwl({body})"
 
 
-def input_sources(cycles, vsupply="vddp", resistance=100, clock=None):
-    """Bench sources for CLK, CE, WE, A[3:0] and D[15:0], each through a series resistor."""
-    signals = {"CLK": None, "CE": lambda c: c.ce, "WE": lambda c: c.we}
+def input_signals():
+    """Level of CE, WE, A[3:0] and D[15:0] in a cycle, by port name."""
+    signals = {"CE": lambda c: c.ce, "WE": lambda c: c.we}
     signals |= {f"A{bit}": (lambda c, bit=bit: c.address >> bit & 1) for bit in range(4)}
     signals |= {f"D{bit}": (lambda c, bit=bit: c.data >> bit & 1) for bit in range(BITS)}
+    return signals
+
+
+def input_sources(cycles, vsupply="vddp", resistance=100, clock=None):
+    """Bench sources for CLK, CE, WE, A[3:0] and D[15:0], each through a series resistor."""
+    signals = {"CLK": None} | input_signals()
     lines = []
     for name, value_of in signals.items():
         if value_of is None:

@@ -52,7 +52,7 @@ def wordline_errors(waves, cycles, rows=timing.WORDS):
 
 
 def figures(waves):
-    cycles = timing.march()
+    cycles = timing.function_cycles()
     time = column(waves, "time")
     end = (timing.edge_ns(len(cycles) - 1) + timing.PERIOD_NS) * NS
     if time[-1] < end * 0.999:

@@ -4,12 +4,19 @@ import sys
 from . import cycles as timing
 from .waveform import column, logic, post_main
 
+# a cell's node in the column's schematic, inside the macro instance xdut
+CELL_NODE = "v(xdut.xcolumn{column}.xcell{row}.{node})"
+
+
+def storage_node(column_index, row, node="q"):
+    return CELL_NODE.format(column=column_index, row=row, node=node)
+
 
 def retention_errors(waves, words, supply):
     errors = 0
     for row, word in words.items():
         for bit in range(timing.BITS):
-            q = column(waves, f"v(xdut.xcolumn{bit}.xcell{row}_q)")[-1]
+            q = column(waves, storage_node(bit, row))[-1]
             errors += logic(q, supply) != (word >> bit & 1)
     return errors
 

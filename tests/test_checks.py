@@ -85,12 +85,15 @@ def test_access_main_fails_on_missing_file(tmp_path):
 
 # function
 
-def function_waves(march, corrupt=None):
+def function_waves(march, corrupt=None, replace=None):
+    """Clean waveforms of a run; corrupt flips bit 8 of one read, replace gives reads other words."""
     waves = base(len(march))
     schedule = [(cycles.edge_ns(index) * NS + 1 * NS, word) for index, _address, word in cycles.expected_reads(march)]
     if corrupt is not None:
         at, word = schedule[corrupt]
         schedule[corrupt] = (at, word ^ 0x0100)
+    for position, word in (replace or {}).items():
+        schedule[position] = (schedule[position][0], word)
     waves |= q_waves(waves["time"], schedule)
     time = waves["time"]
     for kind in ("rwl", "wwl"):
@@ -106,7 +109,7 @@ def function_waves(march, corrupt=None):
 
 
 def test_clean_march_has_no_errors():
-    march = cycles.march()
+    march = cycles.function_cycles()
     waves = function_waves(march)
     assert function_check.bit_errors(waves, march) == 0
     assert function_check.wordline_errors(waves, march) == 0
@@ -158,6 +161,86 @@ def test_march_length_and_order():
     assert all(word == (~cycles.checkerboard(address) & 0xFFFF) for _index, address, word in reads[16:])
 
 
+# write-then-read pairs after the march
+
+def test_function_cycles_keep_the_march_in_front():
+    run = cycles.function_cycles()
+    assert len(run) == 69
+    assert run[:67] == cycles.march()
+
+
+def test_march_contents_are_the_inverse_checkerboard():
+    assert cycles.march_contents()[0] == 0xAAAA
+    assert cycles.march_contents()[1] == 0x5555
+    assert len(cycles.march_contents()) == 16
+
+
+def test_single_bit_write_moves_one_bit_from_0_to_1():
+    stored = cycles.march_contents()[cycles.SINGLE_BIT_ROW]
+    word = cycles.single_bit_word()
+    assert word == 0xD555
+    changed = word ^ stored
+    assert bin(changed).count("1") == 1
+    assert word & changed and not stored & changed
+
+
+def test_single_bit_word_refuses_a_bit_that_already_holds_1(monkeypatch):
+    monkeypatch.setattr(cycles, "SINGLE_BIT", 14)
+    with pytest.raises(ValueError):
+        cycles.single_bit_word()
+
+
+def test_each_new_write_is_read_back_in_the_next_cycle():
+    run = cycles.function_cycles()
+    reads = {index: (address, word) for index, address, word in cycles.expected_reads(run)}
+    assert run[67] == cycles.write(1, 0xD555)
+    assert reads[68] == (1, 0xD555)
+    # the march writes row 15 with its inverse and reads it in the next cycle
+    assert run[50] == cycles.write(15, ~cycles.checkerboard(15))
+    assert reads[51] == (15, ~cycles.checkerboard(15) & 0xFFFF)
+
+
+def test_new_reads_count_every_wrong_bit():
+    run = cycles.function_cycles()
+    reads = len(cycles.expected_reads(run))
+    # the single-bit write that does not land: Q shows the old word of row 1
+    waves = function_waves(run, replace={reads - 1: 0x5555})
+    assert function_check.bit_errors(waves, run) == 1
+    # the march's write-then-read of row 15 returns the old word
+    waves = function_waves(run, replace={16: cycles.checkerboard(15)})
+    assert function_check.bit_errors(waves, run) == 16
+    # both at once add up
+    waves = function_waves(run, replace={reads - 1: 0x5555, 16: cycles.checkerboard(15)})
+    assert function_check.bit_errors(waves, run) == 17
+
+
+def test_new_cycles_check_their_wordlines():
+    run = cycles.function_cycles()
+    waves = function_waves(run)
+    assert function_check.wordline_errors(waves, run) == 0
+    # the single-bit write of cycle 67 opens no WWL
+    time = waves["time"]
+    edge = cycles.edge_ns(67) * NS
+    waves["v(xdut.wwl1)"][(time >= edge) & (time < edge + 10 * NS)] = 0
+    assert function_check.wordline_errors(waves, run) == 1
+    # RWL1 rises with the same write
+    waves["v(xdut.rwl1)"][(time > edge + 1 * NS) & (time < edge + 2 * NS)] = VDD
+    assert function_check.wordline_errors(waves, run) == 2
+
+
+def test_figures_cover_the_new_cycles():
+    run = cycles.function_cycles()
+    figures = function_check.figures(function_waves(run))
+    assert figures["bit_errors"] == 0
+    assert figures["wordline_errors"] == 0
+
+
+def test_a_run_that_stops_after_the_march_fails():
+    waves = function_waves(cycles.march())
+    with pytest.raises(WaveformError):
+        function_check.figures(waves)
+
+
 def test_function_main_fails_on_short_run(tmp_path):
     path = tmp_path / "function.txt"
     path.write_text(" time v(q0)\n0 0\n1e-9 0\n")
@@ -166,16 +249,27 @@ def test_function_main_fails_on_short_run(tmp_path):
 
 # retention
 
+def test_storage_node_is_hierarchical():
+    assert retention.storage_node(3, 5) == "v(xdut.xcolumn3.xcell5.q)"
+    assert retention.storage_node(15, 0, "qb") == "v(xdut.xcolumn15.xcell0.qb)"
+
+
 def test_retention_counts_flipped_cells():
     words = {0: 0x5555, 1: 0xAAAA}
     waves = {}
     for row, word in words.items():
         for bit in range(16):
-            waves[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = np.array([0.0, VDD * (word >> bit & 1)])
+            waves[f"v(xdut.xcolumn{bit}.xcell{row}.q)"] = np.array([0.0, VDD * (word >> bit & 1)])
     assert retention.retention_errors(waves, words, VDD) == 0
-    waves["v(xdut.xcolumn2.xcell1_q)"][-1] = VDD
-    waves["v(xdut.xcolumn3.xcell1_q)"][-1] = VDD / 2
+    waves["v(xdut.xcolumn2.xcell1.q)"][-1] = VDD
+    waves["v(xdut.xcolumn3.xcell1.q)"][-1] = VDD / 2
     assert retention.retention_errors(waves, words, VDD) == 2
+
+
+def test_retention_refuses_flat_names():
+    waves = {f"v(xdut.xcolumn{bit}.xcell0_q)": np.array([0.0, 0.0]) for bit in range(16)}
+    with pytest.raises(WaveformError):
+        retention.retention_errors(waves, {0: 0}, VDD)
 
 
 def test_retention_missing_node_fails():

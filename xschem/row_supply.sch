@@ -6,12 +6,12 @@ S {}
 E {}
 T {Row supply: VDDC of one row, on VDDA, collapsed for the first part of a write pulse} -80 -560 0 0 0.3 0.3 {}
 T {MPSLP, MNSLP minimum: SLEEP is static} 60 -520 0 0 0.2 0.2 {}
-T {MPDLY1 to MNDLY3 0.15u/1.3u: three slow inverters end the collapse 1.6 ns or more before WWL falls at every corner, yet hold it for 1.9 ns at ss, long enough for the rail to settle} 60 -490 0 0 0.2 0.2 {}
+T {Delay of three inverters, slow where the collapse must wait: MPDLY1, MNDLY2, MPDLY3 0.15u/1.3u and MPDLY2 0.15u/2.5u end the collapse 1.1 ns or more before WWL falls at every corner, after about 1.9 ns at ss. MNDLY1 and MNDLY3 are off in hold and short, because a long narrow NMOS leaks about 10 nA at ff, 105 C, ten times a short one} 60 -490 0 0 0.2 0.2 {}
 T {MPG1 to MNG3: NAND3 of WWL, the delayed WWL and SLEEP_B, so the rail collapses only in the first part of a write pulse and never under SLEEP} 60 -460 0 0 0.2 0.2 {}
-T {MPCOL 1u, MNCOL 0.5u: drive the header and enable gates (about 8 fF) within 0.1 ns} 60 -430 0 0 0.2 0.2 {}
-T {MPHEAD 2u: header, brings the rail (16 cells, wells and about 20 fF of wire) back to 95 % of VDDA in under 0.5 ns at ss} 60 -400 0 0 0.2 0.2 {}
-T {MNDIODE 5u against MPFLOOR 10u: the two diodes set VDDC_low (0.52 V at ss, 0.75 V at ff) by their own ratio, and are wide enough that the rail settles within the collapse whether 16 cells flip or none, 22 mV apart at most} 60 -370 0 0 0.2 0.2 {}
-T {MNENABLE 2u: switch under the diode, off outside the collapse, so the diode draws nothing in hold} 60 -340 0 0 0.2 0.2 {}
+T {MPCOL 2u/0.3u: off in hold, where a 0.13u device of the same width leaked about 20 nA at ff, 105 C. MNCOL 1u: ends the collapse within 0.1 ns} 60 -430 0 0 0.2 0.2 {}
+T {MPHEAD 4u: header. After a full inverse word the 16 cells regenerate from it while it lifts the rail, and 2u left VDDC short of 95 % of VDDA until 0.25 ns before WWL fell at fs} 60 -400 0 0 0.2 0.2 {}
+T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at ss, 0.75 V at ff) by their own ratio, and are stiff enough that the rail settles within the collapse and cells holding a 1, which feed it through NW and PL, move it by 20 mV at most} 60 -370 0 0 0.2 0.2 {}
+T {MNENABLE, MNSTACK 5u: the switch under the diode, two in series so that their off current in hold is a tenth of one device's at ff, 105 C} 60 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
 C {ipin.sym} -60 -140 0 0 {name=p2 lab=SLEEP}
 C {iopin.sym} -60 -120 0 0 {name=p3 lab=VDDC}
@@ -32,12 +32,12 @@ C {lab_pin.sym} 520 70 0 0 {name=l9 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 480 100 0 0 {name=l10 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 520 130 0 0 {name=l11 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 520 100 0 0 {name=l12 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MNDLY1 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MNDLY1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l13 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 680 100 0 0 {name=l14 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 720 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPDLY2 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPDLY2 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 880 100 0 0 {name=l18 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 920 130 0 0 {name=l19 sig_type=std_logic lab=DLY2}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 120 220 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 250 0 0 {name=l26 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 120 280 0 0 {name=l27 sig_type=std_logic lab=DLY_B}
 C {lab_pin.sym} 120 250 0 0 {name=l28 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNDLY3 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MNDLY3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l29 sig_type=std_logic lab=DLY_B}
 C {lab_pin.sym} 280 250 0 0 {name=l30 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 320 280 0 0 {name=l31 sig_type=std_logic lab=VSS}
@@ -87,32 +87,37 @@ C {lab_pin.sym} 320 370 0 0 {name=l53 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 280 400 0 0 {name=l54 sig_type=std_logic lab=SLEEP_B}
 C {lab_pin.sym} 320 430 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 400 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MPCOL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MPCOL l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l57 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 480 400 0 0 {name=l58 sig_type=std_logic lab=COLLAPSE_B}
 C {lab_pin.sym} 520 430 0 0 {name=l59 sig_type=std_logic lab=COLLAPSE}
 C {lab_pin.sym} 520 400 0 0 {name=l60 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNCOL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MNCOL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 0 {name=l61 sig_type=std_logic lab=COLLAPSE}
 C {lab_pin.sym} 680 400 0 0 {name=l62 sig_type=std_logic lab=COLLAPSE_B}
 C {lab_pin.sym} 720 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPHEAD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPHEAD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l65 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 880 400 0 0 {name=l66 sig_type=std_logic lab=COLLAPSE}
 C {lab_pin.sym} 920 430 0 0 {name=l67 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 920 400 0 0 {name=l68 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MNDIODE l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MNDIODE l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 0 {name=l69 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1080 400 0 0 {name=l70 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1120 430 0 0 {name=l71 sig_type=std_logic lab=NE}
 C {lab_pin.sym} 1120 400 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 550 0 0 {name=MNENABLE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 550 0 0 {name=MNENABLE l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 520 0 0 {name=l73 sig_type=std_logic lab=NE}
 C {lab_pin.sym} 80 550 0 0 {name=l74 sig_type=std_logic lab=COLLAPSE}
-C {lab_pin.sym} 120 580 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 580 0 0 {name=l75 sig_type=std_logic lab=NS}
 C {lab_pin.sym} 120 550 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 550 0 0 {name=MPFLOOR l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1150 0 0 {name=MNSTACK l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1120 0 0 {name=l81 sig_type=std_logic lab=NS}
+C {lab_pin.sym} 280 1150 0 0 {name=l82 sig_type=std_logic lab=COLLAPSE}
+C {lab_pin.sym} 320 1180 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1150 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 550 0 0 {name=MPFLOOR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 520 0 0 {name=l77 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 280 550 0 0 {name=l78 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 320 580 0 0 {name=l79 sig_type=std_logic lab=VDDC}

@@ -12,6 +12,14 @@ WBL, and a two-transistor read stack that discharges a separate read bitline
 RBL. A read never touches the latch, so the cell needs no read margin, and
 writing a 1 through the NMOS port is what sets its sizes.
 
+The cell's two pull-ups and their n-well sit on a supply of the row's own,
+VDDC, which a row supply beside each row driver holds at VDDA. When a row is
+written, its row supply collapses VDDC for the first part of the WWL pulse, to
+a level set by a pair of diodes (about 0.52 V at ss and 0.75 V at ff), so that
+the QB inverter's pull-up no longer fights the write of a 1. A delay of the
+row's own WWL then brings VDDC back to VDDA while WWL is still high, and a 0
+is written on the full rail. This is the write assist.
+
 ```
             A[3:0] CE WE CLK                      D[15:0]
                  |                                   |
@@ -24,9 +32,14 @@ writing a 1 through the NMOS port is what sets its sizes.
             |                       | PA, PB   |  16 x 16      |
             +------------->  +------------+    |  sram7t_cell  |
                 SLEEP ---->  | row_driver |--->|  array        |
+                             +------------+ x16|               |
+                              RWL (VDDP)  |    |               |
+                              WWL (VDDA)  v    |               |
+                             +------------+    |               |
+                             | row_supply |--->|               |
                              +------------+ x16+---------------+
-                              RWL (VDDP)            | RBL
-                              WWL (VDDA)     +---------------+
+                              VDDC (VDDA)           | RBL
+                                             +---------------+
                                              | rbl_precharge |  x16, precharge and keeper
                                              | rbl_sense     |  x16, skewed inverter and output latch
                                              +---------------+
@@ -131,11 +144,15 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | Q[15:0] | out | VDDP | read data, valid by the access time and held until the next read |
 | SLEEP | in | VDDA | 1 holds every WWL low, so VDDP can be switched off or ramped |
 | VDDA | supply | | array and WWL drivers, always on |
-| VDDP | supply | | periphery, at most 50 mV below VDDA, off in standby |
+| VDDP | supply | | periphery, from 1.08 V up to VDDA and at most 50 mV below it, off in standby |
 | VSS | ground | | |
 
 A, CE, WE and D must be stable from the setup time before CLK rises until
-0.3 ns after CLK's rising 50 % crossing (the hold time). The benches change
+0.3 ns after CLK's rising 50 % crossing (the hold time). CLK must stay high for
+at least 4.85 ns, the high phase at which every write bench runs. A write
+takes most of it: at ss and 1.08 V a 0 is written about 3.1 ns after WWL
+rises, once the row supply has brought the row back to VDDA, and the row
+supply must be back at least 0.5 ns before WWL falls. The benches change
 every input exactly 0.3 ns after each rising edge. Standby is entered by
 holding CE low for one full cycle after the last write, then raising SLEEP and
 switching VDDP off. Wake-up raises VDDP, runs two clock cycles with CE low,
