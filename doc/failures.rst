@@ -522,7 +522,9 @@ on VDDA) 18 mV. The cell now has NL at
 current and its wordline margin at ss stay close to what they were, and the
 targets of the assist for them (100 mV of wordline margin at ss and sf, 50 nA
 at tt, the 1 uA stretch figure at ff) are not reached by the collapse alone.
-The lever left is the pass level itself, a WWL boosted above VDDA.
+The lever left is the pass level itself, a WWL boosted above VDDA. With NW
+at 3 um the WWL load is what it was, so the row driver's WWL stage keeps its
+sizes too.
 
 Row supply level depended on the data
 -------------------------------------
@@ -610,3 +612,40 @@ in series, and that PMOS 1 um long 0.3 um, since the collapse may start a few
 tens of ps later. Standby at ff fell to 4884 nA (standby bench, schematic),
 with VDDC_low, its spread and the return time within 3 mV and 0.2 ns of
 before.
+
+Standby stays above its targets
+-------------------------------
+
+The write assist was also to bring standby with the headers on to 50 nA at tt
+and under the 1 uA stretch figure at ff, 1.32 V and 105 C. Three changes were
+run on the schematic macro (standby bench, with the standby split by device on
+the same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ff
+   * - 1
+     - NL 0.15/3 um to 0.15/1.5 um, with the row supplies added
+     - 110 nA
+     - 5181 nA
+   * - 2
+     - the row supplies' leakage in hold cut (switch stacked, COLLAPSE driver and delay reshaped)
+     - STANDBY_TT
+     - 4615 nA
+   * - 3
+     - NB or NW narrower than 3 um (window study)
+     - not run
+     - not run
+
+Attempt 3 was not simulated for standby, because no such cell writes a 1 at
+ss. At tt most of the current is gate leakage of the wide NB and NW and the
+pull-ups' leakage (73 nA of 110 nA through PL and PB), and at ff the off
+current of NB and NL (2.0 and 1.9 uA). Note that at ff, 105 C a narrow NMOS
+leaks more when it is longer: 0.15/0.13 um leaks 1.1 nA and 0.15/1.5 um about
+10 nA (nominal ff models, 1.32 V), so a long NL buys nothing in hold. The
+retention state of the row supply, which lowers every VDDC in standby, is the
+lever left for both figures.

@@ -26,15 +26,18 @@ NODE_WBL = "v(xcolumn.wbl)"
 PROBES = (WORDLINE, NODE_Q, NODE_QB, NODE_WBL)
 
 # The other 15 cells of row 15 share WWL15 and VDDC15 with the cell under test.
-# In the inverse word every one of them flips, alternating 1 and 0. In the
-# single-bit write each is written with the value it already holds, so only the
-# cell under test flips.
+# In the inverse word every one of them flips the same way as the cell under
+# test. In the single-bit write each holds a 1 and is written 1 again, so only
+# the cell under test flips. Cells that hold a 1 pass current from their WBL
+# through NW and PL into the collapsed rail, and cells that flip draw on it, so
+# the two words load the rail differently and the margin is the worse of them.
 OTHER_BITS = range(1, 16)
 WORDS = ("inverse", "single")
 
 
-def other_bit(bit):
-    return bit % 2
+def other_bits(data, word):
+    """(old, new) of each other cell of row 15."""
+    return (1 - data, data) if word == "inverse" else (1, 1)
 
 # trial sources by Trial field, and the supplies behind their resistors
 SOURCES = {"vddw": "vvddw", "vssw": "vvssw", "wwl_high": "vvdda_row"}
@@ -256,7 +259,7 @@ class Bench:
             f".include {CIRCUIT}",
             f".param vddw={self.vddp:.6f} vssw=0 wwl_high={self.vdd:.6f} data={data}",
             f".ic v({CELL}.q)={q:.6f} v({CELL}.qb)={qb:.6f}",
-            *self.row_lines(word),
+            *self.row_lines(data, word),
         ]
         if probes:
             lines.append(f".save {' '.join(PROBES)} {' '.join(SUPPLIES.values())}")
@@ -264,15 +267,14 @@ class Bench:
             lines.append(f".include {self.nodesets}")
         return "\n".join(lines + [".end", ""])
 
-    def row_lines(self, word):
+    def row_lines(self, data, word):
         """The other cells of row 15 and the held rows 0 to 14, for one word."""
         level = {0: 0.0, 1: self.vdd}
         lines = ["* rows 0 to 14 of the column hold 0"]
         lines += [f".ic v(xcolumn.xcell{row}.q)=0 v(xcolumn.xcell{row}.qb)={self.vdd:.6f}" for row in range(15)]
         lines.append(f"* the other cells of row 15, {word} word")
+        old, new = other_bits(data, word)
         for bit in OTHER_BITS:
-            new = other_bit(bit)
-            old = 1 - new if word == "inverse" else new
             lines += [f"vother{bit} other_source{bit} 0 {self.vddp * new:.6f}",
                       f"rother{bit} other_source{bit} wbl_other{bit} 100",
                       f"xother{bit} wwl15 wbl_other{bit} 0 vddp vddc15 0 sram7t_cell",

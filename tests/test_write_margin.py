@@ -209,12 +209,17 @@ def test_words_of_the_row(tmp_path):
     subject.writes(Trial(1, VDD, 0.0, VDD, "single"))
     inverse = (tmp_path / "write_margin_capture.sp").read_text()
     single = (tmp_path / "write_margin_1_single.sp").read_text()
-    # bit 1 is written 1, bit 2 is written 0; the inverse word flips both, the single-bit write neither
-    assert "vother1 other_source1 0 1.080000" in inverse and "vother2 other_source2 0 0.000000" in inverse
-    assert ".ic v(xother1.q)=0.000000 v(xother1.qb)=1.080000" in inverse
-    assert ".ic v(xother2.q)=1.080000 v(xother2.qb)=0.000000" in inverse
-    assert ".ic v(xother1.q)=1.080000 v(xother1.qb)=0.000000" in single
-    assert ".ic v(xother2.q)=0.000000 v(xother2.qb)=1.080000" in single
+    # in the inverse word every other cell flips from 0 to 1 with the cell under
+    # test, in the single-bit write each holds a 1 and is written 1
+    for bit in (1, 15):
+        assert f"vother{bit} other_source{bit} 0 1.080000" in inverse
+        assert f".ic v(xother{bit}.q)=0.000000 v(xother{bit}.qb)=1.080000" in inverse
+        assert f"vother{bit} other_source{bit} 0 1.080000" in single
+        assert f".ic v(xother{bit}.q)=1.080000 v(xother{bit}.qb)=0.000000" in single
+    subject.writes(WRITE_0)
+    zero = (tmp_path / "write_margin_0_inverse.sp").read_text()
+    assert "vother7 other_source7 0 0.000000" in zero
+    assert ".ic v(xother7.q)=1.080000 v(xother7.qb)=0.000000" in zero
     for deck in (inverse, single):
         assert deck.count("vddc15 0 sram7t_cell") == 15
         assert ".ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)=1.080000" in deck

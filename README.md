@@ -168,6 +168,13 @@ high until VDDP is back and two cycles have run.
 
 ## Layout
 
+The drawn column below holds the cell from before the write assist (NL at
+0.15 by 3 um, one VDDA rail shared by each mirrored pair of rows). Until it is
+redrawn with a VDDC rail for each row, every macro bench simulates the column's
+schematic with the drawn pitch's wire loads (spice/sram_column.spice), and the
+column's LVS, extraction and extracted bench are open items in
+`signoff/pending`.
+
 One column (sram_column) is drawn in Magic Tcl, one script a block in
 layout/, and `make layout` writes each block and the column into build/layout.
 The 16 cells stand in mirrored pairs, so that neighbours share either the VDDA
@@ -238,6 +245,7 @@ the project, and the check named must then fail.
 | fault_layout | precharge_via.patch | the via from the precharge and keeper drains to the RBL track is left out of layout/rbl_precharge.tcl | lvs of rbl_precharge and sram_column (signoff/column.toml) |
 | fault_circuit_2 | pullup_gate.patch | the gate label of the cell's PL pull-up reads Q in place of QB, so PL is diode-connected | hold_snm, 0 mV against 100 (signoff/sram256.toml) |
 | fault_circuit_1 | read_stack_width.patch | the cell's QB-gated read device MNG is drawn 0.15 by 0.3 um, the pull-up's size, in place of 0.6 by 0.13 um | model_agreement, through the model bench (signoff/sram256.toml) |
+| fault_assist | collapse_tap.patch | the row supply's NAND3 takes its delayed input from the second delay inverter in place of the third, so VDDC collapses late and is still down when WWL falls | vddc_return, VDDC back 1.0 ns after WWL falls at ss (row_supply bench, signoff/sram256.toml) |
 | fault_logic | compare_width.patch | the self-test controller's compare vector is one bit short, so a miscompare on bit 15 never sets fail | bist_bench, the stuck-at-1 on bit 15 of word 15 goes uncaught (signoff/sram256.toml) |
 
 ## Layout of the repository
@@ -252,7 +260,7 @@ the project, and the check named must then fail.
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's configuration, constraints and script for the stock OpenROAD flow |
 | signoff/ | the sign-off configurations of the macro and of the drawn column, the locked limits and the list of open items |
-| study/ | the corner crossings, a configuration run outside CI by `make crossings` |
+| study/ | the corner crossings, a configuration run outside CI by `make crossings`, and the write assist's window sweep on one cell (assist_window.py, run by hand) |
 | doc/ | datasheet with its plots and results by corner (`make datasheet-plots`), model records (`make model-records`), design review, design failures, layout plots (`make layout-plots`) |
 | tests/ | unit tests of the measurements, the model and the rule script, the controller's cocotb bench and reset test (tests/bist), and the planted faults |
 
