@@ -605,13 +605,16 @@ Row supplies leaked 0.76 uA at ff
 The first standby run at ff, 1.32 V and 105 C with the row supplies gave
 5181 nA, of which the cells and row drivers were 4425 nA (standby split by
 device, benches/standby_split.py on that run) and the 16 row supplies the
-remaining 756 nA, about 47 nA each. Two devices sat off across the full
-supply in hold: the 2 um enable switch under the collapse diode, and the 2 um
-PMOS of the inverter that drives COLLAPSE. The switch is now two 3 um devices
-in series, and that PMOS 1 um long 0.3 um, since the collapse may start a few
-tens of ps later. Standby at ff fell to 4884 nA (standby bench, schematic),
-with VDDC_low, its spread and the return time within 3 mV and 0.2 ns of
-before.
+remaining 756 nA, about 47 nA each. Four devices sat off across the full
+supply in hold: the 2 um enable switch under the collapse diode, the 2 um
+PMOS of the inverter that drives COLLAPSE, and the NMOS of the first and
+third delay inverters, 0.15 by 1.3 um, which leaked about 10 nA each (a DC
+run of one row supply in hold). The switch is now two 5 um devices in series,
+that PMOS 0.3 um long, and the two delay NMOS 0.13 um long, with the middle
+inverter's PMOS 2.5 um long to keep the delay. Standby at ff fell to 4660 nA
+(standby bench, schematic), and VDDC_low, its spread and the return time moved
+by 3 mV, 5 mV and 0.2 ns at most. The slower COLLAPSE driver costs 2 mV of
+wordline margin at ss against a 0.13 um PMOS.
 
 Standby stays above its targets
 -------------------------------
@@ -634,8 +637,8 @@ the same runs):
      - 5181 nA
    * - 2
      - the row supplies' leakage in hold cut (switch stacked, COLLAPSE driver and delay reshaped)
-     - STANDBY_TT
-     - 4615 nA
+     - 109 nA
+     - 4660 nA
    * - 3
      - NB or NW narrower than 3 um (window study)
      - not run

@@ -54,6 +54,7 @@ CELL_BLOCK = re.compile(r"^\.subckt\s+sram7t_cell\b.*?$(.*?)^\.ends\b", re.I | r
 # the next point. The keeper sets that point on RBL (about 3 GHz at tt), and
 # the on PMOS of the latch on QB (about 10 GHz).
 PROBE_SWEEP = (1e8, 1e11, 4)
+POWER_UP_STEP = 0.02
 CONDUCTANCE_SHARE = 0.1
 CAPACITANCE_AGREEMENT = 0.02
 
@@ -407,16 +408,43 @@ def read_stack_sigma(runner):
     return sigma(currents) / float(np.mean(currents))
 
 
+def nodeset_lines(table):
+    """.nodeset lines for every node at the last point of a wrdata table, leaving out device-internal nodes and currents."""
+    lines = [f".nodeset v({name})={values[-1]:.9g}" for name, values in table.items()
+             if name not in ("scale", "v-sweep") and "#" not in name and not name.startswith("i(")]
+    if not lines:
+        raise BlockError("the power-up run saved no node")
+    return lines
+
+
+def power_up_nodesets(runner, name, **fields):
+    """Nodesets from a DC ramp of VDDA up from 0 V, along which every write port holds its cell at 0.
+
+    From scratch the operating point at sf, -40 C can land where all 16 cells
+    sit at 1 and fight the write driver, and ngspice drops plain .nodeset lines
+    on the cells once it falls back to gmin stepping. Every node taken from the
+    ramp's end lets the first Newton solve converge there.
+    """
+    runs = [f"dc vvdda 0 {runner.vdd:.6f} {POWER_UP_STEP}", f"wrdata {name}_power_up.txt all"]
+    runner.run(f"{name}_power_up", "column_capacitance.sp", runs, NODESETS="", **fields)
+    lines = nodeset_lines(runner.table(f"{name}_power_up.txt", []))
+    path = runner.folder / f"{name}_nodesets.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def node_capacitance(runner, name, node, level, state, wordline):
     """Capacitance of one node of the idle column, with every cell checked to hold 0 at the operating point."""
     low, high, points = PROBE_SWEEP
+    fields = dict(NODE=node, LEVEL=level, WWL15=wordline)
+    nodesets = power_up_nodesets(runner, name, **fields)
     cells = [(f"v(xcolumn.xcell{row}.q)", f"v(xcolumn.xcell{row}.qb)") for row in range(16)]
     probes = [name for pair in cells for name in pair] + ["v(xcolumn.so)"]
     runs = ["dc vd 0 0 1", f"wrdata {name}_state.txt {' '.join(probes)}",
             f"ac dec {points} {low:g} {high:g}",
             "let conductance = real(-i(vprobe))", "let susceptance = imag(-i(vprobe))",
             f"wrdata {name}.txt conductance susceptance"]
-    runner.run(name, "column_capacitance.sp", runs, NODE=node, LEVEL=level, WWL15=wordline)
+    runner.run(name, "column_capacitance.sp", runs, NODESETS=f".include {nodesets}", **fields)
 
     values = runner.table(f"{name}_state.txt", probes)
     for row, (q, qb) in enumerate(cells):

@@ -46,11 +46,13 @@ SUPPLIES = {"vddw": "v(vddw)", "vssw": "v(vssw)", "wwl_high": "v(vdda_row)"}
 # CLK in the circuit rises at 0.5 ns and falls at 5.5 ns, when WWL closes
 STOP_NS = 8.0
 
-# Largest time step. A cell near its threshold drifts slowly through the 5 ns
-# pulse, and a 190 ps step moved the wordline threshold by 1.2 mV. At 50 ps,
-# reltol=1e-3 (set in the circuit) gives the thresholds of reltol=1e-4 within
-# 0.8 mV at half the iterations.
-STEP_PS = 50
+# Largest time step. Before the write assist a cell near its threshold drifted
+# slowly through the 5 ns pulse, and a 190 ps step moved the wordline threshold
+# by 1.2 mV. With the row supply's collapse the cell flips in the first 2 ns,
+# and 100 ps put every threshold at ss, VDDP 1.03 V, in the same bisection
+# bracket as 50 ps, for a fifth less CPU time. reltol=1e-3 (set in the circuit)
+# gives the thresholds of reltol=1e-4 within 0.8 mV at half the iterations.
+STEP_PS = 100
 
 # searches: first step and finest bracket, as shares of VDDP for the WBL levels
 MARGIN_FIRST_STEP = 1 / 4
@@ -58,6 +60,7 @@ MARGIN_FINEST = 1 / 128
 WORDLINE_FIRST_STEP = 0.064
 WORDLINE_FINEST = 0.002
 WORDLINE_BOOST = 0.3
+WORDLINE_WARM_STEP = 0.008
 
 # a supply probe must end this close to its trial level
 LEVEL_TOLERANCE = 1e-3
@@ -377,14 +380,16 @@ def _wbl_margin(bench, trial, written_high):
     return (bench.vdd - level) * 1e3 if written_high else level * 1e3
 
 
-def _wordline(bench, word):
+def _wordline(bench, word, start=None):
+    """VDDA less the lowest WWL level that writes a 1, searched from VDDA, or from start with short steps."""
     vdd, vddp = bench.vdd, bench.vddp
-    # A cell that fails at VDDA is searched up into a boosted wordline, so that
-    # it still gets a figure, negative by the boost that it needs.
-    limit = 0.0 if bench.writes(Trial(1, vddp, 0.0, vdd, word)) else vdd + WORDLINE_BOOST
+    first = WORDLINE_FIRST_STEP if start is None else WORDLINE_WARM_STEP
+    start = vdd if start is None else start
+    # A cell that fails at the start is searched up into a boosted wordline, so
+    # that it still gets a figure, negative by the boost that it needs.
+    limit = 0.0 if bench.writes(Trial(1, vddp, 0.0, start, word)) else vdd + WORDLINE_BOOST
     try:
-        level = _threshold(bench, lambda v: Trial(1, vddp, 0.0, v, word), vdd, limit,
-                           WORDLINE_FIRST_STEP, WORDLINE_FINEST)
+        level = _threshold(bench, lambda v: Trial(1, vddp, 0.0, v, word), start, limit, first, WORDLINE_FINEST)
     except BisectError as error:
         return error
     return (vdd - level) * 1e3
@@ -423,7 +428,13 @@ def measure(bench, wordline_only=False, wordline=True):
 
     # write 1, WWL high level, for the inverse word and the single-bit write
     if wordline or wordline_only:
-        margins = {word: _wordline(bench, word) for word in WORDS}
+        # The second word's threshold lies within a few mV of the first's, so
+        # its search starts just above that level with short steps.
+        margins, start = {}, None
+        for word in WORDS:
+            margins[word] = _wordline(bench, word, start)
+            if not isinstance(margins[word], Exception):
+                start = min(vdd + WORDLINE_BOOST, vdd - margins[word] * 1e-3 + WORDLINE_WARM_STEP)
         for word, margin in margins.items():
             yield f"write1_wordline_margin_{word}_mv", margin
         yield "write1_wordline_margin_mv", worst(list(margins.values()))

@@ -106,9 +106,19 @@ class Cell:
         return bool((q > qb) == (data == 1))
 
 
+def start_file(folder):
+    """A start-up file that loads the kit's compiled device models, as signoff's runs do."""
+    models = sorted((PDK / "osdi").glob("*.osdi"))
+    if not models:
+        raise SystemExit(f"assist_window: no compiled models in {PDK / 'osdi'}")
+    Path(folder, ".spiceinit").write_text("".join(f"osdi {model}\n" for model in models))
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+
+
 def figures(job):
     process, cell, well, mode, levels, vddp = job
     folder = tempfile.mkdtemp(prefix="assist_window_")
+    start_file(folder)
     session = Ngspice(Path(folder, "ngspice.log"))
     session.start()
     bench = Cell(session, folder, process, cell, well, mode)

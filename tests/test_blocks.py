@@ -206,3 +206,17 @@ def test_timing_trip_point_moves_sense_time():
     waves = blocks.checked_waves(CASES / "timing.txt", names, blocks.STOP_NS)
     # a trip point of 0.9 V is crossed at 11.5 ns
     assert blocks.timing_figures(waves, 1.2, 1.2, 0.9)["t_sense_ns"] == pytest.approx(0.3)
+
+
+def test_nodeset_lines_take_the_last_point_of_each_node():
+    table = {"scale": np.array([0.0, 1.08]), "v-sweep": np.array([0.0, 1.08]),
+             "xcolumn.xcell0.q": np.array([0.0, 2e-7]), "xcolumn.wbl": np.array([0.0, 0.25]),
+             "n.xcolumn.xcell0.xmnb.nsg13_lv_nmos#gp": np.array([0.1, 0.2]),
+             "vvdda#branch": np.array([0.0, -1e-6])}
+    assert blocks.nodeset_lines(table) == [".nodeset v(xcolumn.xcell0.q)=2e-07",
+                                           ".nodeset v(xcolumn.wbl)=0.25"]
+
+
+def test_nodeset_lines_need_a_node():
+    with pytest.raises(blocks.BlockError):
+        blocks.nodeset_lines({"scale": np.array([0.0]), "vvdda#branch": np.array([0.0])})

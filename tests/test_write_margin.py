@@ -195,11 +195,11 @@ def test_later_trials_use_the_nodesets(tmp_path):
     assert " data=0" in deck and ".ic v(xcolumn.xcell15.q)=1.080000 v(xcolumn.xcell15.qb)=0.000000" in deck
 
     assert session.commands[-5:-1] == ["alter vvddw dc = 1.080000", "alter vvssw dc = 0.250000",
-                                       "alter vvdda_row dc = 1.080000", "tran 50p 8.0n"]
+                                       "alter vvdda_row dc = 1.080000", "tran 100p 8.0n"]
     assert "alter vvddw dc = 0.600000" in session.commands
     assert "alter vvdda_row dc = 1.000000" in session.commands
     assert session.commands.count("remcirc") == 2
-    assert session.commands.count("tran 50p 8.0n") == 3
+    assert session.commands.count("tran 100p 8.0n") == 3
 
 
 def test_words_of_the_row(tmp_path):
@@ -230,7 +230,7 @@ def test_repeated_trial_is_not_simulated_again(tmp_path):
     subject = bench(tmp_path, session)
     subject.writes(WRITE_1)
     subject.writes(WRITE_1)
-    assert subject.count == 1 and session.commands.count("tran 50p 8.0n") == 1
+    assert subject.count == 1 and session.commands.count("tran 100p 8.0n") == 1
 
 
 def test_cell_that_starts_in_the_written_state(tmp_path):
@@ -285,8 +285,9 @@ def test_figures_from_known_thresholds():
     assert figures["write1_wbl_margin_mv"] == pytest.approx(140, abs=0.01)
     assert figures["write0_wbl_margin_mv"] == pytest.approx(165, abs=0.01)
     # the two nominal trials, then walk and bisection: 3 and 6 for the WBL high
-    # level, 2 and 5 for WWL in each of the two words, 2 and 5 for the WBL low level
-    assert len(subject.trials) == 2 + 9 + 1 + 7 + 7 + 7
+    # level, 2 and 5 for WWL in the inverse word, the start 8 mV above that
+    # threshold, 2 and 2 for the single-bit write, and 2 and 5 for the WBL low level
+    assert len(subject.trials) == 2 + 9 + 7 + 5 + 7
 
 
 def test_wordline_search_alone():
@@ -295,8 +296,11 @@ def test_wordline_search_alone():
     assert list(figures) == ["write1_wordline_margin_inverse_mv", "write1_wordline_margin_single_mv",
                              "write1_wordline_margin_mv"]
     assert 98 - 1e-9 <= figures["write1_wordline_margin_mv"] <= 100 + 1e-9
-    # the nominal write and a walk and bisection on WWL, for each word
-    assert len(subject.trials) == 2 * (1 + 7)
+    # the nominal write and a walk and bisection on WWL for the inverse word, and
+    # a start just above its threshold with a short walk and bisection for the other
+    assert len(subject.trials) == (1 + 7) + (1 + 2 + 2)
+    single = sorted(trial.wwl_high for trial in subject.trials if trial.word == "single")
+    assert single == pytest.approx([0.972, 0.976, 0.978, 0.98, 0.988])
 
 
 @pytest.mark.parametrize("inverse, single", [(0.98, 1.02), (1.02, 0.98)])

@@ -43,6 +43,7 @@ vprobe @NODE@ 0 dc @LEVEL@ ac 1
 .nodeset v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
 .nodeset v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
 .nodeset v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
+@NODESETS@
 
 .options klu
 
