@@ -31,9 +31,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # An ngspice run of the whole macro took about a tenth more CPU time a
-# timepoint in a run of 6 at once than alone, so at most 4 run
-# at once.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# timepoint in a run of 6 at once than alone, so at most 3 run at once, which
+# keeps the whole run under 200 CPU minutes and 120 minutes on 2 cores.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \

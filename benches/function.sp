@@ -346,7 +346,7 @@ rd15 d15_src d15 100
 .control
 set num_threads=1
 if $temp < 0
-  option chgtol=1.5e-14
+  option chgtol=2e-14
 else
   option chgtol=3e-14
 end

@@ -116,13 +116,13 @@ def function_deck():
 
     # A run of 69 cycles on about 3,000 devices, where the step control stops
     # with a timestep too small at VDDA unless the charge tolerance is set (see
-    # the design failures). With the extracted columns 3e-14 stops at both -40 C
-    # corners, where 1.5e-14 runs the whole march, and the warm corners keep
-    # 3e-14, which saves a fifth of their timepoints.
+    # the design failures). With the row supplies 3e-14 stops at ss, -40 C, where
+    # 2e-14 runs the whole march at both cold corners with a tenth fewer
+    # timepoints than 1.5e-14, and the warm corners keep 3e-14.
     def control(nodes):
         return [
             "if $temp < 0",
-            "  option chgtol=1.5e-14",
+            "  option chgtol=2e-14",
             "else",
             "  option chgtol=3e-14",
             "end",

@@ -652,3 +652,29 @@ leaks more when it is longer: 0.15/0.13 um leaks 1.1 nA and 0.15/1.5 um about
 10 nA (nominal ff models, 1.32 V), so a long NL buys nothing in hold. The
 retention state of the row supply, which lowers every VDDC in standby, is the
 lever left for both figures.
+
+Function bench too costly with the row supplies
+-----------------------------------------------
+
+With the row supplies the function deck takes 160 timepoints a cycle at tt and
+216 at ss, against 142 at tt before the assist (schematic, 69 cycles), which
+put the whole CI run near 230 CPU minutes. Two looser settings were tried on
+the whole march:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+   * - trtol 15 (default 7), on top of the deck's charge tolerance
+     - 18 % fewer timepoints in the first 150 ns at tt with every Q level the same, but the march stopped with a timestep too small at VDDA at tt (292 ns), ss (43 ns) and fs (213 ns)
+   * - chgtol 3e-14 at ss, in place of 1.5e-14
+     - stopped with a timestep too small at VDDA at 73 ns
+   * - chgtol 2e-14 at ss and sf, in place of 1.5e-14
+     - whole march at both, no bit or wordline error, 194 timepoints a cycle at ss against 216
+
+The deck now sets chgtol 2e-14 below 0 C. The first two are not used. The room came from the write-margin benches instead (100 ps
+steps and the second wordline search started next to the first, from 55 to
+42 s a sample at ss), from the hold margin at VDDC_low (50 ps steps), from
+dropping a second write-then-read of a whole row that the march already holds
+(cycles 50 and 51), and from running at most 3 sign-off runs at once.
