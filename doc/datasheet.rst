@@ -13,6 +13,13 @@ WBL. A two-transistor stack, gated by the cell's QB node and the read
 wordline, discharges a separate read bitline RBL, so a read never disturbs the
 latch. A skewed inverter senses RBL, and a clocked output latch drives Q.
 
+The cell's pull-ups sit on a supply of their row's own, VDDC, which a row
+supply beside each row driver holds at VDDA. A write collapses the written
+row's VDDC for the first part of the WWL pulse, to a level set by two diodes
+(about 0.52 V at ss and 0.75 V at ff), so that the QB inverter's pull-up no
+longer fights the write of a 1, and brings it back to VDDA while WWL is still
+high, so that a 0 is written on the full rail.
+
 Interface
 ---------
 
@@ -145,8 +152,17 @@ figure. Most of it flows through the latches' own devices, the two pull-ups
 from VDDA and the two pull-downs to VSS (the split by device, on the
 schematic, is in the design failures).
 
+These figures are of the macro before the write assist. With it, on the
+schematic column, the macro draws 108.7 nA at tt and 4.66 uA at ff, with the
+16 row supplies holding every VDDC at VDDA (CI run of 29aac32).
+
 Results
 -------
+
+The results below, their plots and the area are those of the macro before the
+write assist, on the drawn column, and this section is made again once the
+column is redrawn for the assist. The assisted macro's results, on the
+schematic column, are in the README.
 
 Every figure in this section comes from the clean-clone CI run of commit
 41fd32f on 25 December 2026 (`signoff run` on signoff/sram256.toml, SIGNOFF

@@ -569,9 +569,10 @@ were run at nominal matching:
 
 A longer collapse leaves too little of the pulse to write a 0 on the full
 rail and gains nothing for the 1, and a wider NB gains 6 mV for a third more
-gate area and off current. The design keeps attempt 1. Over 30 samples it
-gives 31.4 mV at ss and 86.5 mV at sf (mean less 3 sigma), against 7.1 mV at
-ss before the assist. As the window study showed, the write of a 1 at ss is
+gate area and off current. The design keeps attempt 1, which the later cut of
+the row supply's leakage in hold took to 54 mV. Over 30 samples it
+gives 30.1 mV at ss and 87.1 mV at sf (mean less 3 sigma, CI run of 29aac32),
+against 7.1 mV at ss before the assist. As the window study showed, the write of a 1 at ss is
 limited by NB's current with its gate at NW's pass level, which no change of
 the rail raises.
 

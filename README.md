@@ -50,63 +50,88 @@ is written on the full rail. This is the write assist.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 25 December
-2026 at commit 41fd32f (`signoff run` on signoff/sram256.toml, which ended in
-SIGNOFF PASS, and on signoff/column.toml). The column is drawn, and every
-bench that holds it simulates its extracted netlist (Magic, capacitance only),
-16 times over in the macro benches. The control, predecoders and row drivers
-are still xschem schematics with the kit's wire-load capacitors, and so are the
-cell and the control in their own block benches. signoff's table calls a run
-"on the schematic" as soon as any block in it is a schematic, so it says that
-of every macro row. Rows with samples take 30 mismatch samples with fixed
-seeds, and give the worst unless the limit says otherwise. The datasheet
-(doc/datasheet.rst) has the same run's results by corner, its plots and the
-model's records.
+2026 at commit 29aac32 (`signoff run` on signoff/sram256.toml and on
+signoff/column.toml), unless the row names another run. That run ended with
+exit 2: every row was met or on the open list, but the planted read-stack
+fault was no longer caught (see below), and the run took 237 CPU minutes. The
+commit after it puts that fault on `signoff/pending` with its reason, and
+gives hold_snm_low every corner, whose figure here comes from `signoff sim` of
+that bench at every corner with 30 samples on that commit. The whole CI was
+not run again on it.
 
-| Row | Limit | Figure | Corner | Bench | Column |
-|---|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt | function | extracted |
-| function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function | extracted |
-| wordline_errors | 0 lines | 0 lines at each corner | tt, ss, ff, sf, fs | function | extracted |
-| column_function (column alone) | 0 bits | 0 bits at each corner | tt, ss, ff | column | extracted |
-| read_access | at most 5 ns | 1.216 ns (-40 C), 1.178 ns (105 C) | ss, 1.08 V | read_access | extracted |
-| write1_margin | at least 50 mV | 244.7 mV | ss, -40 C | write_margin | extracted |
-| write0_margin | at least 200 mV | 261.6 mV | ss, -40 C | write_margin | extracted |
-| write1_wordline_margin | mean less 3 sigma at least 10 mV | 10.26 mV (ss), 62.5 mV (sf) | ss and sf, -40 C | write_margin, wordline_margin | extracted |
-| hold_snm | at least 100 mV | 193 mV (ff) | every corner at 1.08 V | hold_snm | schematic cell |
-| standby_leakage | at most 250 nA | 135 nA | tt | standby | extracted |
-| standby_leakage_hot (stretch) | at most 1000 nA | 4313 nA, missed | ff, 1.32 V, 105 C | standby | extracted |
-| retention_errors | 0 cells | 0 cells at each corner | tt, ss, ff, sf, fs | standby | extracted |
-| read_energy | at most 2 pJ | 1.745 pJ | tt | read_energy | extracted |
-| read_energy_word_errors | 0 bits | 0 bits | tt | read_energy | extracted |
-| keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column | extracted |
-| keeper_hold_mismatch | at least 100 mV | 437 mV | ff and fs, 105 C | keeper | extracted |
-| model_agreement | at most 15 % | 0.4 to 4.8 % (fs worst) | every corner | model | model against one extracted column |
-| bist_bench, bist_reset | 0 checks, 0 outputs | 0, 0 | | bist, bist_reset | behavioural memory from the model |
-| bist_route, bist_period, bist_derate | 0, at most 10 ns, at least 5 % | 0 violations, 10 ns, 5 % | | bist_flow | routed controller |
-| bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast); hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow | routed controller |
-| sram_column area | reported | 631.85 um2 | | drawn column | |
+The write assist changes the cell, so the drawn column no longer matches its
+schematic. Every bench that holds the column simulates its schematic (spice/
+sram_column.spice, with the wire loads that the drawn column's extraction
+gave), 16 times over in the macro benches, and so do the control,
+predecoders, row drivers and row supplies. Rows with samples take 30 mismatch
+samples with fixed seeds and give the worst unless the limit says otherwise.
+Rows at the split run with VDDA at 1.08 V and VDDP 50 mV under it, the worst
+that the interface allows.
 
-The extracted column costs some of the margins that the schematic had. The
-worst write-1 margin fell from 338 to 245 mV and read energy rose from 1.64 to
-1.75 pJ. The extraction brings the drawn junctions and the bitline wiring
-(20 fF on WBL against the 13 fF assumed), and the two were not separated. The wordline margin at
-ss is the tightest row: 10.26 mV against 10 mV, after the wordline load in the
-write_margin bench was estimated again from the drawn pitch (18 fF of wire in
-place of 10 fF, 10.3 mV against 11.1 mV before). The block benches hold the
-control's timing at every corner: the data latches close 0.204 ns after CLK
-rises at ss (against the 0.3 ns hold time), and the wordlines are below 10 %
-at least 0.28 ns before precharge starts (sf).
+| Row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| function_typical, function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function |
+| wordline_errors | 0 lines | 0 lines at each corner | every corner | function |
+| column_function | 0 bits | 0 bits at each corner | every corner | column |
+| read_access | at most 5 ns | 1.236 ns (-40 C), 1.192 ns (105 C) | ss, 1.08 V | read_access |
+| write1_margin | at least 50 mV | 413.4 mV | ss, -40 C | write_margin |
+| write0_margin | at least 200 mV | 303.8 mV | ss, -40 C | write_margin |
+| write1_margin_split | at least 50 mV | 412.1 mV | ss, split | write_margin_split |
+| write0_margin_split | at least 262 mV | 289.7 mV | ss, split | write_margin_split |
+| write1_wordline_margin | mean less 3 sigma at least 100 mV | 30.1 mV, missed (open) | ss, split | write_margin_split |
+| write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 87.1 mV, missed (open) | sf, split | wordline_margin |
+| hold_snm, hold_snm_target | at least 100 mV, and 200 mV | 205.4 mV (ff) | every corner at 1.08 V | hold_snm |
+| hold_snm_low | at least 100 mV | 124.9 mV (fs); the CI run held it at tt only (212.0 mV) | every corner, at VDDC_low | hold_snm_low |
+| vddc_low_spread | at most 30 mV | 23.8 mV (ff) | every corner | row_supply |
+| vddc_return | at least 0.5 ns | 1.117 ns (ss) | every corner | row_supply |
+| row_supply_bit_errors | 0 bits | 0 bits at each corner | every corner | row_supply |
+| sleep_collapse | at most 100 mV | 39.6 mV (tt) | every corner | row_supply |
+| standby_leakage | at most 250 nA | 108.7 nA | tt | standby |
+| standby_target | at most 50 nA | 108.7 nA, missed (open) | tt | standby |
+| standby_leakage_hot (stretch), standby_hot_target | at most 1000 nA | 4660 nA, missed (open) | ff, 1.32 V, 105 C | standby |
+| retention_errors | 0 cells | 0 cells at each corner | every corner | standby |
+| read_energy | at most 2 pJ | 1.746 pJ, the CLK driver's 0.075 pJ included | tt | read_energy |
+| read_energy_word_errors | 0 bits | 0 bits | tt | read_energy |
+| keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column |
+| keeper_hold_mismatch | at least 100 mV | 431 mV | ff and fs, 105 C | keeper |
+| input_hold | at most 0.3 ns | 0.126 ns (ss) | every corner | input_hold |
+| input_hold_split | at most 0.3 ns | 0.146 ns (ss) | ss, sf, fs, split | input_hold |
+| data_gate_close | at most 0.3 ns | 0.204 ns (ss) | every corner | control |
+| sense_latch_before_precharge | at least 0.1 ns | 0.403 ns (ff) | every corner | control |
+| model_agreement | at most 15 % | 0.2 to 4.4 % (fs worst) | every corner | model, against the schematic column |
+| bist_bench, bist_reset | 0 checks, 0 outputs | 0, 0 | | bist, bist_reset |
+| bist_route, bist_period, bist_derate | 0, at most 10 ns, at least 5 % | 0 violations, 10 ns, 5 % | | bist_flow |
+| bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast); hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow |
 
-Every binding row is met. The stretch leakage at ff stays missed. Parts not
-built yet (the write assist and the 64-word bank, which are later work of the
-specification) and the two layout-rule rows that signoff can't run are
-listed in `signoff/pending`, which CI prints.
+The write margins are the WBL driver supply that the search moves. The bench
+also prints the WBL level at the moment the cell flips, which is what the
+specification defines: at ss and nominal matching the cell flips with WBL
+134 mV lower than the supply on a write of 1, and 15 mV higher on a write of 0
+(write1_wbl_margin_mv 562.5 mV and write0_wbl_margin_mv 312.8 mV, against 428.2
+and 297.7 mV, `signoff sim` of write_margin_split at ss with no samples on
+commit 4b02dbd), so the supply figures are on the safe side.
+
+The write assist lifts the wordline margin at ss with VDDP 50 mV low from
+7.1 mV to 30.1 mV and keeps the write-0 margin at 290 mV, but the 100 mV that
+it aimed for is out of its reach, because the write of a 1 at ss is limited by
+how fast NB discharges QB with its gate at NW's pass level, which the collapse
+does not raise (design failures, "Write assist: the window of the cell against
+its collapsed rail" and "Wordline margin at ss stays short of 100 mV"). For the
+same reason NB and NW stay 3 um wide, only NL shrinks, and standby stays at
+109 nA at tt and 4.66 uA at ff. Those targets and the rows that the
+specification puts on the extracted column are on `signoff/pending`.
+
+The planted read-stack fault (fault_circuit_1) is not caught by the model any
+more. The model's blocks and the column it is judged against are now the same
+schematic, so both carry the slip, and the model takes its wordline and sense
+delays from that column's own read (design review DR30). While the column was
+extracted from the unpatched layout the two differed by 25 to 30 %.
 
 The model (sram256/model.py) is fitted at each corner from block runs in the
-model bench and agrees with the extracted column's own read access within 5 %.
-The March C- self-test controller (rtl/bist_march.sv) catches each of the 36
-faults injected into the behavioural memory, and the stock OpenROAD flow routes
-it at 10 ns with positive slack at both corners (flow/bist_flow.py).
+model bench. The March C- self-test controller (rtl/bist_march.sv) catches
+each of the 36 faults injected into the behavioural memory, and the stock
+OpenROAD flow routes it at 10 ns with positive slack at both corners
+(flow/bist_flow.py).
 
 ## Getting started
 
@@ -266,52 +291,48 @@ the project, and the check named must then fail.
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 41fd32f, with an empty HOME and
-CI=true, ended with exit 0 in 47.0 minutes of wall time on 8 cores: SIGNOFF
-PASS for sram256 and SIGNOFF OPEN for column (the two layout-rule rows). It
-took 175.8 CPU minutes (user 10465 s, system 84 s, from /usr/bin/time), under
-the 200 that CI allows, so a 2-core machine needs about 88 minutes. Each
-bench's share below is the sum of its runs' times in that run (from the times
-of each run folder's files). The planted faults took 250 s more, most of it
-the model bench again at five corners.
+The clean-clone run of `.ci/run` at commit 29aac32, with an empty HOME and
+CI=true, took 81.6 minutes of wall time on 8 cores with at most 3 sign-off runs
+at once, and 236.9 CPU minutes (user 14105 s, system 108 s, from
+/usr/bin/time). That is over the 200 CPU minutes that a run may take, and a
+2-core machine would need about 118 minutes of the 120 that CI allows. It
+ended with exit 2, on the planted read-stack fault (see Results). Each bench's
+share below is the sum of its runs' times in that run (from the times of each
+run folder's files). The planted faults took 306 s of wall time more, most of
+it the model bench again at five corners.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 99.7 |
-| write_margin | 30 | 20.4 |
-| standby | 5 | 14.5 |
-| wordline_margin | 30 | 8.8 |
-| column (both configurations) | 8 | 4.6 |
-| read_access | 2 | 4.0 |
+| function | 5 | 119.8 |
+| write_margin_split | 30 | 25.5 |
+| standby | 5 | 17.4 |
+| write_margin | 30 | 16.3 |
+| wordline_margin | 30 | 15.2 |
+| input_hold | 8 | 7.1 |
+| read_access | 2 | 4.2 |
 | model | 5 | 3.8 |
+| keeper | 60 | 3.6 |
 | control | 5 | 3.5 |
-| keeper | 60 | 2.9 |
+| column | 5 | 2.9 |
 | read_energy | 1 | 2.9 |
-| bist_flow | 1 | 2.0 |
-| hold_snm | 150 | 1.6 |
-| bist, bist_reset, layout_rules | 5 | 0.2 |
+| bist_flow | 1 | 2.1 |
+| hold_snm_low | 30 | 1.5 |
+| hold_snm | 150 | 1.5 |
+| row_supply | 5 | 0.6 |
+| bist, bist_reset | 2 | 0.1 |
 
-The function bench is the cost of the extracted columns. At the two -40 C
-corners it needs a charge tolerance of 1.5e-14 to run through (see the design
-failures), and takes 192 to 194 timepoints a cycle and about 25 minutes. The
-warm corners run at 3e-14, with 135 to 145 timepoints a cycle and about 20
-minutes. The model, the self-test controller's benches and flow, and their two
-planted faults add about 10 CPU minutes, so the rest of the run takes about 166.
-
-Two changes brought the run down from 189 minutes (commit f8aa43f, before the
-model and the controller). The block benches and the two short macro benches
-now step no finer than their measurements need (largest step 0.1 ns in the
-control and column benches, 0.25 ns in read_access and 0.5 ns in
-read_energy). On copies of the earlier run's folders, every figure moved by
-9 ps or less and the read energy by 0.01 %, with 35 to 58 % fewer timepoints in
-the block benches. And `make signoff` runs at most 4 ngspice runs at once,
-because a whole-macro run takes more CPU time with many others beside it: the
-function run at tt cost 0.110 s an accepted timepoint in a short run alone,
-and 0.124 s in the earlier CI run with 6 at once. The second change lowers
-the measured CPU time without removing any work. With it and the new
-benches, the run takes 47 minutes of wall time against 32 before.
+The function bench is the cost of the write assist. With the row supplies the
+march takes 151 to 161 timepoints a cycle at the warm corners and about 194 at
+the cold ones, which need a charge tolerance of 2e-14 to run through (design
+failures, "Function bench too costly with the row supplies"). The write-margin
+benches were cut by a quarter (100 ps steps, the second wordline search started
+next to the first), and the run kept to 3 sign-off runs at once, but the run
+is still 37 minutes over. The CI budget stays an open item on
+`signoff/pending`. hold_snm_low at every corner adds about 6 CPU minutes
+to the next run.
 
 Each bench's time limit in `signoff/sram256.toml` is about twice its longest
 run on a loaded machine: 60 minutes for function, 10 for standby, the model and
-the flow, and 5 for the two margin benches and the logic benches. The other
-benches take under 3 minutes and keep the default of 30.
+the flow, 8 for write_margin_split, and 5 for the other margin benches, the
+hold-time bench and the logic benches. The other benches take under 3 minutes
+and keep the default of 30.
