@@ -10,8 +10,8 @@ T {Delay of three inverters, slow where the collapse must wait: MPDLY1, MNDLY2, 
 T {MPG1 to MNG3: NAND3 of WWL, the delayed WWL and SLEEP_B, so the rail collapses only in the first part of a write pulse and never under SLEEP} 60 -460 0 0 0.2 0.2 {}
 T {MPCOL 2u/0.3u: off in hold, where a 0.13u device of the same width leaked about 20 nA at ff, 105 C. MNCOL 1u: ends the collapse within 0.1 ns} 60 -430 0 0 0.2 0.2 {}
 T {MPHEAD 4u: header. After a full inverse word the 16 cells regenerate from it while it lifts the rail, and 2u left VDDC short of 95 % of VDDA until 0.25 ns before WWL fell at fs} 60 -400 0 0 0.2 0.2 {}
-T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at ss, 0.75 V at ff) by their own ratio, and are stiff enough that the rail settles within the collapse and cells holding a 1, which feed it through NW and PL, move it by 20 mV at most} 60 -370 0 0 0.2 0.2 {}
-T {MNENABLE, MNSTACK 5u: the switch under the diode, two in series so that their off current in hold is a tenth of one device's at ff, 105 C} 60 -340 0 0 0.2 0.2 {}
+T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at ss, 0.75 V at ff) by their own ratio, and are stiff enough that the rail settles within the collapse and cells holding a 1, which feed it through NW and PL, move it by 24 mV at most (ff)} 60 -370 0 0 0.2 0.2 {}
+T {MNENABLE, MNSTACK 5u: the switch under the diode, two in series, because one short device off across the supply leaked tens of nA at ff, 105 C} 60 -340 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
 C {ipin.sym} -60 -140 0 0 {name=p2 lab=SLEEP}
 C {iopin.sym} -60 -120 0 0 {name=p3 lab=VDDC}

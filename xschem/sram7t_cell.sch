@@ -6,7 +6,7 @@ S {}
 E {}
 T {7T cell: latch, single-ended NMOS write port, decoupled two-device read stack. VDD is the row's own VDDC, which carries the PL and PB sources and their n-well} -80 -420 0 0 0.3 0.3 {}
 T {NW 3u/0.13u: wide, so that Q clears the QB trip point while NL fights it at ss -40 C, where 1u and 2u stall at 0.44 V} 60 -360 0 0 0.2 0.2 {}
-T {NL 0.15u/1.5u: its gate sits on the collapsed rail while NW writes a 1, so half the old 3u length keeps the wordline margin at ss. In the window sweep 1u cost 4 mV and 0.5u 14 mV} 60 -330 0 0 0.2 0.2 {}
+T {NL 0.15u/1.5u: its gate sits on the collapsed rail while NW writes a 1, so half the old 3u length keeps the wordline margin at ss. In the window sweep 1u cost 4 mV and 0.5u 18 mV} 60 -330 0 0 0.2 0.2 {}
 T {PL 0.15u/0.3u: pulls Q up once QB falls, which finishes a write of 1} 60 -300 0 0 0.2 0.2 {}
 T {NB 3u/0.13u: strong, to discharge QB from Q at NW's pass level within the pulse at ss -40 C. The collapse cannot stand in for it there, and 2u or less writes no 1 at ss} 60 -270 0 0 0.2 0.2 {}
 T {PB 0.15u/0.5u: weak for the low trip point, yet lifts QB in well under 1 ns when a 0 is written} 60 -240 0 0 0.2 0.2 {}
