@@ -535,9 +535,13 @@ still falling when the header came back, so its level depended on the cells:
 a row of 16 cells that all flipped sat 70 to 95 mV lower than one where none
 did, because the QB nodes of cells that hold their 0 are tied to the rail
 through PB and slow its fall. The return also came after WWL fell at ss. With
-5 um and 10 um diodes and 1.3 um delay gates the rail settles within the
-collapse, 8 to 22 mV apart at the five corners (a deck of one row supply and
-16 cells), and is back at 95 % of VDDA 1.6 ns or more before WWL falls.
+5 um and 10 um diodes and 1.3 um delay gates a deck of one row supply and 16
+cells written 0 to 1 against 16 holding 0 put the two levels 8 to 22 mV apart.
+The row_supply bench's harder pair of words (zeros written into a row of ones,
+against ones written again) still gave 56.5 mV at ss, and after a full inverse
+word the 2 um header brought VDDC back only 0.25 ns before WWL fell at fs. The
+diodes are now 8 and 16 um and the header 4 um: 23.8 mV apart at worst (ff),
+and back 1.12 ns or more before WWL falls (CI run of 29aac32).
 
 Wordline margin at ss stays short of 100 mV
 -------------------------------------------
