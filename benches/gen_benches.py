@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Types out the macro benches whose stimulus follows a list of clock cycles."""
+import importlib.util
 import pathlib
 import sys
 
@@ -20,10 +21,19 @@ def ports():
     return f"clk ce we {address} {data} {outputs} sleep vdda vddp 0"
 
 
-def macro(sleep_wave="0", vddp_wave="{vddp}"):
+def load_top():
+    spec = importlib.util.spec_from_file_location("gen_sram256", HERE.parent / "spice" / "gen_sram256.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def macro(sleep_wave="0", vddp_wave="{vddp}", groups=None):
+    """The macro and its supplies; with groups of bits, the grouped macro typed out here."""
+    top = [".include ../spice/sram256.spice"] if groups is None else ["", *load_top().netlist(groups).splitlines()]
     lines = [
         ".include ../spice/sram_column.spice",
-        ".include ../spice/sram256.spice",
+        *top,
         "",
         "* supplies",
         "vvdda vdda_src 0 {vdd}",
@@ -33,7 +43,7 @@ def macro(sleep_wave="0", vddp_wave="{vddp}"):
         f"vsleep sleep_src 0 {sleep_wave}",
         "rsleep sleep_src sleep 100",
         "",
-        f"xdut {ports()} sram256",
+        f"xdut {ports()} {'sram256' if groups is None else 'sram256_grouped'}",
         "",
         "* Q loads",
     ]
@@ -57,11 +67,11 @@ def stop_ns(cycles):
 LONG_RUN_OPTIONS = ".options klu"
 
 
-def initial_state(words):
-    """.ic lines that load each row with its word."""
+def initial_state(words, columns=range(BITS)):
+    """.ic lines that load each row of the columns with its word."""
     lines = []
     for row, word in words.items():
-        for column in range(BITS):
+        for column in columns:
             bit = word >> column & 1
             q = "{vdd}" if bit else "0"
             qb = "0" if bit else "{vdd}"
@@ -73,19 +83,21 @@ def checkerboard_words():
     return {row: timing.checkerboard(row) for row in range(ROWS)}
 
 
-def deck(title, cycles, words, control, extra_nodes=(), clock=None, sleep_wave="0", vddp_wave="{vddp}", options=()):
+def deck(title, cycles, words, control, extra_nodes=(), clock=None, sleep_wave="0", vddp_wave="{vddp}", options=(),
+         groups=None):
     nodes = saved(extra_nodes)
+    columns = range(BITS) if groups is None else [group[0] for group in groups]
     return "\n".join([
         title,
         "* typed out by benches/gen_benches.py (do not edit by hand)",
         f"* Inputs change {timing.HOLD_NS} ns after each rising edge of CLK.",
         "",
-        *macro(sleep_wave, vddp_wave),
+        *macro(sleep_wave, vddp_wave, groups),
         "",
         "* inputs",
         *timing.input_sources(cycles, clock=clock),
         "",
-        *(["* array contents", *initial_state(words), ""] if words else []),
+        *(["* array contents", *initial_state(words, columns), ""] if words else []),
         ".save " + " ".join(nodes),
         *options,
         "",
@@ -114,28 +126,29 @@ def function_deck():
     cycles = timing.function_cycles()
     march = transient("1n", stop_ns(cycles), "function.txt")
 
-    # A run of 69 cycles on about 3,000 devices, where the step control stops
-    # with a timestep too small at VDDA unless the charge tolerance is set (see
-    # the design failures). With the row supplies 3e-14 stops at ss, -40 C, where
-    # 2e-14 runs the whole march at both cold corners with a tenth fewer
-    # timepoints than 1.5e-14, and the warm corners keep 3e-14.
+    # A run of 69 cycles, where the step control stops with a timestep too
+    # small at VDDA unless the charge tolerance is set (see the design
+    # failures). With the row supplies and the grouped columns 3e-14 stops at
+    # ff, and 2e-14 runs the whole march at every corner.
     def control(nodes):
-        return [
-            "if $temp < 0",
-            "  option chgtol=2e-14",
-            "else",
-            "  option chgtol=3e-14",
-            "end",
-            *march(nodes),
-        ]
+        return ["option chgtol=2e-14", *march(nodes)]
 
     # Each cell starts from the inverse of its first write, so that write flips
     # every bit. Left to the operating point, the latches on their row supplies'
     # rails settle half-way, draw about 1 mA between them, and the transient
     # stops with a timestep too small at VDDA as they resolve.
     inverse = {row: ~timing.checkerboard(row) & timing.MASK for row in range(ROWS)}
+
+    # The march drives the even bits alike and the odd bits alike, and the
+    # single-bit write moves bit 15 alone, so three columns carry the 16 bits:
+    # bit 15's own, and one for each of the even and the odd bits, whose load on
+    # the wordlines, row rails, column controls and VDDP is drawn once for each
+    # bit that it stands for. The node voltages are those of the whole macro, on
+    # about 1,200 devices in place of 3,200, for about a third of the CPU time
+    # (see the design failures).
+    groups = timing.column_groups(cycles, inverse)
     return deck("* function: checkerboard and inverse in march order, then writes read back at once", cycles, inverse,
-                control, extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS])
+                control, extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS], groups=groups)
 
 
 ACCESS_CYCLES = timing.access_cycles()

@@ -683,3 +683,42 @@ steps and the second wordline search started next to the first, from 55 to
 42 s a sample at ss), from the hold margin at VDDC_low (50 ps steps), from
 dropping a second write-then-read of a whole row that the march already holds
 (cycles 50 and 51), and from running at most 3 sign-off runs at once.
+
+That run (the clean-clone CI run of 29aac32) still took 236.9 CPU minutes, of
+which the function bench took 119.8. The bench now runs a bit-slice that keeps
+the whole macro's node voltages. The march drives every even bit alike and
+every odd bit alike, and the single-bit write moves bit 15 alone, so
+sram256.cycles.column_groups finds three groups. spice/gen_sram256.py then
+types out the macro with one column for each group. Each shared line of a
+group's column (the 16 WWL, RWL and VDDC lines, PCH_B, SAE, DGATE_N and VDDP)
+goes through a 10 mOhm sense resistor, and a voltage-controlled source across
+the resistor draws the column's current once more for each other bit of the
+group. That is about 1,200 devices in place of 3,200. Three slips on the way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Seen
+     - Cause and fix
+   * - a zero-volt source in series as the current sense, with a current-controlled copy
+     - the operating point failed at every corner, singular matrix at the first VDDC sense source's branch (KLU); the same deck without KLU ran
+     - KLU's pivots on the source's branch; a 10 mOhm sense resistor with a voltage-controlled copy runs with KLU, and drops a few microvolts at the largest currents
+   * - the other bits' Q tied to the group column's Q by zero-volt sources
+     - every Q edge 0.2 to 0.38 ns later than in the whole macro (ss, tt, ff, sf), and odd Q with one edge fewer
+     - the group column drove the Q loads of all its bits; each other Q now follows through a unit-gain voltage source, so only its own load hangs on the column
+   * - chgtol 3e-14 at the warm corners, as in the whole macro
+     - stopped with a timestep too small at VDDA at fs (292.7 ns) and ff (491.7 ns); a 1 ohm sense resistor stopped at ff at 511.7 ns, the exact sources without KLU at 91.7 ns
+     - the deck sets chgtol 2e-14 at every corner, which runs the whole march at all five with no bit or wordline error, at 178 to 194 timepoints a cycle
+
+Checked against the whole macro: the function.txt of the grouped deck with
+chgtol 2e-14 at each corner (`signoff sim` of the function bench at ss and sf,
+plain ngspice copies of its run folders at tt, ff and fs) against that of the
+CI run of 29aac32, on the same schematic netlists. At every corner each Q and
+wordline crosses 50 % of its supply the same number of times, within 8 ps of
+the whole macro, and the saved levels 9 ns into each cycle agree within 19 uV.
+Runs repeated on the same deck gave byte-identical waveforms. The grouped run
+took 440 to 550 CPU s a corner, five at once (`signoff sim`), against 1,309 to
+1,592 s for the whole macro in the CI run. A column that no group shares, such
+as bit 15's, is simulated on its own; a stimulus that drove every bit apart
+would give 16 groups and the whole macro again.

@@ -21,11 +21,62 @@ def bus(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def netlist():
+def column_ports(column, suffix=""):
+    """Ports of a column instance; suffix names the shared lines of a column that stands for several."""
+    shared = f"{bus('WWL', ROWS)} {bus('RWL', ROWS)} {bus('VDDC', ROWS)} PCH_B SAE DGATE_N"
+    if suffix:
+        shared = " ".join(f"{net}{suffix}" for net in shared.split())
+    supply = f"VDDP{suffix}"
+    return f"{shared} D{column} Q{column} {supply} {supply} VSS VSS"
+
+
+# A zero-volt source in series made the matrix singular for KLU at the
+# operating point; 10 mOhm drops a few microvolts at the largest currents.
+SENSE_OHM = 0.01
+
+SHARED_LINES = ([f"WWL{row}" for row in range(ROWS)] + [f"RWL{row}" for row in range(ROWS)]
+                + [f"VDDC{row}" for row in range(ROWS)] + ["PCH_B", "SAE", "DGATE_N", "VDDP"])
+
+
+def grouped_columns(groups):
+    """One column a group of bits, its load on every shared line drawn as many times as the group has bits.
+
+    A small resistor in series with each shared line senses the column's
+    current there, and a voltage-controlled source across it draws that current
+    again for each other bit of the group. The other bits' Q follow the
+    column's Q through unit-gain voltage sources, so that their loads do not
+    load the column.
+    """
+    bits = sorted(bit for group in groups for bit in group)
+    if bits != list(range(COLUMNS)):
+        raise ValueError(f"the groups hold bits {bits}, not each of the {COLUMNS} bits once")
+    lines = []
+    for group in groups:
+        first, count = group[0], len(group)
+        if count == 1:
+            lines.append(f"xcolumn{first} {column_ports(first)} sram_column")
+            continue
+        suffix = f"_c{first}"
+        lines.append(f"* column {first} stands for bits {' '.join(map(str, group))}")
+        lines.append(f"xcolumn{first} {column_ports(first, suffix)} sram_column")
+        for net in SHARED_LINES:
+            name = f"{net.lower()}{suffix}"
+            lines.append(f"rsense{name} {net} {net}{suffix} {SENSE_OHM}")
+            lines.append(f"gcopy{name} {net} VSS {net} {net}{suffix} {(count - 1) / SENSE_OHM:g}")
+        lines += [f"eq{bit} Q{bit} VSS Q{first} VSS 1" for bit in group[1:]]
+    return lines
+
+
+def netlist(groups=None):
+    """The macro; with groups of bits, the macro with one column a group, as sram256_grouped."""
+    name = "sram256" if groups is None else "sram256_grouped"
     lines = [
-        "* sram256: 16 words of 16 bits, typed out by spice/gen_sram256.py (do not edit by hand)",
+        "* sram256: 16 words of 16 bits, typed out by spice/gen_sram256.py (do not edit by hand)"
+        if groups is None else
+        "* sram256_grouped: the macro with one column for each group of bits that a bench drives alike,"
+        " typed out by spice/gen_sram256.py",
         "",
-        f".subckt sram256 CLK CE WE {bus('A', 4)} {bus('D', COLUMNS)} {bus('Q', COLUMNS)} SLEEP VDDA VDDP VSS",
+        f".subckt {name} CLK CE WE {bus('A', 4)} {bus('D', COLUMNS)} {bus('Q', COLUMNS)} SLEEP VDDA VDDP VSS",
         "",
         "* control and predecode",
         "xcontrol CLK CE WE A0 A1 A2 A3 AL0 AL1 AL2 AL3 RPH_B WPH_B PCH_B SAE DGATE_N VDDP VSS sram_control",
@@ -51,10 +102,11 @@ def netlist():
         lines.append(f"xcwwl{row} WWL{row} VSS cparasitic c={WORDLINE_WIRE_FF}f")
         lines.append(f"xcvddc{row} VDDC{row} VSS cparasitic c={WORDLINE_WIRE_FF}f")
     lines += ["", "* columns, write driver on the periphery supply"]
-    for column in range(COLUMNS):
-        lines.append(f"xcolumn{column} {bus('WWL', ROWS)} {bus('RWL', ROWS)} {bus('VDDC', ROWS)} PCH_B SAE DGATE_N "
-                     f"D{column} Q{column} VDDP VDDP VSS VSS sram_column")
-    lines += ["", ".ends sram256", ""]
+    if groups is None:
+        lines += [f"xcolumn{column} {column_ports(column)} sram_column" for column in range(COLUMNS)]
+    else:
+        lines += grouped_columns(groups)
+    lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
 

@@ -94,6 +94,28 @@ def function_cycles():
     return march() + write_read_cycles()
 
 
+def column_groups(cycles, words):
+    """Bits whose columns see the same D in every cycle and start from the same words.
+
+    Such columns hold the same node voltages all through a run, so one column can
+    stand for each group while the shared lines carry the group's load. Groups
+    come out as tuples of bits in rising order, ordered by their first bit.
+    """
+    if not cycles:
+        raise ValueError("no cycles to group the columns by")
+    if not words:
+        raise ValueError("no starting words to group the columns by")
+    groups = {}
+    for bit in range(BITS):
+        drive = tuple(cycle.data >> bit & 1 for cycle in cycles)
+        start = tuple(words[row] >> bit & 1 for row in sorted(words))
+        groups.setdefault((drive, start), []).append(bit)
+    for row, word in words.items():
+        if not 0 <= word <= MASK:
+            raise ValueError(f"row {row} starts from {word:#x}, which is not a {BITS}-bit word")
+    return sorted((tuple(bits) for bits in groups.values()), key=lambda bits: bits[0])
+
+
 def expected_reads(cycles, memory=None):
     """(cycle index, address, word) for every read, from a behavioural memory."""
     memory = dict(memory or {})

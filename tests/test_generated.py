@@ -54,3 +54,69 @@ def test_decks_name_cells_by_hierarchy():
         text = generator.DECKS[name]()
         assert "v(xdut.xcolumn3.xcell5.q)" in text, name
         assert "_q)" not in text and "_qb)" not in text, name
+
+
+def march_groups():
+    function = cycles.function_cycles()
+    inverse = {row: ~cycles.checkerboard(row) & cycles.MASK for row in range(cycles.WORDS)}
+    return cycles.column_groups(function, inverse)
+
+
+def test_function_bench_groups_the_even_and_the_odd_bits():
+    assert march_groups() == [tuple(range(0, 16, 2)), tuple(range(1, 15, 2)), (15,)]
+
+
+def test_a_bit_driven_apart_in_one_cycle_gets_its_own_column():
+    words = {0: 0x0000}
+    alike = [cycles.write(0, 0xFFFF), cycles.read(0)]
+    assert cycles.column_groups(alike, words) == [tuple(range(16))]
+    apart = alike + [cycles.write(0, 0xFFFB)]
+    assert cycles.column_groups(apart, words) == [(0, 1) + tuple(range(3, 16)), (2,)]
+
+
+def test_a_bit_that_starts_apart_gets_its_own_column():
+    run = [cycles.write(0, 0x0000)]
+    assert cycles.column_groups(run, {0: 0x0000, 1: 0x8000}) == [tuple(range(15)), (15,)]
+    assert cycles.column_groups(run, {0: 0x8000, 1: 0x0000}) == [tuple(range(15)), (15,)]
+
+
+def test_column_groups_refuse_missing_or_garbled_input():
+    for bad_cycles, bad_words in (([], {0: 0}), ([cycles.write(0, 0)], {}), ([cycles.write(0, 0)], {0: 0x10000}),
+                                  ([cycles.write(0, 0)], {0: -1})):
+        try:
+            cycles.column_groups(bad_cycles, bad_words)
+        except ValueError:
+            continue
+        raise AssertionError(f"grouped {bad_cycles} from {bad_words}")
+
+
+def test_grouped_macro_draws_each_group_once_a_bit():
+    generator = load(ROOT / "spice" / "gen_sram256.py")
+    text = generator.netlist(march_groups())
+    columns = [line for line in text.splitlines() if line.startswith("xcolumn")]
+    assert [line.split()[0] for line in columns] == ["xcolumn0", "xcolumn1", "xcolumn15"]
+    assert "gcopywwl3_c0 WWL3 VSS WWL3 WWL3_c0 700" in text
+    assert "gcopyvddp_c1 VDDP VSS VDDP VDDP_c1 600" in text
+    assert "rsensevddc9_c1 VDDC9 VDDC9_c1 0.01" in text
+    assert "eq14 Q14 VSS Q0 VSS 1" in text and "eq13 Q13 VSS Q1 VSS 1" in text
+    assert "eq15 " not in text and "eq0 " not in text and "_c15" not in text
+    shared = len(generator.SHARED_LINES)
+    assert sum(line.startswith("gcopy") for line in text.splitlines()) == 2 * shared
+
+
+def test_grouped_macro_needs_every_bit_once():
+    generator = load(ROOT / "spice" / "gen_sram256.py")
+    for groups in ([tuple(range(15))], [tuple(range(16)), (3,)], []):
+        try:
+            generator.netlist(groups)
+        except ValueError:
+            continue
+        raise AssertionError(f"typed out a macro from {groups}")
+
+
+def test_function_deck_starts_only_the_columns_that_it_simulates():
+    generator = load(ROOT / "benches" / "gen_benches.py")
+    text = generator.function_deck()
+    assert sum(line.startswith("xdut ") and line.endswith(" sram256_grouped") for line in text.splitlines()) == 1
+    assert "v(xdut.xcolumn1.xcell5.q)" in text and "v(xdut.xcolumn15.xcell5.q)" in text
+    assert "xcolumn2." not in text and "xcolumn14." not in text
