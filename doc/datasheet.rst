@@ -154,7 +154,7 @@ schematic, is in the design failures).
 
 These figures are of the macro before the write assist. With it, on the
 schematic column, the macro draws 108.7 nA at tt and 4.66 uA at ff, with the
-16 row supplies holding every VDDC at VDDA (CI run of 29aac32).
+16 row supplies holding every VDDC at VDDA (CI runs of 29aac32 and 6c43abc).
 
 Results
 -------

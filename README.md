@@ -50,20 +50,26 @@ is written on the full rail. This is the write assist.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 25 December
-2026 at commit 29aac32 (`signoff run` on signoff/sram256.toml and on
+2026 at commit 6c43abc (`signoff run` on signoff/sram256.toml and on
 signoff/column.toml), unless the row names another run. That run ended with
-exit 2: every row was met or on the open list, but the planted read-stack
-fault was no longer caught (see below), and the run took 237 CPU minutes. The
-commit after it puts that fault on `signoff/pending` with its reason, and
-gives hold_snm_low every corner, whose figure here comes from `signoff sim` of
-that bench at every corner with 30 samples on that commit. The whole CI was
-not run again on it.
+exit 0 and SIGNOFF OPEN on both configurations: every row was met or on the
+open list, and three of the four planted faults of signoff/sram256.toml were
+caught, the fourth being on that list (see below). It took 153.2 CPU minutes
+(see CI time).
 
 The write assist changes the cell, so the drawn column no longer matches its
 schematic. Every bench that holds the column simulates its schematic (spice/
 sram_column.spice, with the wire loads that the drawn column's extraction
-gave), 16 times over in the macro benches, and so do the control,
-predecoders, row drivers and row supplies. Rows with samples take 30 mismatch
+gave), and so do the control, predecoders, row drivers and row supplies. The
+read_access, read_energy and standby benches hold 16 columns. The function
+bench holds three: the march drives the even bits alike and the odd bits
+alike, and its single-bit write moves bit 15 alone, so one column stands for
+each even bit, one for each odd bit, and one for bit 15, and the load of each
+on the wordlines, row rails, column controls and VDDP is drawn once for every
+bit that it stands for (spice/gen_sram256.py). Against the whole macro's
+march in the CI run of 29aac32, every Q and wordline edge of that bench is
+within 8 ps at each corner (design failures, "Function bench too costly with
+the row supplies"). Rows with samples take 30 mismatch
 samples with fixed seeds and give the worst unless the limit says otherwise.
 Rows at the split run with VDDA at 1.08 V and VDDP 50 mV under it, the worst
 that the interface allows.
@@ -81,7 +87,7 @@ that the interface allows.
 | write1_wordline_margin | mean less 3 sigma at least 100 mV | 30.1 mV, missed (open) | ss, split | write_margin_split |
 | write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 87.1 mV, missed (open) | sf, split | wordline_margin |
 | hold_snm, hold_snm_target | at least 100 mV, and 200 mV | 205.4 mV (ff) | every corner at 1.08 V | hold_snm |
-| hold_snm_low | at least 100 mV | 124.9 mV (fs); the CI run held it at tt only (212.0 mV) | every corner, at VDDC_low | hold_snm_low |
+| hold_snm_low | at least 100 mV | 124.9 mV (fs) | every corner, at VDDC_low | hold_snm_low |
 | vddc_low_spread | at most 30 mV | 23.8 mV (ff) | every corner | row_supply |
 | vddc_return | at least 0.5 ns | 1.117 ns (ss) | every corner | row_supply |
 | row_supply_bit_errors | 0 bits | 0 bits at each corner | every corner | row_supply |
@@ -145,7 +151,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, about 20 minutes):
+march of the function bench, about 8 minutes):
 
     make sim-typical
 
@@ -238,8 +244,8 @@ Each block and the column have zero errors in the kit's KLayout DRC deck and
 match their schematics in LVS. The column's extracted netlist holds 649
 capacitors. From it, RBL carries 14.3 fF of wiring, WBL 20.4 fF and one WWL
 1.2 fF in each column, against the 13 fF that the schematic assumed for each
-bitline. Every bench that holds the column simulates this netlist, 16 times
-over in the macro, with the decoder and control still as schematics in front.
+bitline. Until the column is redrawn, its schematic carries these wire loads
+and every bench that holds the column simulates that schematic.
 The wire loads that stay in spice/gen_sram256.py are estimated again from the
 drawn pitch: the phase and predecode lines run along 16 row drivers at the
 6.30 um row pitch (18 fF each), and only short stubs are left on the wordlines
@@ -291,48 +297,43 @@ the project, and the check named must then fail.
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 29aac32, with an empty HOME and
-CI=true, took 81.6 minutes of wall time on 8 cores with at most 3 sign-off runs
-at once, and 236.9 CPU minutes (user 14105 s, system 108 s, from
-/usr/bin/time). That is over the 200 CPU minutes that a run may take, and a
-2-core machine would need about 118 minutes of the 120 that CI allows. It
-ended with exit 2, on the planted read-stack fault (see Results). Each bench's
-share below is the sum of its runs' times in that run (from the times of each
-run folder's files). The planted faults took 306 s of wall time more, most of
-it the model bench again at five corners.
+The clean-clone run of `.ci/run` at commit 6c43abc, with an empty HOME and
+CI=true, took 53.0 minutes of wall time on 8 cores with at most 3 sign-off runs
+at once, and 153.2 CPU minutes (user 9091 s, system 102 s, from
+/usr/bin/time), within the 200 CPU minutes that a run may take. On 2 cores it
+would need about 77 minutes of the 120 that CI allows. Each bench's share
+below is the sum of its runs' times in that run (from the times of each run
+folder's files). The planted faults took 211 s of wall time more, most of it
+the model bench again at five corners.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 119.8 |
-| write_margin_split | 30 | 25.5 |
-| standby | 5 | 17.4 |
-| write_margin | 30 | 16.3 |
-| wordline_margin | 30 | 15.2 |
-| input_hold | 8 | 7.1 |
-| read_access | 2 | 4.2 |
-| model | 5 | 3.8 |
-| keeper | 60 | 3.6 |
-| control | 5 | 3.5 |
-| column | 5 | 2.9 |
+| function | 5 | 42.9 |
+| write_margin_split | 30 | 23.5 |
+| standby | 5 | 16.6 |
+| write_margin | 30 | 15.5 |
+| wordline_margin | 30 | 12.7 |
+| hold_snm_low | 150 | 6.5 |
+| input_hold | 8 | 5.3 |
+| read_access | 2 | 4.0 |
+| model | 5 | 3.6 |
+| keeper | 60 | 3.4 |
+| control | 5 | 3.1 |
 | read_energy | 1 | 2.9 |
-| bist_flow | 1 | 2.1 |
-| hold_snm_low | 30 | 1.5 |
-| hold_snm | 150 | 1.5 |
-| row_supply | 5 | 0.6 |
+| column | 5 | 2.6 |
+| bist_flow | 1 | 1.8 |
+| hold_snm | 150 | 1.3 |
+| row_supply | 5 | 0.5 |
 | bist, bist_reset | 2 | 0.1 |
 
-The function bench is the cost of the write assist. With the row supplies the
-march takes 151 to 161 timepoints a cycle at the warm corners and about 194 at
-the cold ones, which need a charge tolerance of 2e-14 to run through (design
-failures, "Function bench too costly with the row supplies"). The write-margin
-benches were cut by a quarter (100 ps steps, the second wordline search started
-next to the first), and the run kept to 3 sign-off runs at once, but the run
-is still 37 minutes over. The CI budget stays an open item on
-`signoff/pending`. hold_snm_low at every corner adds about 6 CPU minutes
-to the next run.
+The function bench took 119.8 CPU minutes in the run of 29aac32, when it
+simulated all 16 columns. It now simulates three columns that stand for the 16
+bits (see Results), at 178 to 194 timepoints a cycle with a charge tolerance
+of 2e-14 at every corner (design failures, "Function bench too costly with
+the row supplies").
 
 Each bench's time limit in `signoff/sram256.toml` is about twice its longest
-run on a loaded machine: 60 minutes for function, 10 for standby, the model and
+run on a loaded machine: 20 minutes for function, 10 for standby, the model and
 the flow, 8 for write_margin_split, and 5 for the other margin benches, the
 hold-time bench and the logic benches. The other benches take under 3 minutes
 and keep the default of 30.
