@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Types out the macro benches whose stimulus follows a list of clock cycles."""
-import importlib.util
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "spice"))
 
+import gen_sram256  # noqa: E402
 from sram256 import cycles as timing  # noqa: E402
 from sram256.retention import storage_node as storage  # noqa: E402
 
@@ -21,16 +22,9 @@ def ports():
     return f"clk ce we {address} {data} {outputs} sleep vdda vddp 0"
 
 
-def load_top():
-    spec = importlib.util.spec_from_file_location("gen_sram256", HERE.parent / "spice" / "gen_sram256.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def macro(sleep_wave="0", vddp_wave="{vddp}", groups=None):
     """The macro and its supplies; with groups of bits, the grouped macro typed out here."""
-    top = [".include ../spice/sram256.spice"] if groups is None else ["", *load_top().netlist(groups).splitlines()]
+    top = [".include ../spice/sram256.spice"] if groups is None else ["", *gen_sram256.netlist(groups).splitlines()]
     lines = [
         ".include ../spice/sram_column.spice",
         *top,
@@ -143,9 +137,9 @@ def function_deck():
     # single-bit write moves bit 15 alone, so three columns carry the 16 bits:
     # bit 15's own, and one for each of the even and the odd bits, whose load on
     # the wordlines, row rails, column controls and VDDP is drawn once for each
-    # bit that it stands for. The node voltages are those of the whole macro, on
-    # about 1,200 devices in place of 3,200, for about a third of the CPU time
-    # (see the design failures).
+    # bit that it stands for. Its edges fall within 8 ps of the whole macro's, on
+    # about a third of the transistors and of the CPU time (see the design
+    # failures).
     groups = timing.column_groups(cycles, inverse)
     return deck("* function: checkerboard and inverse in march order, then writes read back at once", cycles, inverse,
                 control, extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS], groups=groups)

@@ -693,7 +693,9 @@ types out the macro with one column for each group. Each shared line of a
 group's column (the 16 WWL, RWL and VDDC lines, PCH_B, SAE, DGATE_N and VDDP)
 goes through a 10 mOhm sense resistor, and a voltage-controlled source across
 the resistor draws the column's current once more for each other bit of the
-group. That is about 1,200 devices in place of 3,200. Three slips on the way:
+group. That is 1,047 transistors and 9 latch cells in place of 2,776 and 22
+(counted in the typed-out netlists of the leaves, the column and both tops).
+Three slips on the way:
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out spice/sram256.spice, the macro's top level, from the block ports."""
+"""Types out spice/sram256.spice, the macro's top level, from the block ports, and the grouped
+macro that the function bench inlines (one column for each group of bits driven alike)."""
 import pathlib
 import sys
 
@@ -21,21 +22,20 @@ def bus(name, count):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def column_ports(column, suffix=""):
-    """Ports of a column instance; suffix names the shared lines of a column that stands for several."""
-    shared = f"{bus('WWL', ROWS)} {bus('RWL', ROWS)} {bus('VDDC', ROWS)} PCH_B SAE DGATE_N"
-    if suffix:
-        shared = " ".join(f"{net}{suffix}" for net in shared.split())
-    supply = f"VDDP{suffix}"
-    return f"{shared} D{column} Q{column} {supply} {supply} VSS VSS"
-
+# The lines that every column shares with the others, in the column's port
+# order, and the periphery supply that feeds its precharge and write driver.
+SHARED_LINES = ([f"WWL{row}" for row in range(ROWS)] + [f"RWL{row}" for row in range(ROWS)]
+                + [f"VDDC{row}" for row in range(ROWS)] + ["PCH_B", "SAE", "DGATE_N", "VDDP"])
 
 # A zero-volt source in series made the matrix singular for KLU at the
 # operating point; 10 mOhm drops a few microvolts at the largest currents.
 SENSE_OHM = 0.01
 
-SHARED_LINES = ([f"WWL{row}" for row in range(ROWS)] + [f"RWL{row}" for row in range(ROWS)]
-                + [f"VDDC{row}" for row in range(ROWS)] + ["PCH_B", "SAE", "DGATE_N", "VDDP"])
+
+def column_ports(column, suffix=""):
+    """Ports of a column instance; suffix names the shared lines of a column that stands for several."""
+    *lines, supply = (f"{net}{suffix}" for net in SHARED_LINES)
+    return f"{' '.join(lines)} D{column} Q{column} {supply} {supply} VSS VSS"
 
 
 def grouped_columns(groups):

@@ -105,14 +105,14 @@ def column_groups(cycles, words):
         raise ValueError("no cycles to group the columns by")
     if not words:
         raise ValueError("no starting words to group the columns by")
+    for row, word in words.items():
+        if not 0 <= word <= MASK:
+            raise ValueError(f"row {row} starts from {word:#x}, which is not a {BITS}-bit word")
     groups = {}
     for bit in range(BITS):
         drive = tuple(cycle.data >> bit & 1 for cycle in cycles)
         start = tuple(words[row] >> bit & 1 for row in sorted(words))
         groups.setdefault((drive, start), []).append(bit)
-    for row, word in words.items():
-        if not 0 <= word <= MASK:
-            raise ValueError(f"row {row} starts from {word:#x}, which is not a {BITS}-bit word")
     return sorted((tuple(bits) for bits in groups.values()), key=lambda bits: bits[0])
 
 

@@ -151,7 +151,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, about 8 minutes):
+march of the function bench, 548 s at tt in the CI run of 44411da):
 
     make sim-typical
 
