@@ -138,8 +138,8 @@ def function_deck():
     # bit 15's own, and one for each of the even and the odd bits, whose load on
     # the wordlines, row rails, column controls and VDDP is drawn once for each
     # bit that it stands for. Its edges fall within 8 ps of the whole macro's, on
-    # about a third of the transistors and of the CPU time (see the design
-    # failures).
+    # under 40 % of the transistors and about a third of the CPU time (see the
+    # design failures).
     groups = timing.column_groups(cycles, inverse)
     return deck("* function: checkerboard and inverse in march order, then writes read back at once", cycles, inverse,
                 control, extra_nodes=wordlines(), options=["", LONG_RUN_OPTIONS], groups=groups)

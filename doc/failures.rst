@@ -678,7 +678,8 @@ the whole march:
    * - chgtol 2e-14 at ss and sf, in place of 1.5e-14
      - whole march at both, no bit or wordline error, 194 timepoints a cycle at ss against 216
 
-The deck now sets chgtol 2e-14 below 0 C. The first two are not used. The room came from the write-margin benches instead (100 ps
+The deck then set chgtol 2e-14 below 0 C only; the grouped deck below sets it at every
+corner. The first two are not used. The room came from the write-margin benches instead (100 ps
 steps and the second wordline search started next to the first, from 55 to
 42 s a sample at ss), from the hold margin at VDDC_low (50 ps steps), from
 dropping a second write-then-read of a whole row that the march already holds

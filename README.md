@@ -331,7 +331,10 @@ README, the datasheet and the open list, gave the same figures and took 58.2
 minutes of wall time and 167.6 CPU minutes (user 9927 s, system 127 s) on the
 same machine: most benches took longer (function 46.1, write_margin 19.4,
 wordline_margin 14.9, model 4.5 CPU minutes), a few shorter (keeper 2.4).
-The budget is read from the slower run: on 2 cores that is about 84 minutes.
+The clean-clone run of 08a30dc, whose generated decks are byte-identical to
+those of 44411da, gave the same figures in 57.8 minutes of wall time and 166.7
+CPU minutes (user 9883 s, system 117 s). The budget is read from the slowest
+of the three, 44411da: on 2 cores that is about 84 minutes.
 
 The function bench took 119.8 CPU minutes in the run of 29aac32, when it
 simulated all 16 columns. It now simulates three columns that stand for the 16
