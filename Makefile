@@ -11,7 +11,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test unit layout-rules layout-plots signoff sim-typical energy-split standby-split crossings layout clean \
+.PHONY: all netlists test unit layout-rules layout-plots signoff sim-typical energy-split standby-split crossings extraction-split layout clean \
 	model-parameters model-records standby-temperature datasheet-plots
 
 all: netlists
@@ -57,10 +57,21 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 build/layout/sram_column.gds: $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
+# the extracted column's write margins with its wiring taken apart, against the
+# schematic column, at ss with VDDP 50 mV low and no mismatch (study, outside
+# CI). The schematic run stops at its first probe, because the bench probes the
+# extracted column's flat node names; the study takes only its header and
+# cells, and types the schematic cells out flat itself.
+extraction-split: netlists layout
+	signoff sim signoff/sram256.toml write_margin_split --corner ss --at vddp=1.03 --samples 0 --out build/study/extracted
+	-signoff sim signoff/sram256.toml write_margin_split --corner ss --at vddp=1.03 --samples 0 --schematic --out build/study/schematic
+	$(PYTHON) study/extraction_split.py build/study/extracted/spec/write_margin_split/ss_vddp_1.03 build/study/schematic/spec/write_margin_split/ss_vddp_1.03
+
 # plots of the drawn column for the documents, with the kit's colours
 layout-plots: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/sram_column.gds doc/sram_column.png --top sram_column --size 160 1000
-	$(PYTHON_EXE) layout/plot.py build/layout/sram_column.gds doc/sram_column_foot.png --top sram_column --size 300 1000 --window -0.5 -0.5 5.5 38.2
+	$(PYTHON_EXE) layout/plot.py build/layout/sram_column.gds doc/sram_column_foot.png --top sram_column --size 300 1000 --window -0.5 -0.5 5.5 40.0
+	$(PYTHON_EXE) layout/plot.py build/layout/sram7t_cell.gds doc/sram7t_cell.png --top sram7t_cell --size 600 480 --window -0.3 -0.4 5.3 3.7
 
 # LU.b and the wide-line spacing on the drawn column, by our own script; it
 # stands in for the layout_rules bench, which signoff can't run (signoff/pending)

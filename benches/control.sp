@@ -49,17 +49,17 @@ xrow14 pa2 pb3 rph_b wph_b sleep rwl14 wwl14 vddp vdda 0 row_driver
 xrow15 pa3 pb3 rph_b wph_b sleep rwl15 wwl15 vddp vdda 0 row_driver
 
 * wire loads, about 0.18 fF/um: predecode and phase lines along the 16 row
-* drivers at the 6.30 um row pitch
-xcpa0 pa0 0 cparasitic c=18f
-xcpb0 pb0 0 cparasitic c=18f
-xcpa1 pa1 0 cparasitic c=18f
-xcpb1 pb1 0 cparasitic c=18f
-xcpa2 pa2 0 cparasitic c=18f
-xcpb2 pb2 0 cparasitic c=18f
-xcpa3 pa3 0 cparasitic c=18f
-xcpb3 pb3 0 cparasitic c=18f
-xcrph rph_b 0 cparasitic c=18f
-xcwph wph_b 0 cparasitic c=18f
+* drivers at the drawn cell's 3.36 um row pitch, 54 um
+xcpa0 pa0 0 cparasitic c=10f
+xcpb0 pb0 0 cparasitic c=10f
+xcpa1 pa1 0 cparasitic c=10f
+xcpb1 pb1 0 cparasitic c=10f
+xcpa2 pa2 0 cparasitic c=10f
+xcpb2 pb2 0 cparasitic c=10f
+xcpa3 pa3 0 cparasitic c=10f
+xcpb3 pb3 0 cparasitic c=10f
+xcrph rph_b 0 cparasitic c=10f
+xcwph wph_b 0 cparasitic c=10f
 
 * column loads: the wire of 16 extracted columns (0.95, 1.92 and 1.14 fF each)
 * and a 2 fF stub, plus 16 precharge gates (1.4 fF), sense latch gates
@@ -87,8 +87,8 @@ xcell0_12 wwl0 wbl rwl0 rbl vdda 0 sram7t_cell
 xcell0_13 wwl0 wbl rwl0 rbl vdda 0 sram7t_cell
 xcell0_14 wwl0 wbl rwl0 rbl vdda 0 sram7t_cell
 xcell0_15 wwl0 wbl rwl0 rbl vdda 0 sram7t_cell
-xcrwl0 rwl0 0 cparasitic c=15f
-xcwwl0 wwl0 0 cparasitic c=19f
+xcrwl0 rwl0 0 cparasitic c=24f
+xcwwl0 wwl0 0 cparasitic c=18f
 xcell15_0 wwl15 wbl rwl15 rbl vdda 0 sram7t_cell
 xcell15_1 wwl15 wbl rwl15 rbl vdda 0 sram7t_cell
 xcell15_2 wwl15 wbl rwl15 rbl vdda 0 sram7t_cell
@@ -105,43 +105,44 @@ xcell15_12 wwl15 wbl rwl15 rbl vdda 0 sram7t_cell
 xcell15_13 wwl15 wbl rwl15 rbl vdda 0 sram7t_cell
 xcell15_14 wwl15 wbl rwl15 rbl vdda 0 sram7t_cell
 xcell15_15 wwl15 wbl rwl15 rbl vdda 0 sram7t_cell
-xcrwl15 rwl15 0 cparasitic c=15f
-xcwwl15 wwl15 0 cparasitic c=19f
+xcrwl15 rwl15 0 cparasitic c=24f
+xcwwl15 wwl15 0 cparasitic c=18f
 * row 15 holds ones, so the last write flips every cell, and row 0 holds zeros
 .ic v(xcell15_0.qb)=0 v(xcell15_1.qb)=0 v(xcell15_2.qb)=0 v(xcell15_3.qb)=0 v(xcell15_4.qb)=0 v(xcell15_5.qb)=0 v(xcell15_6.qb)=0 v(xcell15_7.qb)=0
 .ic v(xcell15_8.qb)=0 v(xcell15_9.qb)=0 v(xcell15_10.qb)=0 v(xcell15_11.qb)=0 v(xcell15_12.qb)=0 v(xcell15_13.qb)=0 v(xcell15_14.qb)=0 v(xcell15_15.qb)=0
 .ic v(xcell0_0.q)=0 v(xcell0_1.q)=0 v(xcell0_2.q)=0 v(xcell0_3.q)=0 v(xcell0_4.q)=0 v(xcell0_5.q)=0 v(xcell0_6.q)=0 v(xcell0_7.q)=0
 .ic v(xcell0_8.q)=0 v(xcell0_9.q)=0 v(xcell0_10.q)=0 v(xcell0_11.q)=0 v(xcell0_12.q)=0 v(xcell0_13.q)=0 v(xcell0_14.q)=0 v(xcell0_15.q)=0
 
-* rows 1 to 14: the wire (15 fF on RWL, 19 fF on WWL) plus 16 gates, 13 fF on RWL and 80 fF on WWL
-xcrwl1 rwl1 0 cparasitic c=28f
-xcwwl1 wwl1 0 cparasitic c=99f
-xcrwl2 rwl2 0 cparasitic c=28f
-xcwwl2 wwl2 0 cparasitic c=99f
-xcrwl3 rwl3 0 cparasitic c=28f
-xcwwl3 wwl3 0 cparasitic c=99f
-xcrwl4 rwl4 0 cparasitic c=28f
-xcwwl4 wwl4 0 cparasitic c=99f
-xcrwl5 rwl5 0 cparasitic c=28f
-xcwwl5 wwl5 0 cparasitic c=99f
-xcrwl6 rwl6 0 cparasitic c=28f
-xcwwl6 wwl6 0 cparasitic c=99f
-xcrwl7 rwl7 0 cparasitic c=28f
-xcwwl7 wwl7 0 cparasitic c=99f
-xcrwl8 rwl8 0 cparasitic c=28f
-xcwwl8 wwl8 0 cparasitic c=99f
-xcrwl9 rwl9 0 cparasitic c=28f
-xcwwl9 wwl9 0 cparasitic c=99f
-xcrwl10 rwl10 0 cparasitic c=28f
-xcwwl10 wwl10 0 cparasitic c=99f
-xcrwl11 rwl11 0 cparasitic c=28f
-xcwwl11 wwl11 0 cparasitic c=99f
-xcrwl12 rwl12 0 cparasitic c=28f
-xcwwl12 wwl12 0 cparasitic c=99f
-xcrwl13 rwl13 0 cparasitic c=28f
-xcwwl13 wwl13 0 cparasitic c=99f
-xcrwl14 rwl14 0 cparasitic c=28f
-xcwwl14 wwl14 0 cparasitic c=99f
+* rows 1 to 14: the wire of 16 extracted columns (24 fF on RWL, 18 fF on WWL)
+* plus 16 gates, 13 fF on RWL and 80 fF on WWL
+xcrwl1 rwl1 0 cparasitic c=37f
+xcwwl1 wwl1 0 cparasitic c=98f
+xcrwl2 rwl2 0 cparasitic c=37f
+xcwwl2 wwl2 0 cparasitic c=98f
+xcrwl3 rwl3 0 cparasitic c=37f
+xcwwl3 wwl3 0 cparasitic c=98f
+xcrwl4 rwl4 0 cparasitic c=37f
+xcwwl4 wwl4 0 cparasitic c=98f
+xcrwl5 rwl5 0 cparasitic c=37f
+xcwwl5 wwl5 0 cparasitic c=98f
+xcrwl6 rwl6 0 cparasitic c=37f
+xcwwl6 wwl6 0 cparasitic c=98f
+xcrwl7 rwl7 0 cparasitic c=37f
+xcwwl7 wwl7 0 cparasitic c=98f
+xcrwl8 rwl8 0 cparasitic c=37f
+xcwwl8 wwl8 0 cparasitic c=98f
+xcrwl9 rwl9 0 cparasitic c=37f
+xcwwl9 wwl9 0 cparasitic c=98f
+xcrwl10 rwl10 0 cparasitic c=37f
+xcwwl10 wwl10 0 cparasitic c=98f
+xcrwl11 rwl11 0 cparasitic c=37f
+xcwwl11 wwl11 0 cparasitic c=98f
+xcrwl12 rwl12 0 cparasitic c=37f
+xcwwl12 wwl12 0 cparasitic c=98f
+xcrwl13 rwl13 0 cparasitic c=37f
+xcwwl13 wwl13 0 cparasitic c=98f
+xcrwl14 rwl14 0 cparasitic c=37f
+xcwwl14 wwl14 0 cparasitic c=98f
 
 .csparam vddp_half={vddp/2}
 .csparam vddp_low={0.1*vddp}

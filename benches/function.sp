@@ -14,19 +14,19 @@ xpredecode_low AL0 AL1 PA0 PA1 PA2 PA3 VDDP VSS predecoder
 xpredecode_high AL2 AL3 PB0 PB1 PB2 PB3 VDDP VSS predecoder
 
 * control and predecode wires
-xcrph_b RPH_B VSS cparasitic c=18f
-xcwph_b WPH_B VSS cparasitic c=18f
+xcrph_b RPH_B VSS cparasitic c=10f
+xcwph_b WPH_B VSS cparasitic c=10f
 xcpch_b PCH_B VSS cparasitic c=2f
 xcsae SAE VSS cparasitic c=2f
 xcdgate_n DGATE_N VSS cparasitic c=2f
-xcpa0 PA0 VSS cparasitic c=18f
-xcpa1 PA1 VSS cparasitic c=18f
-xcpa2 PA2 VSS cparasitic c=18f
-xcpa3 PA3 VSS cparasitic c=18f
-xcpb0 PB0 VSS cparasitic c=18f
-xcpb1 PB1 VSS cparasitic c=18f
-xcpb2 PB2 VSS cparasitic c=18f
-xcpb3 PB3 VSS cparasitic c=18f
+xcpa0 PA0 VSS cparasitic c=10f
+xcpa1 PA1 VSS cparasitic c=10f
+xcpa2 PA2 VSS cparasitic c=10f
+xcpa3 PA3 VSS cparasitic c=10f
+xcpb0 PB0 VSS cparasitic c=10f
+xcpb1 PB1 VSS cparasitic c=10f
+xcpb2 PB2 VSS cparasitic c=10f
+xcpb3 PB3 VSS cparasitic c=10f
 
 * row drivers, row 4*j+i on PA[i] and PB[j]
 xrow0 PA0 PB0 RPH_B WPH_B SLEEP RWL0 WWL0 VDDP VDDA VSS row_driver
@@ -421,54 +421,54 @@ vd15 d15_src 0 pwl(0.000n 0 30.300n 0 30.450n {vddp} 40.300n {vddp} 40.450n 0 50
 rd15 d15_src d15 100
 
 * array contents
-.ic v(xdut.xcolumn0.xcell0.q)=0 v(xdut.xcolumn0.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell0.q)={vdd} v(xdut.xcolumn1.xcell0.qb)=0
-.ic v(xdut.xcolumn15.xcell0.q)={vdd} v(xdut.xcolumn15.xcell0.qb)=0
-.ic v(xdut.xcolumn0.xcell1.q)={vdd} v(xdut.xcolumn0.xcell1.qb)=0
-.ic v(xdut.xcolumn1.xcell1.q)=0 v(xdut.xcolumn1.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell1.q)=0 v(xdut.xcolumn15.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell2.q)=0 v(xdut.xcolumn0.xcell2.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell2.q)={vdd} v(xdut.xcolumn1.xcell2.qb)=0
-.ic v(xdut.xcolumn15.xcell2.q)={vdd} v(xdut.xcolumn15.xcell2.qb)=0
-.ic v(xdut.xcolumn0.xcell3.q)={vdd} v(xdut.xcolumn0.xcell3.qb)=0
-.ic v(xdut.xcolumn1.xcell3.q)=0 v(xdut.xcolumn1.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell3.q)=0 v(xdut.xcolumn15.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell4.q)=0 v(xdut.xcolumn0.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell4.q)={vdd} v(xdut.xcolumn1.xcell4.qb)=0
-.ic v(xdut.xcolumn15.xcell4.q)={vdd} v(xdut.xcolumn15.xcell4.qb)=0
-.ic v(xdut.xcolumn0.xcell5.q)={vdd} v(xdut.xcolumn0.xcell5.qb)=0
-.ic v(xdut.xcolumn1.xcell5.q)=0 v(xdut.xcolumn1.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell5.q)=0 v(xdut.xcolumn15.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell6.q)=0 v(xdut.xcolumn0.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell6.q)={vdd} v(xdut.xcolumn1.xcell6.qb)=0
-.ic v(xdut.xcolumn15.xcell6.q)={vdd} v(xdut.xcolumn15.xcell6.qb)=0
-.ic v(xdut.xcolumn0.xcell7.q)={vdd} v(xdut.xcolumn0.xcell7.qb)=0
-.ic v(xdut.xcolumn1.xcell7.q)=0 v(xdut.xcolumn1.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell7.q)=0 v(xdut.xcolumn15.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell8.q)=0 v(xdut.xcolumn0.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell8.q)={vdd} v(xdut.xcolumn1.xcell8.qb)=0
-.ic v(xdut.xcolumn15.xcell8.q)={vdd} v(xdut.xcolumn15.xcell8.qb)=0
-.ic v(xdut.xcolumn0.xcell9.q)={vdd} v(xdut.xcolumn0.xcell9.qb)=0
-.ic v(xdut.xcolumn1.xcell9.q)=0 v(xdut.xcolumn1.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell9.q)=0 v(xdut.xcolumn15.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell10.q)=0 v(xdut.xcolumn0.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell10.q)={vdd} v(xdut.xcolumn1.xcell10.qb)=0
-.ic v(xdut.xcolumn15.xcell10.q)={vdd} v(xdut.xcolumn15.xcell10.qb)=0
-.ic v(xdut.xcolumn0.xcell11.q)={vdd} v(xdut.xcolumn0.xcell11.qb)=0
-.ic v(xdut.xcolumn1.xcell11.q)=0 v(xdut.xcolumn1.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell11.q)=0 v(xdut.xcolumn15.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell12.q)=0 v(xdut.xcolumn0.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell12.q)={vdd} v(xdut.xcolumn1.xcell12.qb)=0
-.ic v(xdut.xcolumn15.xcell12.q)={vdd} v(xdut.xcolumn15.xcell12.qb)=0
-.ic v(xdut.xcolumn0.xcell13.q)={vdd} v(xdut.xcolumn0.xcell13.qb)=0
-.ic v(xdut.xcolumn1.xcell13.q)=0 v(xdut.xcolumn1.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell13.q)=0 v(xdut.xcolumn15.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell14.q)=0 v(xdut.xcolumn0.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell14.q)={vdd} v(xdut.xcolumn1.xcell14.qb)=0
-.ic v(xdut.xcolumn15.xcell14.q)={vdd} v(xdut.xcolumn15.xcell14.qb)=0
-.ic v(xdut.xcolumn0.xcell15.q)={vdd} v(xdut.xcolumn0.xcell15.qb)=0
-.ic v(xdut.xcolumn1.xcell15.q)=0 v(xdut.xcolumn1.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell15.q)=0 v(xdut.xcolumn15.xcell15.qb)={vdd}
+.ic v(xdut.xcolumn0.xcell0_q)=0 v(xdut.xcolumn0.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell0_q)={vdd} v(xdut.xcolumn1.xcell0_qb)=0
+.ic v(xdut.xcolumn15.xcell0_q)={vdd} v(xdut.xcolumn15.xcell0_qb)=0
+.ic v(xdut.xcolumn0.xcell1_q)={vdd} v(xdut.xcolumn0.xcell1_qb)=0
+.ic v(xdut.xcolumn1.xcell1_q)=0 v(xdut.xcolumn1.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell1_q)=0 v(xdut.xcolumn15.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell2_q)=0 v(xdut.xcolumn0.xcell2_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell2_q)={vdd} v(xdut.xcolumn1.xcell2_qb)=0
+.ic v(xdut.xcolumn15.xcell2_q)={vdd} v(xdut.xcolumn15.xcell2_qb)=0
+.ic v(xdut.xcolumn0.xcell3_q)={vdd} v(xdut.xcolumn0.xcell3_qb)=0
+.ic v(xdut.xcolumn1.xcell3_q)=0 v(xdut.xcolumn1.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell3_q)=0 v(xdut.xcolumn15.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell4_q)=0 v(xdut.xcolumn0.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell4_q)={vdd} v(xdut.xcolumn1.xcell4_qb)=0
+.ic v(xdut.xcolumn15.xcell4_q)={vdd} v(xdut.xcolumn15.xcell4_qb)=0
+.ic v(xdut.xcolumn0.xcell5_q)={vdd} v(xdut.xcolumn0.xcell5_qb)=0
+.ic v(xdut.xcolumn1.xcell5_q)=0 v(xdut.xcolumn1.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell5_q)=0 v(xdut.xcolumn15.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell6_q)=0 v(xdut.xcolumn0.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell6_q)={vdd} v(xdut.xcolumn1.xcell6_qb)=0
+.ic v(xdut.xcolumn15.xcell6_q)={vdd} v(xdut.xcolumn15.xcell6_qb)=0
+.ic v(xdut.xcolumn0.xcell7_q)={vdd} v(xdut.xcolumn0.xcell7_qb)=0
+.ic v(xdut.xcolumn1.xcell7_q)=0 v(xdut.xcolumn1.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell7_q)=0 v(xdut.xcolumn15.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell8_q)=0 v(xdut.xcolumn0.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell8_q)={vdd} v(xdut.xcolumn1.xcell8_qb)=0
+.ic v(xdut.xcolumn15.xcell8_q)={vdd} v(xdut.xcolumn15.xcell8_qb)=0
+.ic v(xdut.xcolumn0.xcell9_q)={vdd} v(xdut.xcolumn0.xcell9_qb)=0
+.ic v(xdut.xcolumn1.xcell9_q)=0 v(xdut.xcolumn1.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell9_q)=0 v(xdut.xcolumn15.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell10_q)=0 v(xdut.xcolumn0.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell10_q)={vdd} v(xdut.xcolumn1.xcell10_qb)=0
+.ic v(xdut.xcolumn15.xcell10_q)={vdd} v(xdut.xcolumn15.xcell10_qb)=0
+.ic v(xdut.xcolumn0.xcell11_q)={vdd} v(xdut.xcolumn0.xcell11_qb)=0
+.ic v(xdut.xcolumn1.xcell11_q)=0 v(xdut.xcolumn1.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell11_q)=0 v(xdut.xcolumn15.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell12_q)=0 v(xdut.xcolumn0.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell12_q)={vdd} v(xdut.xcolumn1.xcell12_qb)=0
+.ic v(xdut.xcolumn15.xcell12_q)={vdd} v(xdut.xcolumn15.xcell12_qb)=0
+.ic v(xdut.xcolumn0.xcell13_q)={vdd} v(xdut.xcolumn0.xcell13_qb)=0
+.ic v(xdut.xcolumn1.xcell13_q)=0 v(xdut.xcolumn1.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell13_q)=0 v(xdut.xcolumn15.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell14_q)=0 v(xdut.xcolumn0.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell14_q)={vdd} v(xdut.xcolumn1.xcell14_qb)=0
+.ic v(xdut.xcolumn15.xcell14_q)={vdd} v(xdut.xcolumn15.xcell14_qb)=0
+.ic v(xdut.xcolumn0.xcell15_q)={vdd} v(xdut.xcolumn0.xcell15_qb)=0
+.ic v(xdut.xcolumn1.xcell15_q)=0 v(xdut.xcolumn1.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell15_q)=0 v(xdut.xcolumn15.xcell15_qb)={vdd}
 
 .save v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 

@@ -40,22 +40,22 @@ vd d_source 0 0
 rd d_source d 100
 
 * rows 0 to 14 hold 0, so their read stacks leak into RBL; row 15 holds 1
-.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
-.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
-.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
-.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
-.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
-.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
-.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
-.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
-.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
-.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
-.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
-.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
-.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
-.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
-.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
-.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
+.ic v(xcolumn.xcell0_q)=0 v(xcolumn.xcell0_qb)={vdd}
+.ic v(xcolumn.xcell1_q)=0 v(xcolumn.xcell1_qb)={vdd}
+.ic v(xcolumn.xcell2_q)=0 v(xcolumn.xcell2_qb)={vdd}
+.ic v(xcolumn.xcell3_q)=0 v(xcolumn.xcell3_qb)={vdd}
+.ic v(xcolumn.xcell4_q)=0 v(xcolumn.xcell4_qb)={vdd}
+.ic v(xcolumn.xcell5_q)=0 v(xcolumn.xcell5_qb)={vdd}
+.ic v(xcolumn.xcell6_q)=0 v(xcolumn.xcell6_qb)={vdd}
+.ic v(xcolumn.xcell7_q)=0 v(xcolumn.xcell7_qb)={vdd}
+.ic v(xcolumn.xcell8_q)=0 v(xcolumn.xcell8_qb)={vdd}
+.ic v(xcolumn.xcell9_q)=0 v(xcolumn.xcell9_qb)={vdd}
+.ic v(xcolumn.xcell10_q)=0 v(xcolumn.xcell10_qb)={vdd}
+.ic v(xcolumn.xcell11_q)=0 v(xcolumn.xcell11_qb)={vdd}
+.ic v(xcolumn.xcell12_q)=0 v(xcolumn.xcell12_qb)={vdd}
+.ic v(xcolumn.xcell13_q)=0 v(xcolumn.xcell13_qb)={vdd}
+.ic v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)={vdd}
+.ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_qb)=0
 
 * The trip point is that of the column's own sense stage, with its own mismatch:
 * after the transient the switch closes and RBL is swept in DC.

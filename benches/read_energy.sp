@@ -82,262 +82,262 @@ vd15 d15_src 0 pwl(0.000n 0)
 rd15 d15_src d15 100
 
 * array contents
-.ic v(xdut.xcolumn0.xcell0.q)={vdd} v(xdut.xcolumn0.xcell0.qb)=0
-.ic v(xdut.xcolumn1.xcell0.q)=0 v(xdut.xcolumn1.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell0.q)={vdd} v(xdut.xcolumn2.xcell0.qb)=0
-.ic v(xdut.xcolumn3.xcell0.q)=0 v(xdut.xcolumn3.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell0.q)={vdd} v(xdut.xcolumn4.xcell0.qb)=0
-.ic v(xdut.xcolumn5.xcell0.q)=0 v(xdut.xcolumn5.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell0.q)={vdd} v(xdut.xcolumn6.xcell0.qb)=0
-.ic v(xdut.xcolumn7.xcell0.q)=0 v(xdut.xcolumn7.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell0.q)={vdd} v(xdut.xcolumn8.xcell0.qb)=0
-.ic v(xdut.xcolumn9.xcell0.q)=0 v(xdut.xcolumn9.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell0.q)={vdd} v(xdut.xcolumn10.xcell0.qb)=0
-.ic v(xdut.xcolumn11.xcell0.q)=0 v(xdut.xcolumn11.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell0.q)={vdd} v(xdut.xcolumn12.xcell0.qb)=0
-.ic v(xdut.xcolumn13.xcell0.q)=0 v(xdut.xcolumn13.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell0.q)={vdd} v(xdut.xcolumn14.xcell0.qb)=0
-.ic v(xdut.xcolumn15.xcell0.q)=0 v(xdut.xcolumn15.xcell0.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell1.q)=0 v(xdut.xcolumn0.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell1.q)={vdd} v(xdut.xcolumn1.xcell1.qb)=0
-.ic v(xdut.xcolumn2.xcell1.q)=0 v(xdut.xcolumn2.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell1.q)={vdd} v(xdut.xcolumn3.xcell1.qb)=0
-.ic v(xdut.xcolumn4.xcell1.q)=0 v(xdut.xcolumn4.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell1.q)={vdd} v(xdut.xcolumn5.xcell1.qb)=0
-.ic v(xdut.xcolumn6.xcell1.q)=0 v(xdut.xcolumn6.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell1.q)={vdd} v(xdut.xcolumn7.xcell1.qb)=0
-.ic v(xdut.xcolumn8.xcell1.q)=0 v(xdut.xcolumn8.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell1.q)={vdd} v(xdut.xcolumn9.xcell1.qb)=0
-.ic v(xdut.xcolumn10.xcell1.q)=0 v(xdut.xcolumn10.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell1.q)={vdd} v(xdut.xcolumn11.xcell1.qb)=0
-.ic v(xdut.xcolumn12.xcell1.q)=0 v(xdut.xcolumn12.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell1.q)={vdd} v(xdut.xcolumn13.xcell1.qb)=0
-.ic v(xdut.xcolumn14.xcell1.q)=0 v(xdut.xcolumn14.xcell1.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell1.q)={vdd} v(xdut.xcolumn15.xcell1.qb)=0
-.ic v(xdut.xcolumn0.xcell2.q)={vdd} v(xdut.xcolumn0.xcell2.qb)=0
-.ic v(xdut.xcolumn1.xcell2.q)={vdd} v(xdut.xcolumn1.xcell2.qb)=0
-.ic v(xdut.xcolumn2.xcell2.q)={vdd} v(xdut.xcolumn2.xcell2.qb)=0
-.ic v(xdut.xcolumn3.xcell2.q)={vdd} v(xdut.xcolumn3.xcell2.qb)=0
-.ic v(xdut.xcolumn4.xcell2.q)={vdd} v(xdut.xcolumn4.xcell2.qb)=0
-.ic v(xdut.xcolumn5.xcell2.q)={vdd} v(xdut.xcolumn5.xcell2.qb)=0
-.ic v(xdut.xcolumn6.xcell2.q)={vdd} v(xdut.xcolumn6.xcell2.qb)=0
-.ic v(xdut.xcolumn7.xcell2.q)={vdd} v(xdut.xcolumn7.xcell2.qb)=0
-.ic v(xdut.xcolumn8.xcell2.q)={vdd} v(xdut.xcolumn8.xcell2.qb)=0
-.ic v(xdut.xcolumn9.xcell2.q)={vdd} v(xdut.xcolumn9.xcell2.qb)=0
-.ic v(xdut.xcolumn10.xcell2.q)={vdd} v(xdut.xcolumn10.xcell2.qb)=0
-.ic v(xdut.xcolumn11.xcell2.q)={vdd} v(xdut.xcolumn11.xcell2.qb)=0
-.ic v(xdut.xcolumn12.xcell2.q)={vdd} v(xdut.xcolumn12.xcell2.qb)=0
-.ic v(xdut.xcolumn13.xcell2.q)={vdd} v(xdut.xcolumn13.xcell2.qb)=0
-.ic v(xdut.xcolumn14.xcell2.q)={vdd} v(xdut.xcolumn14.xcell2.qb)=0
-.ic v(xdut.xcolumn15.xcell2.q)={vdd} v(xdut.xcolumn15.xcell2.qb)=0
-.ic v(xdut.xcolumn0.xcell3.q)=0 v(xdut.xcolumn0.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell3.q)=0 v(xdut.xcolumn1.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell3.q)=0 v(xdut.xcolumn2.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell3.q)=0 v(xdut.xcolumn3.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell3.q)=0 v(xdut.xcolumn4.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell3.q)=0 v(xdut.xcolumn5.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell3.q)=0 v(xdut.xcolumn6.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell3.q)=0 v(xdut.xcolumn7.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell3.q)=0 v(xdut.xcolumn8.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell3.q)=0 v(xdut.xcolumn9.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell3.q)=0 v(xdut.xcolumn10.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell3.q)=0 v(xdut.xcolumn11.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell3.q)=0 v(xdut.xcolumn12.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell3.q)=0 v(xdut.xcolumn13.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell3.q)=0 v(xdut.xcolumn14.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell3.q)=0 v(xdut.xcolumn15.xcell3.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell4.q)={vdd} v(xdut.xcolumn0.xcell4.qb)=0
-.ic v(xdut.xcolumn1.xcell4.q)=0 v(xdut.xcolumn1.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell4.q)={vdd} v(xdut.xcolumn2.xcell4.qb)=0
-.ic v(xdut.xcolumn3.xcell4.q)=0 v(xdut.xcolumn3.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell4.q)={vdd} v(xdut.xcolumn4.xcell4.qb)=0
-.ic v(xdut.xcolumn5.xcell4.q)=0 v(xdut.xcolumn5.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell4.q)={vdd} v(xdut.xcolumn6.xcell4.qb)=0
-.ic v(xdut.xcolumn7.xcell4.q)=0 v(xdut.xcolumn7.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell4.q)={vdd} v(xdut.xcolumn8.xcell4.qb)=0
-.ic v(xdut.xcolumn9.xcell4.q)=0 v(xdut.xcolumn9.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell4.q)={vdd} v(xdut.xcolumn10.xcell4.qb)=0
-.ic v(xdut.xcolumn11.xcell4.q)=0 v(xdut.xcolumn11.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell4.q)={vdd} v(xdut.xcolumn12.xcell4.qb)=0
-.ic v(xdut.xcolumn13.xcell4.q)=0 v(xdut.xcolumn13.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell4.q)={vdd} v(xdut.xcolumn14.xcell4.qb)=0
-.ic v(xdut.xcolumn15.xcell4.q)=0 v(xdut.xcolumn15.xcell4.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell5.q)=0 v(xdut.xcolumn0.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell5.q)={vdd} v(xdut.xcolumn1.xcell5.qb)=0
-.ic v(xdut.xcolumn2.xcell5.q)=0 v(xdut.xcolumn2.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell5.q)={vdd} v(xdut.xcolumn3.xcell5.qb)=0
-.ic v(xdut.xcolumn4.xcell5.q)=0 v(xdut.xcolumn4.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell5.q)={vdd} v(xdut.xcolumn5.xcell5.qb)=0
-.ic v(xdut.xcolumn6.xcell5.q)=0 v(xdut.xcolumn6.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell5.q)={vdd} v(xdut.xcolumn7.xcell5.qb)=0
-.ic v(xdut.xcolumn8.xcell5.q)=0 v(xdut.xcolumn8.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell5.q)={vdd} v(xdut.xcolumn9.xcell5.qb)=0
-.ic v(xdut.xcolumn10.xcell5.q)=0 v(xdut.xcolumn10.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell5.q)={vdd} v(xdut.xcolumn11.xcell5.qb)=0
-.ic v(xdut.xcolumn12.xcell5.q)=0 v(xdut.xcolumn12.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell5.q)={vdd} v(xdut.xcolumn13.xcell5.qb)=0
-.ic v(xdut.xcolumn14.xcell5.q)=0 v(xdut.xcolumn14.xcell5.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell5.q)={vdd} v(xdut.xcolumn15.xcell5.qb)=0
-.ic v(xdut.xcolumn0.xcell6.q)={vdd} v(xdut.xcolumn0.xcell6.qb)=0
-.ic v(xdut.xcolumn1.xcell6.q)=0 v(xdut.xcolumn1.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell6.q)={vdd} v(xdut.xcolumn2.xcell6.qb)=0
-.ic v(xdut.xcolumn3.xcell6.q)=0 v(xdut.xcolumn3.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell6.q)={vdd} v(xdut.xcolumn4.xcell6.qb)=0
-.ic v(xdut.xcolumn5.xcell6.q)=0 v(xdut.xcolumn5.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell6.q)={vdd} v(xdut.xcolumn6.xcell6.qb)=0
-.ic v(xdut.xcolumn7.xcell6.q)=0 v(xdut.xcolumn7.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell6.q)={vdd} v(xdut.xcolumn8.xcell6.qb)=0
-.ic v(xdut.xcolumn9.xcell6.q)=0 v(xdut.xcolumn9.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell6.q)={vdd} v(xdut.xcolumn10.xcell6.qb)=0
-.ic v(xdut.xcolumn11.xcell6.q)=0 v(xdut.xcolumn11.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell6.q)={vdd} v(xdut.xcolumn12.xcell6.qb)=0
-.ic v(xdut.xcolumn13.xcell6.q)=0 v(xdut.xcolumn13.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell6.q)={vdd} v(xdut.xcolumn14.xcell6.qb)=0
-.ic v(xdut.xcolumn15.xcell6.q)=0 v(xdut.xcolumn15.xcell6.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell7.q)=0 v(xdut.xcolumn0.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell7.q)={vdd} v(xdut.xcolumn1.xcell7.qb)=0
-.ic v(xdut.xcolumn2.xcell7.q)=0 v(xdut.xcolumn2.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell7.q)={vdd} v(xdut.xcolumn3.xcell7.qb)=0
-.ic v(xdut.xcolumn4.xcell7.q)=0 v(xdut.xcolumn4.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell7.q)={vdd} v(xdut.xcolumn5.xcell7.qb)=0
-.ic v(xdut.xcolumn6.xcell7.q)=0 v(xdut.xcolumn6.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell7.q)={vdd} v(xdut.xcolumn7.xcell7.qb)=0
-.ic v(xdut.xcolumn8.xcell7.q)=0 v(xdut.xcolumn8.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell7.q)={vdd} v(xdut.xcolumn9.xcell7.qb)=0
-.ic v(xdut.xcolumn10.xcell7.q)=0 v(xdut.xcolumn10.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell7.q)={vdd} v(xdut.xcolumn11.xcell7.qb)=0
-.ic v(xdut.xcolumn12.xcell7.q)=0 v(xdut.xcolumn12.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell7.q)={vdd} v(xdut.xcolumn13.xcell7.qb)=0
-.ic v(xdut.xcolumn14.xcell7.q)=0 v(xdut.xcolumn14.xcell7.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell7.q)={vdd} v(xdut.xcolumn15.xcell7.qb)=0
-.ic v(xdut.xcolumn0.xcell8.q)={vdd} v(xdut.xcolumn0.xcell8.qb)=0
-.ic v(xdut.xcolumn1.xcell8.q)=0 v(xdut.xcolumn1.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell8.q)={vdd} v(xdut.xcolumn2.xcell8.qb)=0
-.ic v(xdut.xcolumn3.xcell8.q)=0 v(xdut.xcolumn3.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell8.q)={vdd} v(xdut.xcolumn4.xcell8.qb)=0
-.ic v(xdut.xcolumn5.xcell8.q)=0 v(xdut.xcolumn5.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell8.q)={vdd} v(xdut.xcolumn6.xcell8.qb)=0
-.ic v(xdut.xcolumn7.xcell8.q)=0 v(xdut.xcolumn7.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell8.q)={vdd} v(xdut.xcolumn8.xcell8.qb)=0
-.ic v(xdut.xcolumn9.xcell8.q)=0 v(xdut.xcolumn9.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell8.q)={vdd} v(xdut.xcolumn10.xcell8.qb)=0
-.ic v(xdut.xcolumn11.xcell8.q)=0 v(xdut.xcolumn11.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell8.q)={vdd} v(xdut.xcolumn12.xcell8.qb)=0
-.ic v(xdut.xcolumn13.xcell8.q)=0 v(xdut.xcolumn13.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell8.q)={vdd} v(xdut.xcolumn14.xcell8.qb)=0
-.ic v(xdut.xcolumn15.xcell8.q)=0 v(xdut.xcolumn15.xcell8.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell9.q)=0 v(xdut.xcolumn0.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell9.q)={vdd} v(xdut.xcolumn1.xcell9.qb)=0
-.ic v(xdut.xcolumn2.xcell9.q)=0 v(xdut.xcolumn2.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell9.q)={vdd} v(xdut.xcolumn3.xcell9.qb)=0
-.ic v(xdut.xcolumn4.xcell9.q)=0 v(xdut.xcolumn4.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell9.q)={vdd} v(xdut.xcolumn5.xcell9.qb)=0
-.ic v(xdut.xcolumn6.xcell9.q)=0 v(xdut.xcolumn6.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell9.q)={vdd} v(xdut.xcolumn7.xcell9.qb)=0
-.ic v(xdut.xcolumn8.xcell9.q)=0 v(xdut.xcolumn8.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell9.q)={vdd} v(xdut.xcolumn9.xcell9.qb)=0
-.ic v(xdut.xcolumn10.xcell9.q)=0 v(xdut.xcolumn10.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell9.q)={vdd} v(xdut.xcolumn11.xcell9.qb)=0
-.ic v(xdut.xcolumn12.xcell9.q)=0 v(xdut.xcolumn12.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell9.q)={vdd} v(xdut.xcolumn13.xcell9.qb)=0
-.ic v(xdut.xcolumn14.xcell9.q)=0 v(xdut.xcolumn14.xcell9.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell9.q)={vdd} v(xdut.xcolumn15.xcell9.qb)=0
-.ic v(xdut.xcolumn0.xcell10.q)={vdd} v(xdut.xcolumn0.xcell10.qb)=0
-.ic v(xdut.xcolumn1.xcell10.q)=0 v(xdut.xcolumn1.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell10.q)={vdd} v(xdut.xcolumn2.xcell10.qb)=0
-.ic v(xdut.xcolumn3.xcell10.q)=0 v(xdut.xcolumn3.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell10.q)={vdd} v(xdut.xcolumn4.xcell10.qb)=0
-.ic v(xdut.xcolumn5.xcell10.q)=0 v(xdut.xcolumn5.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell10.q)={vdd} v(xdut.xcolumn6.xcell10.qb)=0
-.ic v(xdut.xcolumn7.xcell10.q)=0 v(xdut.xcolumn7.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell10.q)={vdd} v(xdut.xcolumn8.xcell10.qb)=0
-.ic v(xdut.xcolumn9.xcell10.q)=0 v(xdut.xcolumn9.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell10.q)={vdd} v(xdut.xcolumn10.xcell10.qb)=0
-.ic v(xdut.xcolumn11.xcell10.q)=0 v(xdut.xcolumn11.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell10.q)={vdd} v(xdut.xcolumn12.xcell10.qb)=0
-.ic v(xdut.xcolumn13.xcell10.q)=0 v(xdut.xcolumn13.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell10.q)={vdd} v(xdut.xcolumn14.xcell10.qb)=0
-.ic v(xdut.xcolumn15.xcell10.q)=0 v(xdut.xcolumn15.xcell10.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell11.q)=0 v(xdut.xcolumn0.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell11.q)={vdd} v(xdut.xcolumn1.xcell11.qb)=0
-.ic v(xdut.xcolumn2.xcell11.q)=0 v(xdut.xcolumn2.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell11.q)={vdd} v(xdut.xcolumn3.xcell11.qb)=0
-.ic v(xdut.xcolumn4.xcell11.q)=0 v(xdut.xcolumn4.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell11.q)={vdd} v(xdut.xcolumn5.xcell11.qb)=0
-.ic v(xdut.xcolumn6.xcell11.q)=0 v(xdut.xcolumn6.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell11.q)={vdd} v(xdut.xcolumn7.xcell11.qb)=0
-.ic v(xdut.xcolumn8.xcell11.q)=0 v(xdut.xcolumn8.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell11.q)={vdd} v(xdut.xcolumn9.xcell11.qb)=0
-.ic v(xdut.xcolumn10.xcell11.q)=0 v(xdut.xcolumn10.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell11.q)={vdd} v(xdut.xcolumn11.xcell11.qb)=0
-.ic v(xdut.xcolumn12.xcell11.q)=0 v(xdut.xcolumn12.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell11.q)={vdd} v(xdut.xcolumn13.xcell11.qb)=0
-.ic v(xdut.xcolumn14.xcell11.q)=0 v(xdut.xcolumn14.xcell11.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell11.q)={vdd} v(xdut.xcolumn15.xcell11.qb)=0
-.ic v(xdut.xcolumn0.xcell12.q)={vdd} v(xdut.xcolumn0.xcell12.qb)=0
-.ic v(xdut.xcolumn1.xcell12.q)=0 v(xdut.xcolumn1.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell12.q)={vdd} v(xdut.xcolumn2.xcell12.qb)=0
-.ic v(xdut.xcolumn3.xcell12.q)=0 v(xdut.xcolumn3.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell12.q)={vdd} v(xdut.xcolumn4.xcell12.qb)=0
-.ic v(xdut.xcolumn5.xcell12.q)=0 v(xdut.xcolumn5.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell12.q)={vdd} v(xdut.xcolumn6.xcell12.qb)=0
-.ic v(xdut.xcolumn7.xcell12.q)=0 v(xdut.xcolumn7.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell12.q)={vdd} v(xdut.xcolumn8.xcell12.qb)=0
-.ic v(xdut.xcolumn9.xcell12.q)=0 v(xdut.xcolumn9.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell12.q)={vdd} v(xdut.xcolumn10.xcell12.qb)=0
-.ic v(xdut.xcolumn11.xcell12.q)=0 v(xdut.xcolumn11.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell12.q)={vdd} v(xdut.xcolumn12.xcell12.qb)=0
-.ic v(xdut.xcolumn13.xcell12.q)=0 v(xdut.xcolumn13.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell12.q)={vdd} v(xdut.xcolumn14.xcell12.qb)=0
-.ic v(xdut.xcolumn15.xcell12.q)=0 v(xdut.xcolumn15.xcell12.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell13.q)=0 v(xdut.xcolumn0.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell13.q)={vdd} v(xdut.xcolumn1.xcell13.qb)=0
-.ic v(xdut.xcolumn2.xcell13.q)=0 v(xdut.xcolumn2.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell13.q)={vdd} v(xdut.xcolumn3.xcell13.qb)=0
-.ic v(xdut.xcolumn4.xcell13.q)=0 v(xdut.xcolumn4.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell13.q)={vdd} v(xdut.xcolumn5.xcell13.qb)=0
-.ic v(xdut.xcolumn6.xcell13.q)=0 v(xdut.xcolumn6.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell13.q)={vdd} v(xdut.xcolumn7.xcell13.qb)=0
-.ic v(xdut.xcolumn8.xcell13.q)=0 v(xdut.xcolumn8.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell13.q)={vdd} v(xdut.xcolumn9.xcell13.qb)=0
-.ic v(xdut.xcolumn10.xcell13.q)=0 v(xdut.xcolumn10.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell13.q)={vdd} v(xdut.xcolumn11.xcell13.qb)=0
-.ic v(xdut.xcolumn12.xcell13.q)=0 v(xdut.xcolumn12.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell13.q)={vdd} v(xdut.xcolumn13.xcell13.qb)=0
-.ic v(xdut.xcolumn14.xcell13.q)=0 v(xdut.xcolumn14.xcell13.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell13.q)={vdd} v(xdut.xcolumn15.xcell13.qb)=0
-.ic v(xdut.xcolumn0.xcell14.q)={vdd} v(xdut.xcolumn0.xcell14.qb)=0
-.ic v(xdut.xcolumn1.xcell14.q)=0 v(xdut.xcolumn1.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn2.xcell14.q)={vdd} v(xdut.xcolumn2.xcell14.qb)=0
-.ic v(xdut.xcolumn3.xcell14.q)=0 v(xdut.xcolumn3.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn4.xcell14.q)={vdd} v(xdut.xcolumn4.xcell14.qb)=0
-.ic v(xdut.xcolumn5.xcell14.q)=0 v(xdut.xcolumn5.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn6.xcell14.q)={vdd} v(xdut.xcolumn6.xcell14.qb)=0
-.ic v(xdut.xcolumn7.xcell14.q)=0 v(xdut.xcolumn7.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn8.xcell14.q)={vdd} v(xdut.xcolumn8.xcell14.qb)=0
-.ic v(xdut.xcolumn9.xcell14.q)=0 v(xdut.xcolumn9.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn10.xcell14.q)={vdd} v(xdut.xcolumn10.xcell14.qb)=0
-.ic v(xdut.xcolumn11.xcell14.q)=0 v(xdut.xcolumn11.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn12.xcell14.q)={vdd} v(xdut.xcolumn12.xcell14.qb)=0
-.ic v(xdut.xcolumn13.xcell14.q)=0 v(xdut.xcolumn13.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn14.xcell14.q)={vdd} v(xdut.xcolumn14.xcell14.qb)=0
-.ic v(xdut.xcolumn15.xcell14.q)=0 v(xdut.xcolumn15.xcell14.qb)={vdd}
-.ic v(xdut.xcolumn0.xcell15.q)=0 v(xdut.xcolumn0.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn1.xcell15.q)={vdd} v(xdut.xcolumn1.xcell15.qb)=0
-.ic v(xdut.xcolumn2.xcell15.q)=0 v(xdut.xcolumn2.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn3.xcell15.q)={vdd} v(xdut.xcolumn3.xcell15.qb)=0
-.ic v(xdut.xcolumn4.xcell15.q)=0 v(xdut.xcolumn4.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn5.xcell15.q)={vdd} v(xdut.xcolumn5.xcell15.qb)=0
-.ic v(xdut.xcolumn6.xcell15.q)=0 v(xdut.xcolumn6.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn7.xcell15.q)={vdd} v(xdut.xcolumn7.xcell15.qb)=0
-.ic v(xdut.xcolumn8.xcell15.q)=0 v(xdut.xcolumn8.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn9.xcell15.q)={vdd} v(xdut.xcolumn9.xcell15.qb)=0
-.ic v(xdut.xcolumn10.xcell15.q)=0 v(xdut.xcolumn10.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn11.xcell15.q)={vdd} v(xdut.xcolumn11.xcell15.qb)=0
-.ic v(xdut.xcolumn12.xcell15.q)=0 v(xdut.xcolumn12.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn13.xcell15.q)={vdd} v(xdut.xcolumn13.xcell15.qb)=0
-.ic v(xdut.xcolumn14.xcell15.q)=0 v(xdut.xcolumn14.xcell15.qb)={vdd}
-.ic v(xdut.xcolumn15.xcell15.q)={vdd} v(xdut.xcolumn15.xcell15.qb)=0
+.ic v(xdut.xcolumn0.xcell0_q)={vdd} v(xdut.xcolumn0.xcell0_qb)=0
+.ic v(xdut.xcolumn1.xcell0_q)=0 v(xdut.xcolumn1.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell0_q)={vdd} v(xdut.xcolumn2.xcell0_qb)=0
+.ic v(xdut.xcolumn3.xcell0_q)=0 v(xdut.xcolumn3.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell0_q)={vdd} v(xdut.xcolumn4.xcell0_qb)=0
+.ic v(xdut.xcolumn5.xcell0_q)=0 v(xdut.xcolumn5.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell0_q)={vdd} v(xdut.xcolumn6.xcell0_qb)=0
+.ic v(xdut.xcolumn7.xcell0_q)=0 v(xdut.xcolumn7.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell0_q)={vdd} v(xdut.xcolumn8.xcell0_qb)=0
+.ic v(xdut.xcolumn9.xcell0_q)=0 v(xdut.xcolumn9.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell0_q)={vdd} v(xdut.xcolumn10.xcell0_qb)=0
+.ic v(xdut.xcolumn11.xcell0_q)=0 v(xdut.xcolumn11.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell0_q)={vdd} v(xdut.xcolumn12.xcell0_qb)=0
+.ic v(xdut.xcolumn13.xcell0_q)=0 v(xdut.xcolumn13.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell0_q)={vdd} v(xdut.xcolumn14.xcell0_qb)=0
+.ic v(xdut.xcolumn15.xcell0_q)=0 v(xdut.xcolumn15.xcell0_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell1_q)=0 v(xdut.xcolumn0.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell1_q)={vdd} v(xdut.xcolumn1.xcell1_qb)=0
+.ic v(xdut.xcolumn2.xcell1_q)=0 v(xdut.xcolumn2.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell1_q)={vdd} v(xdut.xcolumn3.xcell1_qb)=0
+.ic v(xdut.xcolumn4.xcell1_q)=0 v(xdut.xcolumn4.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell1_q)={vdd} v(xdut.xcolumn5.xcell1_qb)=0
+.ic v(xdut.xcolumn6.xcell1_q)=0 v(xdut.xcolumn6.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell1_q)={vdd} v(xdut.xcolumn7.xcell1_qb)=0
+.ic v(xdut.xcolumn8.xcell1_q)=0 v(xdut.xcolumn8.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell1_q)={vdd} v(xdut.xcolumn9.xcell1_qb)=0
+.ic v(xdut.xcolumn10.xcell1_q)=0 v(xdut.xcolumn10.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell1_q)={vdd} v(xdut.xcolumn11.xcell1_qb)=0
+.ic v(xdut.xcolumn12.xcell1_q)=0 v(xdut.xcolumn12.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell1_q)={vdd} v(xdut.xcolumn13.xcell1_qb)=0
+.ic v(xdut.xcolumn14.xcell1_q)=0 v(xdut.xcolumn14.xcell1_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell1_q)={vdd} v(xdut.xcolumn15.xcell1_qb)=0
+.ic v(xdut.xcolumn0.xcell2_q)={vdd} v(xdut.xcolumn0.xcell2_qb)=0
+.ic v(xdut.xcolumn1.xcell2_q)={vdd} v(xdut.xcolumn1.xcell2_qb)=0
+.ic v(xdut.xcolumn2.xcell2_q)={vdd} v(xdut.xcolumn2.xcell2_qb)=0
+.ic v(xdut.xcolumn3.xcell2_q)={vdd} v(xdut.xcolumn3.xcell2_qb)=0
+.ic v(xdut.xcolumn4.xcell2_q)={vdd} v(xdut.xcolumn4.xcell2_qb)=0
+.ic v(xdut.xcolumn5.xcell2_q)={vdd} v(xdut.xcolumn5.xcell2_qb)=0
+.ic v(xdut.xcolumn6.xcell2_q)={vdd} v(xdut.xcolumn6.xcell2_qb)=0
+.ic v(xdut.xcolumn7.xcell2_q)={vdd} v(xdut.xcolumn7.xcell2_qb)=0
+.ic v(xdut.xcolumn8.xcell2_q)={vdd} v(xdut.xcolumn8.xcell2_qb)=0
+.ic v(xdut.xcolumn9.xcell2_q)={vdd} v(xdut.xcolumn9.xcell2_qb)=0
+.ic v(xdut.xcolumn10.xcell2_q)={vdd} v(xdut.xcolumn10.xcell2_qb)=0
+.ic v(xdut.xcolumn11.xcell2_q)={vdd} v(xdut.xcolumn11.xcell2_qb)=0
+.ic v(xdut.xcolumn12.xcell2_q)={vdd} v(xdut.xcolumn12.xcell2_qb)=0
+.ic v(xdut.xcolumn13.xcell2_q)={vdd} v(xdut.xcolumn13.xcell2_qb)=0
+.ic v(xdut.xcolumn14.xcell2_q)={vdd} v(xdut.xcolumn14.xcell2_qb)=0
+.ic v(xdut.xcolumn15.xcell2_q)={vdd} v(xdut.xcolumn15.xcell2_qb)=0
+.ic v(xdut.xcolumn0.xcell3_q)=0 v(xdut.xcolumn0.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell3_q)=0 v(xdut.xcolumn1.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell3_q)=0 v(xdut.xcolumn2.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell3_q)=0 v(xdut.xcolumn3.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell3_q)=0 v(xdut.xcolumn4.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell3_q)=0 v(xdut.xcolumn5.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell3_q)=0 v(xdut.xcolumn6.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell3_q)=0 v(xdut.xcolumn7.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell3_q)=0 v(xdut.xcolumn8.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell3_q)=0 v(xdut.xcolumn9.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell3_q)=0 v(xdut.xcolumn10.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell3_q)=0 v(xdut.xcolumn11.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell3_q)=0 v(xdut.xcolumn12.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell3_q)=0 v(xdut.xcolumn13.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell3_q)=0 v(xdut.xcolumn14.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell3_q)=0 v(xdut.xcolumn15.xcell3_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell4_q)={vdd} v(xdut.xcolumn0.xcell4_qb)=0
+.ic v(xdut.xcolumn1.xcell4_q)=0 v(xdut.xcolumn1.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell4_q)={vdd} v(xdut.xcolumn2.xcell4_qb)=0
+.ic v(xdut.xcolumn3.xcell4_q)=0 v(xdut.xcolumn3.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell4_q)={vdd} v(xdut.xcolumn4.xcell4_qb)=0
+.ic v(xdut.xcolumn5.xcell4_q)=0 v(xdut.xcolumn5.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell4_q)={vdd} v(xdut.xcolumn6.xcell4_qb)=0
+.ic v(xdut.xcolumn7.xcell4_q)=0 v(xdut.xcolumn7.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell4_q)={vdd} v(xdut.xcolumn8.xcell4_qb)=0
+.ic v(xdut.xcolumn9.xcell4_q)=0 v(xdut.xcolumn9.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell4_q)={vdd} v(xdut.xcolumn10.xcell4_qb)=0
+.ic v(xdut.xcolumn11.xcell4_q)=0 v(xdut.xcolumn11.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell4_q)={vdd} v(xdut.xcolumn12.xcell4_qb)=0
+.ic v(xdut.xcolumn13.xcell4_q)=0 v(xdut.xcolumn13.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell4_q)={vdd} v(xdut.xcolumn14.xcell4_qb)=0
+.ic v(xdut.xcolumn15.xcell4_q)=0 v(xdut.xcolumn15.xcell4_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell5_q)=0 v(xdut.xcolumn0.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell5_q)={vdd} v(xdut.xcolumn1.xcell5_qb)=0
+.ic v(xdut.xcolumn2.xcell5_q)=0 v(xdut.xcolumn2.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell5_q)={vdd} v(xdut.xcolumn3.xcell5_qb)=0
+.ic v(xdut.xcolumn4.xcell5_q)=0 v(xdut.xcolumn4.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell5_q)={vdd} v(xdut.xcolumn5.xcell5_qb)=0
+.ic v(xdut.xcolumn6.xcell5_q)=0 v(xdut.xcolumn6.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell5_q)={vdd} v(xdut.xcolumn7.xcell5_qb)=0
+.ic v(xdut.xcolumn8.xcell5_q)=0 v(xdut.xcolumn8.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell5_q)={vdd} v(xdut.xcolumn9.xcell5_qb)=0
+.ic v(xdut.xcolumn10.xcell5_q)=0 v(xdut.xcolumn10.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell5_q)={vdd} v(xdut.xcolumn11.xcell5_qb)=0
+.ic v(xdut.xcolumn12.xcell5_q)=0 v(xdut.xcolumn12.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell5_q)={vdd} v(xdut.xcolumn13.xcell5_qb)=0
+.ic v(xdut.xcolumn14.xcell5_q)=0 v(xdut.xcolumn14.xcell5_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell5_q)={vdd} v(xdut.xcolumn15.xcell5_qb)=0
+.ic v(xdut.xcolumn0.xcell6_q)={vdd} v(xdut.xcolumn0.xcell6_qb)=0
+.ic v(xdut.xcolumn1.xcell6_q)=0 v(xdut.xcolumn1.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell6_q)={vdd} v(xdut.xcolumn2.xcell6_qb)=0
+.ic v(xdut.xcolumn3.xcell6_q)=0 v(xdut.xcolumn3.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell6_q)={vdd} v(xdut.xcolumn4.xcell6_qb)=0
+.ic v(xdut.xcolumn5.xcell6_q)=0 v(xdut.xcolumn5.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell6_q)={vdd} v(xdut.xcolumn6.xcell6_qb)=0
+.ic v(xdut.xcolumn7.xcell6_q)=0 v(xdut.xcolumn7.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell6_q)={vdd} v(xdut.xcolumn8.xcell6_qb)=0
+.ic v(xdut.xcolumn9.xcell6_q)=0 v(xdut.xcolumn9.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell6_q)={vdd} v(xdut.xcolumn10.xcell6_qb)=0
+.ic v(xdut.xcolumn11.xcell6_q)=0 v(xdut.xcolumn11.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell6_q)={vdd} v(xdut.xcolumn12.xcell6_qb)=0
+.ic v(xdut.xcolumn13.xcell6_q)=0 v(xdut.xcolumn13.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell6_q)={vdd} v(xdut.xcolumn14.xcell6_qb)=0
+.ic v(xdut.xcolumn15.xcell6_q)=0 v(xdut.xcolumn15.xcell6_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell7_q)=0 v(xdut.xcolumn0.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell7_q)={vdd} v(xdut.xcolumn1.xcell7_qb)=0
+.ic v(xdut.xcolumn2.xcell7_q)=0 v(xdut.xcolumn2.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell7_q)={vdd} v(xdut.xcolumn3.xcell7_qb)=0
+.ic v(xdut.xcolumn4.xcell7_q)=0 v(xdut.xcolumn4.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell7_q)={vdd} v(xdut.xcolumn5.xcell7_qb)=0
+.ic v(xdut.xcolumn6.xcell7_q)=0 v(xdut.xcolumn6.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell7_q)={vdd} v(xdut.xcolumn7.xcell7_qb)=0
+.ic v(xdut.xcolumn8.xcell7_q)=0 v(xdut.xcolumn8.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell7_q)={vdd} v(xdut.xcolumn9.xcell7_qb)=0
+.ic v(xdut.xcolumn10.xcell7_q)=0 v(xdut.xcolumn10.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell7_q)={vdd} v(xdut.xcolumn11.xcell7_qb)=0
+.ic v(xdut.xcolumn12.xcell7_q)=0 v(xdut.xcolumn12.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell7_q)={vdd} v(xdut.xcolumn13.xcell7_qb)=0
+.ic v(xdut.xcolumn14.xcell7_q)=0 v(xdut.xcolumn14.xcell7_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell7_q)={vdd} v(xdut.xcolumn15.xcell7_qb)=0
+.ic v(xdut.xcolumn0.xcell8_q)={vdd} v(xdut.xcolumn0.xcell8_qb)=0
+.ic v(xdut.xcolumn1.xcell8_q)=0 v(xdut.xcolumn1.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell8_q)={vdd} v(xdut.xcolumn2.xcell8_qb)=0
+.ic v(xdut.xcolumn3.xcell8_q)=0 v(xdut.xcolumn3.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell8_q)={vdd} v(xdut.xcolumn4.xcell8_qb)=0
+.ic v(xdut.xcolumn5.xcell8_q)=0 v(xdut.xcolumn5.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell8_q)={vdd} v(xdut.xcolumn6.xcell8_qb)=0
+.ic v(xdut.xcolumn7.xcell8_q)=0 v(xdut.xcolumn7.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell8_q)={vdd} v(xdut.xcolumn8.xcell8_qb)=0
+.ic v(xdut.xcolumn9.xcell8_q)=0 v(xdut.xcolumn9.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell8_q)={vdd} v(xdut.xcolumn10.xcell8_qb)=0
+.ic v(xdut.xcolumn11.xcell8_q)=0 v(xdut.xcolumn11.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell8_q)={vdd} v(xdut.xcolumn12.xcell8_qb)=0
+.ic v(xdut.xcolumn13.xcell8_q)=0 v(xdut.xcolumn13.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell8_q)={vdd} v(xdut.xcolumn14.xcell8_qb)=0
+.ic v(xdut.xcolumn15.xcell8_q)=0 v(xdut.xcolumn15.xcell8_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell9_q)=0 v(xdut.xcolumn0.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell9_q)={vdd} v(xdut.xcolumn1.xcell9_qb)=0
+.ic v(xdut.xcolumn2.xcell9_q)=0 v(xdut.xcolumn2.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell9_q)={vdd} v(xdut.xcolumn3.xcell9_qb)=0
+.ic v(xdut.xcolumn4.xcell9_q)=0 v(xdut.xcolumn4.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell9_q)={vdd} v(xdut.xcolumn5.xcell9_qb)=0
+.ic v(xdut.xcolumn6.xcell9_q)=0 v(xdut.xcolumn6.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell9_q)={vdd} v(xdut.xcolumn7.xcell9_qb)=0
+.ic v(xdut.xcolumn8.xcell9_q)=0 v(xdut.xcolumn8.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell9_q)={vdd} v(xdut.xcolumn9.xcell9_qb)=0
+.ic v(xdut.xcolumn10.xcell9_q)=0 v(xdut.xcolumn10.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell9_q)={vdd} v(xdut.xcolumn11.xcell9_qb)=0
+.ic v(xdut.xcolumn12.xcell9_q)=0 v(xdut.xcolumn12.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell9_q)={vdd} v(xdut.xcolumn13.xcell9_qb)=0
+.ic v(xdut.xcolumn14.xcell9_q)=0 v(xdut.xcolumn14.xcell9_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell9_q)={vdd} v(xdut.xcolumn15.xcell9_qb)=0
+.ic v(xdut.xcolumn0.xcell10_q)={vdd} v(xdut.xcolumn0.xcell10_qb)=0
+.ic v(xdut.xcolumn1.xcell10_q)=0 v(xdut.xcolumn1.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell10_q)={vdd} v(xdut.xcolumn2.xcell10_qb)=0
+.ic v(xdut.xcolumn3.xcell10_q)=0 v(xdut.xcolumn3.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell10_q)={vdd} v(xdut.xcolumn4.xcell10_qb)=0
+.ic v(xdut.xcolumn5.xcell10_q)=0 v(xdut.xcolumn5.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell10_q)={vdd} v(xdut.xcolumn6.xcell10_qb)=0
+.ic v(xdut.xcolumn7.xcell10_q)=0 v(xdut.xcolumn7.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell10_q)={vdd} v(xdut.xcolumn8.xcell10_qb)=0
+.ic v(xdut.xcolumn9.xcell10_q)=0 v(xdut.xcolumn9.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell10_q)={vdd} v(xdut.xcolumn10.xcell10_qb)=0
+.ic v(xdut.xcolumn11.xcell10_q)=0 v(xdut.xcolumn11.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell10_q)={vdd} v(xdut.xcolumn12.xcell10_qb)=0
+.ic v(xdut.xcolumn13.xcell10_q)=0 v(xdut.xcolumn13.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell10_q)={vdd} v(xdut.xcolumn14.xcell10_qb)=0
+.ic v(xdut.xcolumn15.xcell10_q)=0 v(xdut.xcolumn15.xcell10_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell11_q)=0 v(xdut.xcolumn0.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell11_q)={vdd} v(xdut.xcolumn1.xcell11_qb)=0
+.ic v(xdut.xcolumn2.xcell11_q)=0 v(xdut.xcolumn2.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell11_q)={vdd} v(xdut.xcolumn3.xcell11_qb)=0
+.ic v(xdut.xcolumn4.xcell11_q)=0 v(xdut.xcolumn4.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell11_q)={vdd} v(xdut.xcolumn5.xcell11_qb)=0
+.ic v(xdut.xcolumn6.xcell11_q)=0 v(xdut.xcolumn6.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell11_q)={vdd} v(xdut.xcolumn7.xcell11_qb)=0
+.ic v(xdut.xcolumn8.xcell11_q)=0 v(xdut.xcolumn8.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell11_q)={vdd} v(xdut.xcolumn9.xcell11_qb)=0
+.ic v(xdut.xcolumn10.xcell11_q)=0 v(xdut.xcolumn10.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell11_q)={vdd} v(xdut.xcolumn11.xcell11_qb)=0
+.ic v(xdut.xcolumn12.xcell11_q)=0 v(xdut.xcolumn12.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell11_q)={vdd} v(xdut.xcolumn13.xcell11_qb)=0
+.ic v(xdut.xcolumn14.xcell11_q)=0 v(xdut.xcolumn14.xcell11_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell11_q)={vdd} v(xdut.xcolumn15.xcell11_qb)=0
+.ic v(xdut.xcolumn0.xcell12_q)={vdd} v(xdut.xcolumn0.xcell12_qb)=0
+.ic v(xdut.xcolumn1.xcell12_q)=0 v(xdut.xcolumn1.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell12_q)={vdd} v(xdut.xcolumn2.xcell12_qb)=0
+.ic v(xdut.xcolumn3.xcell12_q)=0 v(xdut.xcolumn3.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell12_q)={vdd} v(xdut.xcolumn4.xcell12_qb)=0
+.ic v(xdut.xcolumn5.xcell12_q)=0 v(xdut.xcolumn5.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell12_q)={vdd} v(xdut.xcolumn6.xcell12_qb)=0
+.ic v(xdut.xcolumn7.xcell12_q)=0 v(xdut.xcolumn7.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell12_q)={vdd} v(xdut.xcolumn8.xcell12_qb)=0
+.ic v(xdut.xcolumn9.xcell12_q)=0 v(xdut.xcolumn9.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell12_q)={vdd} v(xdut.xcolumn10.xcell12_qb)=0
+.ic v(xdut.xcolumn11.xcell12_q)=0 v(xdut.xcolumn11.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell12_q)={vdd} v(xdut.xcolumn12.xcell12_qb)=0
+.ic v(xdut.xcolumn13.xcell12_q)=0 v(xdut.xcolumn13.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell12_q)={vdd} v(xdut.xcolumn14.xcell12_qb)=0
+.ic v(xdut.xcolumn15.xcell12_q)=0 v(xdut.xcolumn15.xcell12_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell13_q)=0 v(xdut.xcolumn0.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell13_q)={vdd} v(xdut.xcolumn1.xcell13_qb)=0
+.ic v(xdut.xcolumn2.xcell13_q)=0 v(xdut.xcolumn2.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell13_q)={vdd} v(xdut.xcolumn3.xcell13_qb)=0
+.ic v(xdut.xcolumn4.xcell13_q)=0 v(xdut.xcolumn4.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell13_q)={vdd} v(xdut.xcolumn5.xcell13_qb)=0
+.ic v(xdut.xcolumn6.xcell13_q)=0 v(xdut.xcolumn6.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell13_q)={vdd} v(xdut.xcolumn7.xcell13_qb)=0
+.ic v(xdut.xcolumn8.xcell13_q)=0 v(xdut.xcolumn8.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell13_q)={vdd} v(xdut.xcolumn9.xcell13_qb)=0
+.ic v(xdut.xcolumn10.xcell13_q)=0 v(xdut.xcolumn10.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell13_q)={vdd} v(xdut.xcolumn11.xcell13_qb)=0
+.ic v(xdut.xcolumn12.xcell13_q)=0 v(xdut.xcolumn12.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell13_q)={vdd} v(xdut.xcolumn13.xcell13_qb)=0
+.ic v(xdut.xcolumn14.xcell13_q)=0 v(xdut.xcolumn14.xcell13_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell13_q)={vdd} v(xdut.xcolumn15.xcell13_qb)=0
+.ic v(xdut.xcolumn0.xcell14_q)={vdd} v(xdut.xcolumn0.xcell14_qb)=0
+.ic v(xdut.xcolumn1.xcell14_q)=0 v(xdut.xcolumn1.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn2.xcell14_q)={vdd} v(xdut.xcolumn2.xcell14_qb)=0
+.ic v(xdut.xcolumn3.xcell14_q)=0 v(xdut.xcolumn3.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn4.xcell14_q)={vdd} v(xdut.xcolumn4.xcell14_qb)=0
+.ic v(xdut.xcolumn5.xcell14_q)=0 v(xdut.xcolumn5.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn6.xcell14_q)={vdd} v(xdut.xcolumn6.xcell14_qb)=0
+.ic v(xdut.xcolumn7.xcell14_q)=0 v(xdut.xcolumn7.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn8.xcell14_q)={vdd} v(xdut.xcolumn8.xcell14_qb)=0
+.ic v(xdut.xcolumn9.xcell14_q)=0 v(xdut.xcolumn9.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn10.xcell14_q)={vdd} v(xdut.xcolumn10.xcell14_qb)=0
+.ic v(xdut.xcolumn11.xcell14_q)=0 v(xdut.xcolumn11.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn12.xcell14_q)={vdd} v(xdut.xcolumn12.xcell14_qb)=0
+.ic v(xdut.xcolumn13.xcell14_q)=0 v(xdut.xcolumn13.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn14.xcell14_q)={vdd} v(xdut.xcolumn14.xcell14_qb)=0
+.ic v(xdut.xcolumn15.xcell14_q)=0 v(xdut.xcolumn15.xcell14_qb)={vdd}
+.ic v(xdut.xcolumn0.xcell15_q)=0 v(xdut.xcolumn0.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn1.xcell15_q)={vdd} v(xdut.xcolumn1.xcell15_qb)=0
+.ic v(xdut.xcolumn2.xcell15_q)=0 v(xdut.xcolumn2.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn3.xcell15_q)={vdd} v(xdut.xcolumn3.xcell15_qb)=0
+.ic v(xdut.xcolumn4.xcell15_q)=0 v(xdut.xcolumn4.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn5.xcell15_q)={vdd} v(xdut.xcolumn5.xcell15_qb)=0
+.ic v(xdut.xcolumn6.xcell15_q)=0 v(xdut.xcolumn6.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn7.xcell15_q)={vdd} v(xdut.xcolumn7.xcell15_qb)=0
+.ic v(xdut.xcolumn8.xcell15_q)=0 v(xdut.xcolumn8.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn9.xcell15_q)={vdd} v(xdut.xcolumn9.xcell15_qb)=0
+.ic v(xdut.xcolumn10.xcell15_q)=0 v(xdut.xcolumn10.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn11.xcell15_q)={vdd} v(xdut.xcolumn11.xcell15_qb)=0
+.ic v(xdut.xcolumn12.xcell15_q)=0 v(xdut.xcolumn12.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn13.xcell15_q)={vdd} v(xdut.xcolumn13.xcell15_qb)=0
+.ic v(xdut.xcolumn14.xcell15_q)=0 v(xdut.xcolumn14.xcell15_qb)={vdd}
+.ic v(xdut.xcolumn15.xcell15_q)={vdd} v(xdut.xcolumn15.xcell15_qb)=0
 
 .save v(clk) v(vdda) v(vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(power) v(power_clk) v(power_a0)
 

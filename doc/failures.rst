@@ -725,3 +725,109 @@ took 440 to 550 CPU s a corner, five at once (`signoff sim`), against 1,309 to
 1,592 s for the whole macro in the CI run. A column that no group shares, such
 as bit 15's, is simulated on its own; a stimulus that drove every bit apart
 would give 16 groups and the whole macro again.
+
+Cell redrawn for the write assist: 16.8 um2 against the aim of 15
+---------------------------------------------------------------------
+
+The leaner cell was redrawn with a VDDC rail for each row (layout/
+sram7t_cell.tcl), aiming at half the height of the cell before the assist
+and at most 15 um2. It came to 5.00 by 3.36 um at its pitch, 16.80 um2
+(18.95 um2 as signoff measures the bounding box, which holds the shared
+contacts and the substrate tie that reach past the pitch), against 5.00 by
+6.30 um before. The n-wells sit on each row's VDDC, so the wells of two rows
+must be 1.8 um apart (NW.b1). That cost no height: the well is a band in the
+middle of the cell, with NB (3 um, gate along the row) between it and the VSS
+edge and NW (3 um) between it and the WBL edge, and the rows mirrored about
+those edges, so two rows' wells are 1.94 um apart across a VSS edge and 2.94
+um across a WBL edge. What sets the height is NL, 1.5 um long: it runs up
+from the shared VSS contact on the edge to its drain at 2.09 um, and the read
+stack sits above it, 0.21 um higher, with the gate contact of NR on its upper
+side. The contacts of NR in two mirrored rows must then stay 0.18 um apart
+across the WBL edge. Two earlier floorplans were dropped on paper: the read
+stack beside NB, and the read stack with its gates along the row beside NW.
+Both put the gate contacts of NB, NG, NR or NW on the same line at the
+cell's side, where a contact of the next column stands 0.03 to 0.1 um too
+close.
+
+Write-0 margin lost on the extracted column
+-------------------------------------------
+
+On the first drawing of the cell (PB 0.15 by 0.5 um, as on the schematic)
+the 16 extracted columns gave a write-0 margin at ss with VDDP 50 mV low of
+249.5 mV, worst of 30 samples, against the 262 mV that the row holds
+(`signoff sim` of write_margin_split; 30 samples from 249.5 to 305.8 mV, in
+steps of the search's 8 mV). With nominal devices the margin was 281.6 mV.
+study/extraction_split.py (`make extraction-split`) runs the same bench at
+nominal devices on the extracted column with its wire capacitance taken
+apart, and on the schematic column (no wire load in the cells' nodes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Write-0 margin
+     - Wordline margin
+   * - schematic
+     - 289.7 mV
+     - 54 mV
+   * - extracted devices, no wire capacitance
+     - 297.7 mV
+     - 60 mV
+   * - the bitlines' wiring alone
+     - 297.7 mV
+     - 60 mV
+   * - the VDDC rails' wiring alone
+     - 297.7 mV
+     - 60 mV
+   * - the wordlines' wiring alone
+     - 297.7 mV
+     - 60 mV
+   * - the storage nodes' wiring alone
+     - 273.6 mV
+     - 52 mV
+   * - all but the VDDC rails
+     - 273.6 mV
+     - 52 mV
+   * - the whole extraction
+     - 281.6 mV
+     - 52 mV
+
+The junctions of the drawn devices cost nothing: they are smaller than the
+model's own estimate for the schematic, which gains 8 mV. The bitlines, the
+wordlines and the VDDC rails cost nothing either, and with everything else
+in place the rails' coupling to the storage nodes gives back 8 mV. The storage nodes' wiring
+costs 24 mV of write-0 margin and 8 mV of wordline margin. Dropping only the
+capacitance between QB and VSS (0.88 fF a cell, against 1.47 fF for all of
+QB's wiring) gave 297.7 mV again, while dropping Q to QB (0.2 fF) changed
+nothing and dropping the nodes' coupling to WBL lost one step (273.6 mV). A 0 is written while the row sits on VDDC_low, and PB
+lifts QB from there; the pulse has a fixed length, so each femtofarad on QB
+costs margin. About half of QB's capacitance to the substrate is the poly of
+NL's gate (its 0.18 um ends beside a 1.5 um channel) and of NG's gate, with
+the Metal1 from NB's drains across the cell to them: taking those off QB in a
+trial extraction of the cell took 0.46 fF from it.
+
+Three changes were tried on nominal devices. Routing QB to NL's gate over the
+n-well in place of along NB's drains moved 0.14 fF from VSS to VDDC and Q,
+and left the margin at 281.6 mV. A stronger PB: 0.15 by 0.4 um gave 289.7 mV,
+0.15 by 0.35 um 297.7 mV, and 0.2 by 0.5 um 297.7 mV, while the wordline
+margin stayed at 54 mV at ss and 108 to 110 mV at sf (108 mV on the first
+drawing). The cell now has PB at 0.2 by 0.5 um, which keeps its gate length
+and so its matching: 273.6 to 321.9 mV over 30 samples at ss with VDDP 50 mV
+low, and the hold margin at 1.08 V rose from 205.4 to 214.8 mV at ff, the
+worst corner before (`signoff sim` of hold_snm at ff and fs, 30 samples
+each).
+
+Wordlines coupled to each other on the first drawing
+----------------------------------------------------
+
+The first drawing put the three Metal3 lines of a row 0.24 to 0.26 um apart
+near the WBL edge, so that RWL ran 0.24 um from the mirrored row's RWL. The
+extracted RWL carried 2.41 fF a column (1.15 fF of it to the neighbouring
+RWL, 0.89 fF to its own WWL), against 0.9 fF in the cell before the assist,
+and with the control bench's wordline loads taken from it the last wordline
+fell only 0.045 ns before the precharge came back at ss, against the 0.1 ns
+that wordline_before_precharge asks (`signoff sim` of the control bench).
+The lines are now spread over the cell's height, VDDC at 0.85 um, RWL at
+1.85 um and WWL at 2.75 um, each 0.69 um or more from the next and from the
+mirrored row's: RWL carries 1.50 fF a column, WWL 1.15 fF, and the wordline
+falls 0.225 ns before the precharge at ss.

@@ -19,7 +19,7 @@ proc place {cell y {orientation 0}} {
 }
 
 set width 5.00
-set cell_height 6.30
+set cell_height 3.36
 set rows 16
 
 # periphery, bottom up
@@ -28,61 +28,65 @@ set driver_top [place wbl_driver $y]
 set sense_top [place rbl_sense $driver_top]
 set array_bottom [place rbl_precharge $sense_top]
 
-# cells in mirrored pairs: even rows upright, odd rows flipped so that
-# neighbours share the VDD rail and n-well or the VSS rail and tie row
+# The cell's shapes on its edges reach past its pitch, so each row is placed
+# by its bounding box: y0 is the row's lower edge.
+load sram7t_cell
+select top cell
+lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
+load sram_column
+
+# cells in mirrored pairs: even rows upright, with VSS on their lower edge;
+# odd rows flipped, so that a pair shares the WBL contacts on one edge and
+# neighbouring pairs share the VSS rail and the ties on the other
+proc row_bottom {row} {
+    global array_bottom cell_height
+    return [expr {$array_bottom + $row * $cell_height}]
+}
 for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$array_bottom + $row * $cell_height}]
+    set y0 [row_bottom $row]
     if {$row % 2 == 0} {
-        place sram7t_cell $y 0
+        place sram7t_cell [expr {$y0 + $cell_y1}] 0
     } else {
-        place sram7t_cell $y v
+        place sram7t_cell [expr {$y0 + $cell_height - $cell_y2}] v
     }
 }
-set top [expr {$array_bottom + $rows * $cell_height}]
+set top [row_bottom $rows]
 
-# array supply straps on metal4, joined to every rail
-# VSS runs the whole column and meets the periphery strap; VDDA stops short
-# of the precharge, whose VDDP strap sits on the same track
-rect metal4 1.50 $array_bottom 2.00 [expr {$top + 0.15}]
-rect metal4 3.00 [expr {$array_bottom + 0.30}] 3.50 $top
+# The cell's WBL and RBL tracks sit at x 0.75 and 3.55, the periphery's at
+# 0.25 and 3.70: Metal2 jogs at the foot of the array join them.
+rect metal2 0.75 [expr {$array_bottom - 0.45}] 0.95 $array_bottom
+rect metal2 0.25 [expr {$array_bottom - 0.45}] 0.95 [expr {$array_bottom - 0.25}]
+rect metal2 3.55 [expr {$array_bottom - 0.30}] 3.75 $array_bottom
+
+# VSS strap on metal4 over the whole array, joined to every VSS rail; the
+# array has no other supply strap, since each row's VDDC leaves on its own
+# Metal3 rail at the column's edge
+rect metal4 1.50 $array_bottom 2.00 [expr {$top + 0.20}]
 
 proc stack {x1 x2 y} {
     set y1 [expr {$y - 0.20}]
     set y2 [expr {$y + 0.20}]
+    rect metal1 $x1 $y1 $x2 $y2
     rect metal2 $x1 $y1 $x2 $y2
     rect metal3 $x1 $y1 $x2 $y2
     foreach via {via1 via2 via3} {
         rect $via [expr {$x1 + 0.10}] [expr {$y1 + 0.10}] [expr {$x2 - 0.10}] [expr {$y2 - 0.10}]
     }
 }
-
-# The end rails are single, so their stacks sit off centre, clear of the
-# wordline below or above, on metal1 grown past the rail.
 for {set row 0} {$row <= $rows} {incr row 2} {
-    set y [expr {$array_bottom + $row * $cell_height}]
-    if {$row == 0} {
-        rect metal1 1.55 [expr {$y - 0.15}] 1.95 [expr {$y + 0.30}]
-        set y [expr {$y + 0.08}]
-    } elseif {$row == $rows} {
-        rect metal1 1.55 [expr {$y - 0.30}] 1.95 [expr {$y + 0.15}]
-        set y [expr {$y - 0.08}]
-    }
-    stack 1.55 1.95 $y
-}
-for {set row 1} {$row < $rows} {incr row 2} {
-    stack 3.05 3.45 [expr {$array_bottom + $row * $cell_height}]
+    stack 1.55 1.95 [row_bottom $row]
 }
 
-# ports: wordlines at the left end of each row
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$array_bottom + $row * $cell_height}]
-    if {$row % 2 == 0} {
-        pin WWL$row metal3 0 [expr {$y + 0.49}] 0.20 [expr {$y + 0.79}]
-        pin RWL$row metal3 0 [expr {$y + 1.64}] 0.20 [expr {$y + 1.94}]
-    } else {
-        set y [expr {$y + $cell_height}]
-        pin WWL$row metal3 0 [expr {$y - 0.79}] 0.20 [expr {$y - 0.49}]
-        pin RWL$row metal3 0 [expr {$y - 1.94}] 0.20 [expr {$y - 1.64}]
+# ports: each row's wordlines and cell supply on Metal3 at the left end; a
+# flipped row has its tracks mirrored about its middle
+foreach {name y1 y2} {WWL 2.75 2.96 RWL 1.85 2.06 VDDC 0.85 1.15} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set y0 [row_bottom $row]
+        if {$row % 2 == 0} {
+            pin $name$row metal3 0 [expr {$y0 + $y1}] 0.20 [expr {$y0 + $y2}]
+        } else {
+            pin $name$row metal3 0 [expr {$y0 + $cell_height - $y2}] 0.20 [expr {$y0 + $cell_height - $y1}]
+        }
     }
 }
 
@@ -91,7 +95,6 @@ pin D metal2 1.00 0 1.20 0.30
 pin Q metal2 4.40 0 4.60 0.30
 pin VSS metal4 1.50 0 2.00 0.30
 pin VDDP metal4 3.00 0 3.50 0.30
-pin VDDA metal4 3.00 [expr {$top - 0.30}] 3.50 $top
 pin SAE metal3 0 [expr {$driver_top + 1.22}] 0.20 [expr {$driver_top + 1.52}]
 pin PCH_B metal3 0 [expr {$sense_top + 1.35}] 0.20 [expr {$sense_top + 1.65}]
 pin DGATE_N metal3 0 2.55 0.20 2.85
@@ -103,16 +106,15 @@ pin VDDW metal1 0 12.08 0.30 12.38
 note WBL metal2 0.25 [expr {$array_bottom - 0.30}] 0.45 $array_bottom
 note RBL metal2 3.70 [expr {$array_bottom - 0.30}] 3.90 $array_bottom
 note SO metal2 2.40 $sense_top 2.60 [expr {$sense_top + 0.30}]
-for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {$array_bottom + $row * $cell_height}]
-    if {$row % 2 == 0} {
-        set y1 [expr {$y + 2.00}]
-    } else {
-        set y1 [expr {$y + $cell_height - 2.30}]
+foreach {node y1 y2} {q 1.72 1.88 qb 0.43 0.59} {
+    for {set row 0} {$row < $rows} {incr row} {
+        set y0 [row_bottom $row]
+        if {$row % 2 == 0} {
+            note xcell${row}_$node metal1 2.60 [expr {$y0 + $y1}] 2.90 [expr {$y0 + $y2}]
+        } else {
+            note xcell${row}_$node metal1 2.60 [expr {$y0 + $cell_height - $y2}] 2.90 [expr {$y0 + $cell_height - $y1}]
+        }
     }
-    set y2 [expr {$y1 + 0.30}]
-    note xcell${row}_q metal1 0.78 $y1 0.94 $y2
-    note xcell${row}_qb metal1 2.58 $y1 2.74 $y2
 }
 
 finish sram_column

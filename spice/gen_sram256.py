@@ -7,15 +7,15 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wire loads at about 0.18 fF/um, from the drawn pitch. The wordlines, the VDDC
-# rails and the column controls carry their load across each 5.00 um column in
-# spice/sram_column.spice, so only the stubs from the row drivers, the row
-# supplies and the control block stay here. The phase and
-# predecode lines run along the 16 row drivers at the 6.30 um row pitch.
+# Wire loads at about 0.18 fF/um. The wordlines, the VDDC rails and the column
+# controls carry their load across each 5.00 um column in the extracted
+# column, so only the stubs from the row drivers, the row supplies and the
+# control block stay here. The phase and predecode lines run along the 16 row
+# drivers at the drawn cell's 3.36 um row pitch: 54 um, about 10 fF.
 WORDLINE_WIRE_FF = 0.5
 CONTROL_WIRE_FF = 2
-PHASE_WIRE_FF = 18
-PREDECODE_WIRE_FF = 18
+PHASE_WIRE_FF = 10
+PREDECODE_WIRE_FF = 10
 
 
 def bus(name, count):

@@ -8,19 +8,19 @@ xpredecode_low AL0 AL1 PA0 PA1 PA2 PA3 VDDP VSS predecoder
 xpredecode_high AL2 AL3 PB0 PB1 PB2 PB3 VDDP VSS predecoder
 
 * control and predecode wires
-xcrph_b RPH_B VSS cparasitic c=18f
-xcwph_b WPH_B VSS cparasitic c=18f
+xcrph_b RPH_B VSS cparasitic c=10f
+xcwph_b WPH_B VSS cparasitic c=10f
 xcpch_b PCH_B VSS cparasitic c=2f
 xcsae SAE VSS cparasitic c=2f
 xcdgate_n DGATE_N VSS cparasitic c=2f
-xcpa0 PA0 VSS cparasitic c=18f
-xcpa1 PA1 VSS cparasitic c=18f
-xcpa2 PA2 VSS cparasitic c=18f
-xcpa3 PA3 VSS cparasitic c=18f
-xcpb0 PB0 VSS cparasitic c=18f
-xcpb1 PB1 VSS cparasitic c=18f
-xcpb2 PB2 VSS cparasitic c=18f
-xcpb3 PB3 VSS cparasitic c=18f
+xcpa0 PA0 VSS cparasitic c=10f
+xcpa1 PA1 VSS cparasitic c=10f
+xcpa2 PA2 VSS cparasitic c=10f
+xcpa3 PA3 VSS cparasitic c=10f
+xcpb0 PB0 VSS cparasitic c=10f
+xcpb1 PB1 VSS cparasitic c=10f
+xcpb2 PB2 VSS cparasitic c=10f
+xcpb3 PB3 VSS cparasitic c=10f
 
 * row drivers, row 4*j+i on PA[i] and PB[j]
 xrow0 PA0 PB0 RPH_B WPH_B SLEEP RWL0 WWL0 VDDP VDDA VSS row_driver

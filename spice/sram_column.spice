@@ -1,4 +1,6 @@
-* sram256 column: 16 cells on one WBL and one RBL, each on its row's VDDC, with its periphery
+* sram256 column: 16 cells on one WBL and one RBL, each on its row's VDDC, with its periphery.
+* Drawn by layout/sram_column.tcl; the benches simulate its extracted netlist,
+* which carries the wires' capacitance.
 
 .subckt sram_column
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -28,59 +30,5 @@ xcell15 WWL15 WBL RWL15 RBL VDDC15 VSS sram7t_cell
 xprecharge PCH_B SO RBL VDDP VSS rbl_precharge
 xsense RBL SAE SO Q VDDP VSS rbl_sense
 xdriver D DGATE_N WBL VDDP VDDW VSSW VSS wbl_driver
-
-* Wire loads of the drawn column, whose extraction gave 14.3 fF on RBL, 20.4 fF
-* on WBL, and 1.2 fF on WWL and 0.9 fF on RWL in each column. A VDDC rail
-* crosses the column on Metal1 beside its WWL, so it gets the WWL's figure.
-xwire_rbl RBL VSS cparasitic c=14.3f
-xwire_wbl WBL VSS cparasitic c=20.4f
-xwire_wwl0 WWL0 VSS cparasitic c=1.2f
-xwire_wwl1 WWL1 VSS cparasitic c=1.2f
-xwire_wwl2 WWL2 VSS cparasitic c=1.2f
-xwire_wwl3 WWL3 VSS cparasitic c=1.2f
-xwire_wwl4 WWL4 VSS cparasitic c=1.2f
-xwire_wwl5 WWL5 VSS cparasitic c=1.2f
-xwire_wwl6 WWL6 VSS cparasitic c=1.2f
-xwire_wwl7 WWL7 VSS cparasitic c=1.2f
-xwire_wwl8 WWL8 VSS cparasitic c=1.2f
-xwire_wwl9 WWL9 VSS cparasitic c=1.2f
-xwire_wwl10 WWL10 VSS cparasitic c=1.2f
-xwire_wwl11 WWL11 VSS cparasitic c=1.2f
-xwire_wwl12 WWL12 VSS cparasitic c=1.2f
-xwire_wwl13 WWL13 VSS cparasitic c=1.2f
-xwire_wwl14 WWL14 VSS cparasitic c=1.2f
-xwire_wwl15 WWL15 VSS cparasitic c=1.2f
-xwire_rwl0 RWL0 VSS cparasitic c=0.9f
-xwire_rwl1 RWL1 VSS cparasitic c=0.9f
-xwire_rwl2 RWL2 VSS cparasitic c=0.9f
-xwire_rwl3 RWL3 VSS cparasitic c=0.9f
-xwire_rwl4 RWL4 VSS cparasitic c=0.9f
-xwire_rwl5 RWL5 VSS cparasitic c=0.9f
-xwire_rwl6 RWL6 VSS cparasitic c=0.9f
-xwire_rwl7 RWL7 VSS cparasitic c=0.9f
-xwire_rwl8 RWL8 VSS cparasitic c=0.9f
-xwire_rwl9 RWL9 VSS cparasitic c=0.9f
-xwire_rwl10 RWL10 VSS cparasitic c=0.9f
-xwire_rwl11 RWL11 VSS cparasitic c=0.9f
-xwire_rwl12 RWL12 VSS cparasitic c=0.9f
-xwire_rwl13 RWL13 VSS cparasitic c=0.9f
-xwire_rwl14 RWL14 VSS cparasitic c=0.9f
-xwire_rwl15 RWL15 VSS cparasitic c=0.9f
-xwire_vddc0 VDDC0 VSS cparasitic c=1.2f
-xwire_vddc1 VDDC1 VSS cparasitic c=1.2f
-xwire_vddc2 VDDC2 VSS cparasitic c=1.2f
-xwire_vddc3 VDDC3 VSS cparasitic c=1.2f
-xwire_vddc4 VDDC4 VSS cparasitic c=1.2f
-xwire_vddc5 VDDC5 VSS cparasitic c=1.2f
-xwire_vddc6 VDDC6 VSS cparasitic c=1.2f
-xwire_vddc7 VDDC7 VSS cparasitic c=1.2f
-xwire_vddc8 VDDC8 VSS cparasitic c=1.2f
-xwire_vddc9 VDDC9 VSS cparasitic c=1.2f
-xwire_vddc10 VDDC10 VSS cparasitic c=1.2f
-xwire_vddc11 VDDC11 VSS cparasitic c=1.2f
-xwire_vddc12 VDDC12 VSS cparasitic c=1.2f
-xwire_vddc13 VDDC13 VSS cparasitic c=1.2f
-xwire_vddc14 VDDC14 VSS cparasitic c=1.2f
-xwire_vddc15 VDDC15 VSS cparasitic c=1.2f
 
 .ends sram_column

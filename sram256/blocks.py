@@ -227,7 +227,7 @@ def timing_figures(waves, vdd, vddp, trip):
     wwl = waves["v(wwl15)"]
     rise = first_after(time, wwl, vdd / 2, start, end, 1, "WWL15 in the write")
     fall = first_after(time, wwl, vdd / 2, rise, end, -1, "WWL15 in the write")
-    if np.interp(end, time, waves["v(xcolumn.xcell15.q)"]) > vdd / 2:
+    if np.interp(end, time, waves["v(xcolumn.xcell15_q)"]) > vdd / 2:
         raise BlockError("the write of 0 into row 15 does not hold")
 
     # read of row 15, second cycle
@@ -438,7 +438,7 @@ def node_capacitance(runner, name, node, level, state, wordline):
     low, high, points = PROBE_SWEEP
     fields = dict(NODE=node, LEVEL=level, WWL15=wordline)
     nodesets = power_up_nodesets(runner, name, **fields)
-    cells = [(f"v(xcolumn.xcell{row}.q)", f"v(xcolumn.xcell{row}.qb)") for row in range(16)]
+    cells = [(f"v(xcolumn.xcell{row}_q)", f"v(xcolumn.xcell{row}_qb)") for row in range(16)]
     probes = [name for pair in cells for name in pair] + ["v(xcolumn.so)"]
     runs = ["dc vd 0 0 1", f"wrdata {name}_state.txt {' '.join(probes)}",
             f"ac dec {points} {low:g} {high:g}",
@@ -487,7 +487,7 @@ def sense_trip(runner):
 
 def column_timing(runner, trip):
     names = ["v(clk)", "v(vdda)", "v(vddp)", "v(wwl15)", "v(rwl15)", "v(xcolumn.rbl)", "v(q)",
-             "v(xcolumn.xcell15.q)"]
+             "v(xcolumn.xcell15_q)"]
     runs = [f"tran {STEP_PS}p {STOP_NS}n", f"wrdata column_timing.txt {' '.join(names)}"]
     runner.run("column_timing", "column_timing.sp", runs)
     waves = checked_waves(runner.folder / "column_timing.txt", names, STOP_NS)
@@ -582,7 +582,7 @@ def measure(settings, *rest, **named):
                                                    "precharged", "wwl")
     result["sense_trip"], corner_trip = sense_trip(runner)
     result.update(column_timing(runner, corner_trip))
-    result["qb_capacitance_f"] = node_capacitance(runner, "qb_capacitance", "xcolumn.xcell15.qb", "{vdd}",
+    result["qb_capacitance_f"] = node_capacitance(runner, "qb_capacitance", "xcolumn.xcell15_qb", "{vdd}",
                                                   "held", "0")
     result["qb_inverter"], result["write_path"], result["vtc"] = cell_dc(runner)
     result["read_stack_sigma_rel"] = read_stack_sigma(runner)

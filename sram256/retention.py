@@ -4,8 +4,9 @@ import sys
 from . import cycles as timing
 from .waveform import column, logic, post_main
 
-# a cell's node in the column's schematic, inside the macro instance xdut
-CELL_NODE = "v(xdut.xcolumn{column}.xcell{row}.{node})"
+# a cell's node in the extracted column, where the netlist is flat (q of xcell5 is xcell5_q),
+# inside the macro instance xdut
+CELL_NODE = "v(xdut.xcolumn{column}.xcell{row}_{node})"
 
 
 def storage_node(column_index, row, node="q"):

@@ -20,8 +20,8 @@ CIRCUIT = ROOT / "benches" / "write_margin.cir"
 # cell under test and its probes
 CELL = "xcolumn.xcell15"
 WORDLINE = "v(wwl15)"
-NODE_Q = f"v({CELL}.q)"
-NODE_QB = f"v({CELL}.qb)"
+NODE_Q = f"v({CELL}_q)"
+NODE_QB = f"v({CELL}_qb)"
 NODE_WBL = "v(xcolumn.wbl)"
 PROBES = (WORDLINE, NODE_Q, NODE_QB, NODE_WBL)
 
@@ -261,7 +261,7 @@ class Bench:
             f".include {self.netlist}",
             f".include {CIRCUIT}",
             f".param vddw={self.vddp:.6f} vssw=0 wwl_high={self.vdd:.6f} data={data}",
-            f".ic v({CELL}.q)={q:.6f} v({CELL}.qb)={qb:.6f}",
+            f".ic v({CELL}_q)={q:.6f} v({CELL}_qb)={qb:.6f}",
             *self.row_lines(data, word),
         ]
         if probes:
@@ -274,7 +274,7 @@ class Bench:
         """The other cells of row 15 and the held rows 0 to 14, for one word."""
         level = {0: 0.0, 1: self.vdd}
         lines = ["* rows 0 to 14 of the column hold 0"]
-        lines += [f".ic v(xcolumn.xcell{row}.q)=0 v(xcolumn.xcell{row}.qb)={self.vdd:.6f}" for row in range(15)]
+        lines += [f".ic v(xcolumn.xcell{row}_q)=0 v(xcolumn.xcell{row}_qb)={self.vdd:.6f}" for row in range(15)]
         lines.append(f"* the other cells of row 15, {word} word")
         old, new = other_bits(data, word)
         for bit in OTHER_BITS:

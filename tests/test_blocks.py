@@ -189,7 +189,7 @@ def test_templates_have_titles():
 
 
 def test_timing_figures():
-    names = ["v(clk)", "v(wwl15)", "v(rwl15)", "v(xcolumn.rbl)", "v(q)", "v(xcolumn.xcell15.q)"]
+    names = ["v(clk)", "v(wwl15)", "v(rwl15)", "v(xcolumn.rbl)", "v(q)", "v(xcolumn.xcell15_q)"]
     waves = blocks.checked_waves(CASES / "timing.txt", names, blocks.STOP_NS)
     figures = blocks.timing_figures(waves, 1.2, 1.2, 0.6)
     # CLK at 11.0 ns, RWL15 at 11.3 ns, RBL through 0.6 V at 11.6 ns, Q at 11.8 ns
@@ -202,7 +202,7 @@ def test_timing_figures():
 
 
 def test_timing_trip_point_moves_sense_time():
-    names = ["v(clk)", "v(wwl15)", "v(rwl15)", "v(xcolumn.rbl)", "v(q)", "v(xcolumn.xcell15.q)"]
+    names = ["v(clk)", "v(wwl15)", "v(rwl15)", "v(xcolumn.rbl)", "v(q)", "v(xcolumn.xcell15_q)"]
     waves = blocks.checked_waves(CASES / "timing.txt", names, blocks.STOP_NS)
     # a trip point of 0.9 V is crossed at 11.5 ns
     assert blocks.timing_figures(waves, 1.2, 1.2, 0.9)["t_sense_ns"] == pytest.approx(0.3)
@@ -210,10 +210,10 @@ def test_timing_trip_point_moves_sense_time():
 
 def test_nodeset_lines_take_the_last_point_of_each_node():
     table = {"scale": np.array([0.0, 1.08]), "v-sweep": np.array([0.0, 1.08]),
-             "xcolumn.xcell0.q": np.array([0.0, 2e-7]), "xcolumn.wbl": np.array([0.0, 0.25]),
+             "xcolumn.xcell0_q": np.array([0.0, 2e-7]), "xcolumn.wbl": np.array([0.0, 0.25]),
              "n.xcolumn.xcell0.xmnb.nsg13_lv_nmos#gp": np.array([0.1, 0.2]),
              "vvdda#branch": np.array([0.0, -1e-6])}
-    assert blocks.nodeset_lines(table) == [".nodeset v(xcolumn.xcell0.q)=2e-07",
+    assert blocks.nodeset_lines(table) == [".nodeset v(xcolumn.xcell0_q)=2e-07",
                                            ".nodeset v(xcolumn.wbl)=0.25"]
 
 

@@ -249,9 +249,9 @@ def test_function_main_fails_on_short_run(tmp_path):
 
 # retention
 
-def test_storage_node_is_hierarchical():
-    assert retention.storage_node(3, 5) == "v(xdut.xcolumn3.xcell5.q)"
-    assert retention.storage_node(15, 0, "qb") == "v(xdut.xcolumn15.xcell0.qb)"
+def test_storage_node_follows_the_extracted_column():
+    assert retention.storage_node(3, 5) == "v(xdut.xcolumn3.xcell5_q)"
+    assert retention.storage_node(15, 0, "qb") == "v(xdut.xcolumn15.xcell0_qb)"
 
 
 def test_retention_counts_flipped_cells():
@@ -259,15 +259,15 @@ def test_retention_counts_flipped_cells():
     waves = {}
     for row, word in words.items():
         for bit in range(16):
-            waves[f"v(xdut.xcolumn{bit}.xcell{row}.q)"] = np.array([0.0, VDD * (word >> bit & 1)])
+            waves[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = np.array([0.0, VDD * (word >> bit & 1)])
     assert retention.retention_errors(waves, words, VDD) == 0
-    waves["v(xdut.xcolumn2.xcell1.q)"][-1] = VDD
-    waves["v(xdut.xcolumn3.xcell1.q)"][-1] = VDD / 2
+    waves["v(xdut.xcolumn2.xcell1_q)"][-1] = VDD
+    waves["v(xdut.xcolumn3.xcell1_q)"][-1] = VDD / 2
     assert retention.retention_errors(waves, words, VDD) == 2
 
 
-def test_retention_refuses_flat_names():
-    waves = {f"v(xdut.xcolumn{bit}.xcell0_q)": np.array([0.0, 0.0]) for bit in range(16)}
+def test_retention_refuses_hierarchical_names():
+    waves = {f"v(xdut.xcolumn{bit}.xcell0.q)": np.array([0.0, 0.0]) for bit in range(16)}
     with pytest.raises(WaveformError):
         retention.retention_errors(waves, {0: 0}, VDD)
 

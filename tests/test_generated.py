@@ -48,12 +48,12 @@ def test_energy_meter_counts_clock_and_address():
     assert "v(power_clk)" in next(line for line in deck.splitlines() if line.startswith(".save"))
 
 
-def test_decks_name_cells_by_hierarchy():
+def test_decks_name_cells_as_the_extracted_column_does():
     generator = load(ROOT / "benches" / "gen_benches.py")
     for name in ("read_access.sp", "read_energy.sp", "standby.sp"):
         text = generator.DECKS[name]()
-        assert "v(xdut.xcolumn3.xcell5.q)" in text, name
-        assert "_q)" not in text and "_qb)" not in text, name
+        assert "v(xdut.xcolumn3.xcell5_q)" in text, name
+        assert ".q)" not in text and ".qb)" not in text, name
 
 
 def march_groups():
@@ -118,5 +118,5 @@ def test_function_deck_starts_only_the_columns_that_it_simulates():
     generator = load(ROOT / "benches" / "gen_benches.py")
     text = generator.function_deck()
     assert sum(line.startswith("xdut ") and line.endswith(" sram256_grouped") for line in text.splitlines()) == 1
-    assert "v(xdut.xcolumn1.xcell5.q)" in text and "v(xdut.xcolumn15.xcell5.q)" in text
+    assert "v(xdut.xcolumn1.xcell5_q)" in text and "v(xdut.xcolumn15.xcell5_q)" in text
     assert "xcolumn2." not in text and "xcolumn14." not in text

@@ -31,7 +31,7 @@ def garbled(tmp_path, edit):
 def test_read_waveform():
     wave = read_waveform(CASES / "write1_flips.txt")
     assert wave["time"][-1] == pytest.approx(9.5e-9)
-    assert wave["v(xcolumn.xcell15.qb)"][0] == pytest.approx(VDD)
+    assert wave["v(xcolumn.xcell15_qb)"][0] == pytest.approx(VDD)
     assert len(wave["v(wwl15)"]) == 18
 
 
@@ -44,7 +44,7 @@ def test_missing_file(tmp_path):
     lambda lines: [],
     lambda lines: lines[:1],
     lambda lines: lines[1:],
-    lambda lines: [lines[0].replace("v(xcolumn.xcell15.qb)", "v(xcolumn.xcell15.rs)")] + lines[1:],
+    lambda lines: [lines[0].replace("v(xcolumn.xcell15_qb)", "v(xcolumn.xcell15.rs)")] + lines[1:],
     lambda lines: lines[:5] + [" 1.2e-09 oops 0.5 0.5\n"] + lines[5:],
     lambda lines: lines[:5] + [lines[5].replace("1.0800000000e+00", "nan", 1)] + lines[6:],
     lambda lines: lines[:5] + [" ".join(lines[5].split()[:3]) + "\n"] + lines[6:],
@@ -120,7 +120,7 @@ def test_failure_lines(line):
     "stderr Warning: singular matrix:  check node n.xcontrol.xmnwg.nsg13_lv_nmos#NOI",
     "stderr Note: Starting dynamic gmin stepping",
     "stdout Circuit: * write_margin: write 1 into row 15",
-    "stdout xcolumn.xcell15.q                            0",
+    "stdout xcolumn.xcell15_q                            0",
 ])
 def test_ordinary_lines(line):
     assert not Ngspice.FAILURE.search(line)
@@ -157,7 +157,7 @@ class FakeSession:
         return self.wave[name if name in self.wave else f"v({name})"]
 
     def names(self):
-        return ["time", "wwl15", "xcolumn.xcell15.q", "vvdda#branch", "n.xcontrol.xmnwg.nsg13_lv_nmos#NOI"]
+        return ["time", "wwl15", "xcolumn.xcell15_q", "vvdda#branch", "n.xcontrol.xmnwg.nsg13_lv_nmos#NOI"]
 
 
 def bench(tmp_path, session):
@@ -172,12 +172,12 @@ def test_first_trial_captures_the_operating_point(tmp_path):
 
     deck = (tmp_path / "write_margin_capture.sp").read_text()
     assert ".save" not in deck and ".param vddw=1.080000 vssw=0 wwl_high=1.080000 data=1" in deck
-    assert ".ic v(xcolumn.xcell15.q)=0.000000 v(xcolumn.xcell15.qb)=1.080000" in deck
+    assert ".ic v(xcolumn.xcell15_q)=0.000000 v(xcolumn.xcell15_qb)=1.080000" in deck
     assert session.commands[0] == f"source {tmp_path / 'write_margin_capture.sp'}"
     assert session.commands[-2:] == ["destroy all", "remcirc"]
 
     nodesets = (tmp_path / "write_margin_nodesets.inc").read_text().splitlines()
-    assert nodesets == [".nodeset v(wwl15)=0", ".nodeset v(xcolumn.xcell15.q)=0"]
+    assert nodesets == [".nodeset v(wwl15)=0", ".nodeset v(xcolumn.xcell15_q)=0"]
 
 
 def test_later_trials_use_the_nodesets(tmp_path):
@@ -190,9 +190,9 @@ def test_later_trials_use_the_nodesets(tmp_path):
 
     deck = (tmp_path / "write_margin_1_inverse.sp").read_text()
     assert f".include {tmp_path / 'write_margin_nodesets.inc'}" in deck
-    assert ".save v(wwl15) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb) v(xcolumn.wbl) v(vddw) v(vssw) v(vdda_row)" in deck
+    assert ".save v(wwl15) v(xcolumn.xcell15_q) v(xcolumn.xcell15_qb) v(xcolumn.wbl) v(vddw) v(vssw) v(vdda_row)" in deck
     deck = (tmp_path / "write_margin_0_inverse.sp").read_text()
-    assert " data=0" in deck and ".ic v(xcolumn.xcell15.q)=1.080000 v(xcolumn.xcell15.qb)=0.000000" in deck
+    assert " data=0" in deck and ".ic v(xcolumn.xcell15_q)=1.080000 v(xcolumn.xcell15_qb)=0.000000" in deck
 
     assert session.commands[-5:-1] == ["alter vvddw dc = 1.080000", "alter vvssw dc = 0.250000",
                                        "alter vvdda_row dc = 1.080000", "tran 100p 8.0n"]
@@ -222,7 +222,7 @@ def test_words_of_the_row(tmp_path):
     assert ".ic v(xother7.q)=1.080000 v(xother7.qb)=0.000000" in zero
     for deck in (inverse, single):
         assert deck.count("vddc15 0 sram7t_cell") == 15
-        assert ".ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)=1.080000" in deck
+        assert ".ic v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)=1.080000" in deck
 
 
 def test_repeated_trial_is_not_simulated_again(tmp_path):

@@ -20,8 +20,8 @@ ra3 high_address_source a3 100
 vd d_source 0 0
 rd d_source d 100
 
-.ic v(xcolumn.xcell14.q)=@Q14@ v(xcolumn.xcell14.qb)=@QB14@
-.ic v(xcolumn.xcell15.q)=@Q15@ v(xcolumn.xcell15.qb)=@QB15@
+.ic v(xcolumn.xcell14_q)=@Q14@ v(xcolumn.xcell14_qb)=@QB14@
+.ic v(xcolumn.xcell15_q)=@Q15@ v(xcolumn.xcell15_qb)=@QB15@
 
 .save v(clk) v(vddp) v(q) v(xcolumn.rbl)
 

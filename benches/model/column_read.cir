@@ -38,17 +38,18 @@ xrow13 pa1 pb3 rph_b wph_b sleep rwl13 wwl13 vddp vdda 0 row_driver
 xrow14 pa2 pb3 rph_b wph_b sleep rwl14 wwl14 vddp vdda 0 row_driver
 xrow15 pa3 pb3 rph_b wph_b sleep rwl15 wwl15 vddp vdda 0 row_driver
 
-* control and predecode wires of the macro
-xcrph_b rph_b 0 cparasitic c=18f
-xcwph_b wph_b 0 cparasitic c=18f
-xcpa0 pa0 0 cparasitic c=18f
-xcpa1 pa1 0 cparasitic c=18f
-xcpa2 pa2 0 cparasitic c=18f
-xcpa3 pa3 0 cparasitic c=18f
-xcpb0 pb0 0 cparasitic c=18f
-xcpb1 pb1 0 cparasitic c=18f
-xcpb2 pb2 0 cparasitic c=18f
-xcpb3 pb3 0 cparasitic c=18f
+* control and predecode wires of the macro, along the 16 row drivers at the
+* drawn cell's 3.36 um row pitch
+xcrph_b rph_b 0 cparasitic c=10f
+xcwph_b wph_b 0 cparasitic c=10f
+xcpa0 pa0 0 cparasitic c=10f
+xcpa1 pa1 0 cparasitic c=10f
+xcpa2 pa2 0 cparasitic c=10f
+xcpa3 pa3 0 cparasitic c=10f
+xcpb0 pb0 0 cparasitic c=10f
+xcpb1 pb1 0 cparasitic c=10f
+xcpb2 pb2 0 cparasitic c=10f
+xcpb3 pb3 0 cparasitic c=10f
 
 * the column controls across the other 15 columns: their extracted wire (0.95,
 * 1.92 and 1.14 fF each) and gates (1.4 fF of precharge, 3.2 fF of sense or
@@ -57,41 +58,42 @@ xcpch_b pch_b 0 cparasitic c=37f
 xcsae sae 0 cparasitic c=79f
 xcdgate_n dgate_n 0 cparasitic c=67f
 
-* Rows 0 to 14 carry the wire across the other 15 columns (14 fF on RWL and
-* 18 fF on WWL, from the drawn pitch) and 15 cells' gates (12 and 75 fF). Row
-* 15 carries its wire and the other 15 cells of the row.
-xrwl0_load rwl0 0 cparasitic c=26f
-xwwl0_load wwl0 0 cparasitic c=93f
-xrwl1_load rwl1 0 cparasitic c=26f
-xwwl1_load wwl1 0 cparasitic c=93f
-xrwl2_load rwl2 0 cparasitic c=26f
-xwwl2_load wwl2 0 cparasitic c=93f
-xrwl3_load rwl3 0 cparasitic c=26f
-xwwl3_load wwl3 0 cparasitic c=93f
-xrwl4_load rwl4 0 cparasitic c=26f
-xwwl4_load wwl4 0 cparasitic c=93f
-xrwl5_load rwl5 0 cparasitic c=26f
-xwwl5_load wwl5 0 cparasitic c=93f
-xrwl6_load rwl6 0 cparasitic c=26f
-xwwl6_load wwl6 0 cparasitic c=93f
-xrwl7_load rwl7 0 cparasitic c=26f
-xwwl7_load wwl7 0 cparasitic c=93f
-xrwl8_load rwl8 0 cparasitic c=26f
-xwwl8_load wwl8 0 cparasitic c=93f
-xrwl9_load rwl9 0 cparasitic c=26f
-xwwl9_load wwl9 0 cparasitic c=93f
-xrwl10_load rwl10 0 cparasitic c=26f
-xwwl10_load wwl10 0 cparasitic c=93f
-xrwl11_load rwl11 0 cparasitic c=26f
-xwwl11_load wwl11 0 cparasitic c=93f
-xrwl12_load rwl12 0 cparasitic c=26f
-xwwl12_load wwl12 0 cparasitic c=93f
-xrwl13_load rwl13 0 cparasitic c=26f
-xwwl13_load wwl13 0 cparasitic c=93f
-xrwl14_load rwl14 0 cparasitic c=26f
-xwwl14_load wwl14 0 cparasitic c=93f
-xwwl15_wire wwl15 0 cparasitic c=18f
-xrwl15_wire rwl15 0 cparasitic c=14f
+* Rows 0 to 14 carry the wire across the other 15 columns (23 fF on RWL and
+* 17 fF on WWL, 1.50 and 1.15 fF a column in the extracted column) and 15
+* cells' gates (12 and 75 fF). Row 15 carries its wire and the other 15 cells
+* of the row.
+xrwl0_load rwl0 0 cparasitic c=35f
+xwwl0_load wwl0 0 cparasitic c=92f
+xrwl1_load rwl1 0 cparasitic c=35f
+xwwl1_load wwl1 0 cparasitic c=92f
+xrwl2_load rwl2 0 cparasitic c=35f
+xwwl2_load wwl2 0 cparasitic c=92f
+xrwl3_load rwl3 0 cparasitic c=35f
+xwwl3_load wwl3 0 cparasitic c=92f
+xrwl4_load rwl4 0 cparasitic c=35f
+xwwl4_load wwl4 0 cparasitic c=92f
+xrwl5_load rwl5 0 cparasitic c=35f
+xwwl5_load wwl5 0 cparasitic c=92f
+xrwl6_load rwl6 0 cparasitic c=35f
+xwwl6_load wwl6 0 cparasitic c=92f
+xrwl7_load rwl7 0 cparasitic c=35f
+xwwl7_load wwl7 0 cparasitic c=92f
+xrwl8_load rwl8 0 cparasitic c=35f
+xwwl8_load wwl8 0 cparasitic c=92f
+xrwl9_load rwl9 0 cparasitic c=35f
+xwwl9_load wwl9 0 cparasitic c=92f
+xrwl10_load rwl10 0 cparasitic c=35f
+xwwl10_load wwl10 0 cparasitic c=92f
+xrwl11_load rwl11 0 cparasitic c=35f
+xwwl11_load wwl11 0 cparasitic c=92f
+xrwl12_load rwl12 0 cparasitic c=35f
+xwwl12_load wwl12 0 cparasitic c=92f
+xrwl13_load rwl13 0 cparasitic c=35f
+xwwl13_load wwl13 0 cparasitic c=92f
+xrwl14_load rwl14 0 cparasitic c=35f
+xwwl14_load wwl14 0 cparasitic c=92f
+xwwl15_wire wwl15 0 cparasitic c=17f
+xrwl15_wire rwl15 0 cparasitic c=23f
 
 * column
 * cell rails held at VDDA, with no row supply in front
@@ -141,17 +143,17 @@ xload15_15 wwl15 wbl_other rwl15 rbl_other vdda 0 sram7t_cell
 .ic v(xload15_15.q)=0 v(xload15_15.qb)={vdd}
 
 * rows 0 to 13 of the column hold 0
-.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
-.ic v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
-.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
-.ic v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
-.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
-.ic v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
-.ic v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
-.ic v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
-.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
-.ic v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
-.ic v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
-.ic v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
-.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
-.ic v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
+.ic v(xcolumn.xcell0_q)=0 v(xcolumn.xcell0_qb)={vdd}
+.ic v(xcolumn.xcell1_q)=0 v(xcolumn.xcell1_qb)={vdd}
+.ic v(xcolumn.xcell2_q)=0 v(xcolumn.xcell2_qb)={vdd}
+.ic v(xcolumn.xcell3_q)=0 v(xcolumn.xcell3_qb)={vdd}
+.ic v(xcolumn.xcell4_q)=0 v(xcolumn.xcell4_qb)={vdd}
+.ic v(xcolumn.xcell5_q)=0 v(xcolumn.xcell5_qb)={vdd}
+.ic v(xcolumn.xcell6_q)=0 v(xcolumn.xcell6_qb)={vdd}
+.ic v(xcolumn.xcell7_q)=0 v(xcolumn.xcell7_qb)={vdd}
+.ic v(xcolumn.xcell8_q)=0 v(xcolumn.xcell8_qb)={vdd}
+.ic v(xcolumn.xcell9_q)=0 v(xcolumn.xcell9_qb)={vdd}
+.ic v(xcolumn.xcell10_q)=0 v(xcolumn.xcell10_qb)={vdd}
+.ic v(xcolumn.xcell11_q)=0 v(xcolumn.xcell11_qb)={vdd}
+.ic v(xcolumn.xcell12_q)=0 v(xcolumn.xcell12_qb)={vdd}
+.ic v(xcolumn.xcell13_q)=0 v(xcolumn.xcell13_qb)={vdd}

@@ -20,11 +20,11 @@ ra3 high_address_source a3 100
 vd d_source 0 0
 rd d_source d 100
 
-.ic v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
-.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
+.ic v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)={vdd}
+.ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_qb)=0
 .ic v(q)={vddp}
 
-.save v(clk) v(vdda) v(vddp) v(wwl15) v(rwl15) v(xcolumn.rbl) v(q) v(xcolumn.xcell15.q) v(xcolumn.xcell15.qb)
+.save v(clk) v(vdda) v(vddp) v(wwl15) v(rwl15) v(xcolumn.rbl) v(q) v(xcolumn.xcell15_q) v(xcolumn.xcell15_qb)
 
 .control
 set num_threads=1

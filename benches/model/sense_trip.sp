@@ -23,22 +23,22 @@ xq_load q_b q vddp 0 sg13g2_inv_1
 
 vrbl xcolumn.rbl 0 {vddp}
 
-.nodeset v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd}
-.nodeset v(xcolumn.xcell1.q)=0 v(xcolumn.xcell1.qb)={vdd}
-.nodeset v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd}
-.nodeset v(xcolumn.xcell3.q)=0 v(xcolumn.xcell3.qb)={vdd}
-.nodeset v(xcolumn.xcell4.q)=0 v(xcolumn.xcell4.qb)={vdd}
-.nodeset v(xcolumn.xcell5.q)=0 v(xcolumn.xcell5.qb)={vdd}
-.nodeset v(xcolumn.xcell6.q)=0 v(xcolumn.xcell6.qb)={vdd}
-.nodeset v(xcolumn.xcell7.q)=0 v(xcolumn.xcell7.qb)={vdd}
-.nodeset v(xcolumn.xcell8.q)=0 v(xcolumn.xcell8.qb)={vdd}
-.nodeset v(xcolumn.xcell9.q)=0 v(xcolumn.xcell9.qb)={vdd}
-.nodeset v(xcolumn.xcell10.q)=0 v(xcolumn.xcell10.qb)={vdd}
-.nodeset v(xcolumn.xcell11.q)=0 v(xcolumn.xcell11.qb)={vdd}
-.nodeset v(xcolumn.xcell12.q)=0 v(xcolumn.xcell12.qb)={vdd}
-.nodeset v(xcolumn.xcell13.q)=0 v(xcolumn.xcell13.qb)={vdd}
-.nodeset v(xcolumn.xcell14.q)=0 v(xcolumn.xcell14.qb)={vdd}
-.nodeset v(xcolumn.xcell15.q)=0 v(xcolumn.xcell15.qb)={vdd}
+.nodeset v(xcolumn.xcell0_q)=0 v(xcolumn.xcell0_qb)={vdd}
+.nodeset v(xcolumn.xcell1_q)=0 v(xcolumn.xcell1_qb)={vdd}
+.nodeset v(xcolumn.xcell2_q)=0 v(xcolumn.xcell2_qb)={vdd}
+.nodeset v(xcolumn.xcell3_q)=0 v(xcolumn.xcell3_qb)={vdd}
+.nodeset v(xcolumn.xcell4_q)=0 v(xcolumn.xcell4_qb)={vdd}
+.nodeset v(xcolumn.xcell5_q)=0 v(xcolumn.xcell5_qb)={vdd}
+.nodeset v(xcolumn.xcell6_q)=0 v(xcolumn.xcell6_qb)={vdd}
+.nodeset v(xcolumn.xcell7_q)=0 v(xcolumn.xcell7_qb)={vdd}
+.nodeset v(xcolumn.xcell8_q)=0 v(xcolumn.xcell8_qb)={vdd}
+.nodeset v(xcolumn.xcell9_q)=0 v(xcolumn.xcell9_qb)={vdd}
+.nodeset v(xcolumn.xcell10_q)=0 v(xcolumn.xcell10_qb)={vdd}
+.nodeset v(xcolumn.xcell11_q)=0 v(xcolumn.xcell11_qb)={vdd}
+.nodeset v(xcolumn.xcell12_q)=0 v(xcolumn.xcell12_qb)={vdd}
+.nodeset v(xcolumn.xcell13_q)=0 v(xcolumn.xcell13_qb)={vdd}
+.nodeset v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)={vdd}
+.nodeset v(xcolumn.xcell15_q)=0 v(xcolumn.xcell15_qb)={vdd}
 
 .options klu
 

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Write margins and the wordline margin of one write cycle, on the schematic column and on the
+extracted column with its wire capacitance taken apart: the drawn devices alone (their junctions
+as drawn), then with the wiring of the bitlines alone, of the VDDC rails alone, of the storage
+nodes alone, of the wordlines alone, of all but the VDDC rails, and the whole extraction.
+
+Run by hand, outside CI, after two `signoff sim` runs of write_margin_split at one corner with no
+mismatch samples, one extracted and one with --schematic (make extraction-split does both):
+
+    python3 study/extraction_split.py EXTRACTED_RUN_FOLDER SCHEMATIC_RUN_FOLDER
+
+Each folder is the run folder of that bench (with header.spice and cells.spice). The variants
+are written beside them and run through sram256.write_margin as signoff runs it.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Which wire capacitors of the extracted column each variant keeps, by the nets that they join.
+BITLINES = re.compile(r"^(wbl|rbl)$", re.IGNORECASE)
+VDDC = re.compile(r"^VDDC\d+$")
+STORAGE = re.compile(r"^xcell\d+_qb?$")
+WORDLINES = re.compile(r"^[RW]WL\d+$")
+
+
+def keeps(variant, nets):
+    if variant == "devices":
+        return False
+    if variant == "bitlines":
+        return any(BITLINES.match(net) for net in nets)
+    if variant == "vddc":
+        return any(VDDC.match(net) for net in nets)
+    if variant == "storage":
+        return any(STORAGE.match(net) for net in nets)
+    if variant == "wordlines":
+        return any(WORDLINES.match(net) for net in nets)
+    if variant == "no_vddc":
+        return not any(VDDC.match(net) for net in nets)
+    return True
+
+
+def variant_netlist(text, variant):
+    """The cells file with the column's wire capacitors filtered; the devices are untouched."""
+    lines, inside, dropped = [], False, 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "sram_column"]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[0][0] in "Cc" and len(fields) >= 4:
+            if not keeps(variant, fields[1:3]):
+                dropped += 1
+                continue
+        lines.append(line)
+    if variant != "full" and dropped == 0:
+        raise SystemExit(f"extraction_split: no wire capacitor of sram_column found to drop for {variant}")
+    return "\n".join(lines) + "\n"
+
+
+def inline_cells(text):
+    """The schematic cells file with the column's 16 cells typed out flat, so that a cell's node
+    q of xcell15 is xcell15_q as in the extracted column, where the bench probes it."""
+    match = re.search(r"^\.subckt sram7t_cell (.*)\n((?:.*\n)*?)\.ends", text, re.MULTILINE)
+    if not match:
+        raise SystemExit("extraction_split: no sram7t_cell in the schematic cells file")
+    ports, body = match.group(1).split(), [line.split() for line in match.group(2).splitlines() if line.strip()]
+    lines, inside = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "sram_column"]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[-1] == "sram7t_cell":
+            name, nets = fields[0], dict(zip(ports, fields[1:-1]))
+            for device in body:
+                terminals = [nets.get(net, f"{name}_{net.lower()}") for net in device[1:5]]
+                lines.append(" ".join([f"{device[0]}_{name}", *terminals, *device[5:]]))
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, header, environment):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=str(folder / "cells.spice"), **environment)
+    result = subprocess.run([sys.executable, "-m", "sram256.write_margin"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=3600)
+    figures = dict(re.findall(r"^(\w+) = (-?[\d.]+)$", result.stdout, re.MULTILINE))
+    if result.returncode != 0 or not figures:
+        raise SystemExit(f"extraction_split: {folder.name} failed:\n{result.stderr[-2000:]}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="study/extraction_split.py")
+    parser.add_argument("extracted", type=Path, help="write_margin_split run folder, extracted column")
+    parser.add_argument("schematic", type=Path, help="the same bench's run folder with --schematic")
+    parser.add_argument("--vdd", default="1.08")
+    parser.add_argument("--vddp", default="1.03")
+    options = parser.parse_args(argv)
+
+    for folder in (options.extracted, options.schematic):
+        for name in ("header.spice", "cells.spice"):
+            if not (folder / name).is_file():
+                raise SystemExit(f"extraction_split: {folder / name} is missing")
+    text = (options.extracted / "cells.spice").read_text()
+    if "extracted by Magic" not in text:
+        raise SystemExit(f"extraction_split: {options.extracted} does not hold the extracted column")
+
+    folder = options.schematic.parent / "variant_schematic"
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(inline_cells((options.schematic / "cells.spice").read_text()))
+    jobs = {"schematic": folder}
+    for variant in ("devices", "bitlines", "vddc", "storage", "wordlines", "no_vddc", "full"):
+        folder = options.extracted.parent / f"variant_{variant}"
+        folder.mkdir(exist_ok=True)
+        (folder / "cells.spice").write_text(variant_netlist(text, variant))
+        jobs[variant] = folder
+    # signoff's start-up file for ngspice, which loads the kit's OSDI models, sits in the run's
+    # spice folder, three levels above the bench's run folder
+    spiceinit = options.extracted.parents[2] / "spice"
+    if not (spiceinit / ".spiceinit").is_file():
+        raise SystemExit(f"extraction_split: {spiceinit / '.spiceinit'} is missing")
+    environment = {"SIGNOFF_VDD": options.vdd, "SIGNOFF_VDDP": options.vddp,
+                   "SPICE_USERINIT_DIR": str(spiceinit)}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {name: pool.submit(run, folder, (options.schematic if name == "schematic"
+                                                    else options.extracted) / "header.spice", environment)
+                   for name, folder in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    names = sorted({key for figures in results.values() for key in figures})
+    print("variant," + ",".join(names))
+    for variant, figures in results.items():
+        print(variant + "," + ",".join(figures.get(name, "") for name in names))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

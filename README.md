@@ -199,67 +199,84 @@ high until VDDP is back and two cycles have run.
 
 ## Layout
 
-The drawn column below holds the cell from before the write assist (NL at
-0.15 by 3 um, one VDDA rail shared by each mirrored pair of rows). Until it is
-redrawn with a VDDC rail for each row, every macro bench simulates the column's
-schematic with the drawn pitch's wire loads (spice/sram_column.spice), and the
-column's LVS, extraction and extracted bench are open items in
-`signoff/pending`.
-
 One column (sram_column) is drawn in Magic Tcl, one script a block in
 layout/, and `make layout` writes each block and the column into build/layout.
-The 16 cells stand in mirrored pairs, so that neighbours share either the VDDA
-rail and n-well or the VSS rail and substrate tie row, above the precharge, the
-sense stage and the write driver. The column is 5.00 um wide and 126.37 um
-tall, 631.85 um2 (the `sram_column.area_um2` figure of `signoff run
-signoff/column.toml`).
+The 16 cells stand in mirrored pairs above the precharge, the sense stage and
+the write driver: neighbouring rows share either the VSS rail, the contacts of
+NB and NL on it and the substrate tie, or the contacts of NW on WBL. Each row
+has its own VDDC rail on Metal3 across the column, which leaves the column at
+its left edge for the row's supply. The column is 5.00 um wide and 79.46 um
+tall, 397.3 um2 (the `sram_column.area_um2` figure of `signoff run
+signoff/column.toml`), against 126.37 um and 631.85 um2 before the write
+assist.
 
 | Block | Height | Contents |
 |---|---|---|
-| sram7t_cell, 16 times | 6.30 um | the cell, with its tie row under the VSS rail and its n-well tie under the VDDA rail |
+| sram7t_cell, 16 times | 3.36 um | the cell, with its n-well on the row's VDDC in a band between NB and NW, its well tie, and a substrate tie on the VSS edge shared with the mirrored row |
 | rbl_precharge | 6.00 um | precharge device and the long-gate keeper, in a VDDP n-well |
 | rbl_sense | 5.82 um | skewed inverter, SAE inverter and the clocked-CMOS output latch |
 | wbl_driver | 13.60 um | the kit latch sg13g2_dllrq_1, placed from the kit's own layout and turned by 90 degrees, and the WBL driver in an n-well of its own on VDDW |
 
+![The cell: NB at the foot on the VSS edge, the VDDC n-well with PB and PL, NW on the WBL edge at the top; NL and the read stack on the right](doc/sram7t_cell.png)
+
+The cell is 5.00 by 3.36 um, 16.80 um2 at its pitch (18.95 um2 as signoff
+measures its bounding box, which holds the shared contacts and the tie that
+reach past the pitch), against 5.00 by 6.30 um before the write assist and
+the aim of 15 um2. Its wells sit on the rows' own VDDC, 1.94 um apart across
+a VSS edge and 2.94 um across a WBL edge, more than the 1.8 um that the kit
+asks between wells of two nets; the height is set by NL's 1.5 um channel and
+the read stack above it (design failures, "Cell redrawn for the write
+assist").
+
 The write driver is taller than the others because its VDDW n-well must stay
 1.8 um from the VDDP n-well of the latch, and the 5.00 um pitch leaves no room
 beside the turned latch. Signals that run along the column use Metal2 at fixed
-tracks (WBL, D, SO, RBL and Q), those that run across the 16 columns use
-Metal3 (the wordlines, PCH_B, SAE and DGATE_N), and three Metal4 straps carry
-VSS, VDDP and VDDA down the column, with a via stack on every rail.
+tracks, those that run across the 16 columns use Metal3 (the wordlines, the
+VDDC rails, PCH_B, SAE and DGATE_N), and two Metal4 straps carry VSS down the
+whole column and VDDP down the periphery, with a via stack on every VSS rail.
+WBL and RBL change track at the foot of the array, where a Metal2 jog joins
+the cells' tracks to the periphery's.
 
 | Net | Layer | x in the column (um) |
 |---|---|---|
-| WBL | Metal2 | 0.25 to 0.45 |
+| WBL | Metal2 | 0.75 to 0.95 in the array, 0.25 to 0.45 in the periphery |
 | D | Metal2 | 1.00 to 1.20 |
 | VSS | Metal4 | 1.50 to 2.00 |
 | SO | Metal2 | 2.40 to 2.60 |
-| VDDP (periphery), VDDA (array) | Metal4 | 3.00 to 3.50 |
-| RBL | Metal2 | 3.70 to 3.90 |
+| VDDP (periphery) | Metal4 | 3.00 to 3.50 |
+| RBL | Metal2 | 3.55 to 3.75 in the array, 3.70 to 3.90 in the periphery |
 | Q | Metal2 | 4.40 to 4.60 |
+
+| Line across the row | Layer | y in an upright row (um) |
+|---|---|---|
+| VDDC | Metal3 | 0.85 to 1.15 |
+| RWL | Metal3 | 1.85 to 2.06 |
+| WWL | Metal3 | 2.75 to 2.96 |
 
 ![The foot of the column: write driver, sense stage, precharge and the first cells](doc/sram_column_foot.png)
 
 Each block and the column have zero errors in the kit's KLayout DRC deck and
-match their schematics in LVS. The column's extracted netlist holds 649
-capacitors. From it, RBL carries 14.3 fF of wiring, WBL 20.4 fF and one WWL
-1.2 fF in each column, against the 13 fF that the schematic assumed for each
-bitline. Until the column is redrawn, its schematic carries these wire loads
-and every bench that holds the column simulates that schematic.
-The wire loads that stay in spice/gen_sram256.py are estimated again from the
-drawn pitch: the phase and predecode lines run along 16 row drivers at the
-6.30 um row pitch (18 fF each), and only short stubs are left on the wordlines
-and column controls, whose runs across the columns are now extracted.
+match their schematics in LVS, and every bench that holds the column
+simulates its extracted netlist (Magic, capacitance only). From it, RBL
+carries 14.9 fF of wiring, WBL 14.9 fF, and in each column one WWL 1.15 fF,
+one RWL 1.50 fF and one VDDC rail 1.50 fF; each storage node carries about
+1.5 fF, which costs write-0 margin (design failures, "Write-0 margin lost on
+the extracted column"). The wire loads that stay in spice/gen_sram256.py are
+estimated from the drawn pitch: the phase and predecode lines run along 16 row
+drivers at the 3.36 um row pitch (10 fF each), and only short stubs are left
+on the wordlines, the VDDC rails and the column controls, whose runs across
+the columns are extracted.
 
-The whole macro is estimated at about 0.013 mm2 from the column: 16 columns
-make an 80 um by 126 um core (10,110 um2), and the row drivers, predecoders
-and control, not drawn yet, are taken as a 20 um strip beside it.
+The whole macro is estimated at about 0.008 mm2 from the column: 16 columns
+make an 80 um by 79.5 um core (6,357 um2), and the row drivers, row supplies,
+predecoders and control, not drawn yet, are taken as a 20 um strip beside it
+(1,589 um2).
 
 Our own script (sram256/layout_rules.py, `make layout-rules`) measures two
 rules of the kit again on the column: LU.b, that every part of an N+ area
 outside an n-well lies within 20 um of a substrate tie with a contact, and the
 spacing beside wide lines on Metal1 to Metal5 and TopMetal2. The column has no
-violation of either, and its farthest N+ point is 4.15 um from a tie. The
+violation of either, and its farthest N+ point is 5.08 um from a tie. The
 script is stricter than the kit's deck in two places, found on small test
 layouts: the deck reports no gap between two lines that are both wide, and it
 passes an N+ area when any part of it is within reach of a tie, even one
@@ -274,6 +291,7 @@ the project, and the check named must then fail.
 | Fault | Patch | Slip | Caught by |
 |---|---|---|---|
 | fault_layout | precharge_via.patch | the via from the precharge and keeper drains to the RBL track is left out of layout/rbl_precharge.tcl | lvs of rbl_precharge and sram_column (signoff/column.toml) |
+| fault_layout_2 | ng_gate_link.patch | the poly that joins NG's gate to NL's gate in layout/sram7t_cell.tcl starts 0.05 um short of NL's gate, so NG's gate floats | lvs of sram7t_cell and sram_column (signoff/column.toml); the kit's DRC also fails on it (Gat.b), in a `signoff run --only drc,lvs` on a patched copy |
 | fault_circuit_2 | pullup_gate.patch | the gate label of the cell's PL pull-up reads Q in place of QB, so PL is diode-connected | hold_snm, 0 mV against 100 (signoff/sram256.toml) |
 | fault_circuit_1 | read_stack_width.patch | the cell's QB-gated read device MNG is drawn 0.15 by 0.3 um, the pull-up's size, in place of 0.6 by 0.13 um | model_agreement, through the model bench (signoff/sram256.toml) |
 | fault_assist | collapse_tap.patch | the row supply's NAND3 takes its delayed input from the second delay inverter in place of the third, so VDDC collapses late and is still down when WWL falls | vddc_return, VDDC back 1.0 ns after WWL falls at ss (row_supply bench, signoff/sram256.toml) |
