@@ -121,10 +121,10 @@ rising edge.
      - a D change later than 0.146 ns after the edge no longer reaches WBL, at ss with VDDP 50 mV under VDDA, the worst case (input_hold bench, schematic, nominal devices)
    * - CLK high
      - at least 4.85 ns
-     - the high phase of every write bench; at ss a 0 is written about 3.1 ns after WWL rises, once the row supply is back on VDDA
+     - the high phase of every write bench; at ss, -40 C the cell flips 3.0 to 3.3 ns after WWL rises when a 0 is written (write_margin bench, CI run of 301b342)
    * - Access, CLK to Q
      - at most 5 ns (specification)
-     - 1.216 ns at ss, 1.08 V and -40 C, and 1.178 ns at 105 C, on the 16 extracted columns
+     - 1.338 ns at ss, 1.08 V and -40 C, and 1.294 ns at 105 C, on the 16 extracted columns (CI run of 301b342)
    * - Cycle
      - 10 ns
      - every bench runs at 10 ns
@@ -152,17 +152,18 @@ figure. Most of it flows through the latches' own devices, the two pull-ups
 from VDDA and the two pull-downs to VSS (the split by device, on the
 schematic, is in the design failures).
 
-These figures are of the macro before the write assist. With it, on the
-schematic column, the macro draws 108.7 nA at tt and 4.66 uA at ff, with the
-16 row supplies holding every VDDC at VDDA (CI runs of 29aac32 and 6c43abc).
+These figures are of the macro before the write assist. With it, on the 16
+extracted columns of the redrawn cell, the macro draws 116.3 nA at tt and
+4.65 uA at ff, with the 16 row supplies holding every VDDC at VDDA (CI run of
+301b342).
 
 Results
 -------
 
-The results below, their plots and the area are those of the macro before the
-write assist, on the drawn column, and this section is made again once the
-column is redrawn for the assist. The assisted macro's results, on the
-schematic column, are in the README.
+The results below and their plots are those of the macro before the write
+assist, on the column drawn for that cell (CI run of 41fd32f). The column is
+now redrawn for the assist: the assisted macro's results on it, from the CI
+run of 301b342, are in the README, and its area is below.
 
 Every figure in this section comes from the clean-clone CI run of commit
 41fd32f on 25 December 2026 (`signoff run` on signoff/sram256.toml, SIGNOFF
@@ -329,9 +330,14 @@ at ff, the worst corner.
 Area
 ----
 
-The drawn column is 5.00 by 126.37 um (631.85 um2). Sixteen columns make an
-80 by 126 um core, and with a 20 um strip for the row drivers, predecoders and
-control, which are not drawn yet, the macro comes to about 0.013 mm2.
+The cell of the write assist is 5.00 by 3.36 um (16.80 um2 at its pitch,
+18.95 um2 as signoff measures its bounding box), and the column drawn with it
+5.00 by 79.46 um (397.3 um2), against 5.00 by 126.37 um (631.85 um2) before
+the assist. Sixteen columns make an 80 by 79.5 um core, and with a 20 um
+strip for the row drivers, row supplies, predecoders and control, which are
+not drawn yet, the macro comes to about 0.008 mm2.
+
+.. image:: sram7t_cell.png
 
 .. image:: sram_column.png
 

@@ -817,6 +817,39 @@ low, and the hold margin at 1.08 V rose from 205.4 to 214.8 mV at ff, the
 worst corner before (`signoff sim` of hold_snm at ff and fs, 30 samples
 each).
 
+Read access slower on the extracted column
+------------------------------------------
+
+Read access at ss, 1.08 V and -40 C came to 1.338 ns on the 16 extracted
+columns (CI run of 301b342), against
+1.236 ns on the schematic column with the wire loads of the column before the
+assist (CI run of 6c43abc). It still meets the 5 ns limit. The same read run
+folder, with the column's wire capacitance taken apart by
+`python3 study/extraction_split.py --deck RUN_FOLDER --post sram256.access`
+(ngspice on each variant, then the bench's own post step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Read access
+   * - extracted devices, no wire capacitance
+     - 0.741 ns
+   * - the storage nodes' wiring alone
+     - 0.782 ns
+   * - the bitlines' wiring alone (RBL 14.9 fF, WBL 14.9 fF)
+     - 1.037 ns
+   * - the wordlines' wiring alone (1.50 fF of RWL and 1.15 fF of WWL a column)
+     - 1.131 ns
+   * - the whole extraction
+     - 1.338 ns
+
+RBL's wiring and RWL's are what a read waits for. The column before the assist
+carried about the same RBL (14.3 fF) and a lighter RWL (0.9 fF a column). Of
+RWL's 1.50 fF a column, 0.38 fF is to RBL (the Metal2 riser from NR's gate
+contact down to the Metal3 line runs 0.225 um from RBL's track), 0.32 fF to
+the row's WWL and 0.31 fF to its VDDC rail.
+
 Wordlines coupled to each other on the first drawing
 ----------------------------------------------------
 

@@ -50,26 +50,24 @@ is written on the full rail. This is the write assist.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 25 December
-2026 at commit 6c43abc (`signoff run` on signoff/sram256.toml and on
+2026 at commit 301b342 (`signoff run` on signoff/sram256.toml and on
 signoff/column.toml), unless the row names another run. That run ended with
 exit 0 and SIGNOFF OPEN on both configurations: every row was met or on the
-open list, and three of the four planted faults of signoff/sram256.toml were
-caught, the fourth being on that list (see below). It took 153.2 CPU minutes
-(see CI time).
+open list, and all four planted faults of signoff/sram256.toml and both of
+signoff/column.toml were caught. It took 139.0 CPU minutes (see CI time).
 
-The write assist changes the cell, so the drawn column no longer matches its
-schematic. Every bench that holds the column simulates its schematic (spice/
-sram_column.spice, with the wire loads that the drawn column's extraction
-gave), and so do the control, predecoders, row drivers and row supplies. The
-read_access, read_energy and standby benches hold 16 columns. The function
-bench holds three: the march drives the even bits alike and the odd bits
-alike, and its single-bit write moves bit 15 alone, so one column stands for
-each even bit, one for each odd bit, and one for bit 15, and the load of each
-on the wordlines, row rails, column controls and VDDP is drawn once for every
-bit that it stands for (spice/gen_sram256.py). Against the whole macro's
-march in the CI run of 29aac32, every Q and wordline edge of that bench is
-within 8 ps at each corner (design failures, "Function bench too costly with
-the row supplies"). Rows with samples take 30 mismatch
+The column is drawn with the write assist's cell, and every bench that holds
+it simulates its extracted netlist (Magic, capacitance only); the control,
+predecoders, row drivers and row supplies, and the cell in its own benches,
+are xschem schematics. The read_access, read_energy and standby benches hold
+16 columns. The function bench holds three: the march drives the even bits
+alike and the odd bits alike, and its single-bit write moves bit 15 alone, so
+one column stands for each even bit, one for each odd bit, and one for bit
+15, and the load of each on the wordlines, row rails, column controls and
+VDDP is drawn once for every bit that it stands for (spice/gen_sram256.py).
+Against the whole macro's march in the CI run of 29aac32, every Q and wordline
+edge of that bench was within 8 ps at each corner (design failures, "Function
+bench too costly with the row supplies"). Rows with samples take 30 mismatch
 samples with fixed seeds and give the worst unless the limit says otherwise.
 Rows at the split run with VDDA at 1.08 V and VDDP 50 mV under it, the worst
 that the interface allows.
@@ -79,59 +77,70 @@ that the interface allows.
 | function_typical, function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function |
 | wordline_errors | 0 lines | 0 lines at each corner | every corner | function |
 | column_function | 0 bits | 0 bits at each corner | every corner | column |
-| read_access | at most 5 ns | 1.236 ns (-40 C), 1.192 ns (105 C) | ss, 1.08 V | read_access |
-| write1_margin | at least 50 mV | 413.4 mV | ss, -40 C | write_margin |
-| write0_margin | at least 200 mV | 303.8 mV | ss, -40 C | write_margin |
-| write1_margin_split | at least 50 mV | 412.1 mV | ss, split | write_margin_split |
-| write0_margin_split | at least 262 mV | 289.7 mV | ss, split | write_margin_split |
-| write1_wordline_margin | mean less 3 sigma at least 100 mV | 30.1 mV, missed (open) | ss, split | write_margin_split |
-| write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 87.1 mV, missed (open) | sf, split | wordline_margin |
-| hold_snm, hold_snm_target | at least 100 mV, and 200 mV | 205.4 mV (ff) | every corner at 1.08 V | hold_snm |
-| hold_snm_low | at least 100 mV | 124.9 mV (fs) | every corner, at VDDC_low | hold_snm_low |
-| vddc_low_spread | at most 30 mV | 23.8 mV (ff) | every corner | row_supply |
-| vddc_return | at least 0.5 ns | 1.117 ns (ss) | every corner | row_supply |
+| read_access | at most 5 ns | 1.338 ns (-40 C), 1.294 ns (105 C) | ss, 1.08 V | read_access |
+| write1_margin | at least 50 mV | 396.6 mV | ss, -40 C | write_margin |
+| write0_margin | at least 200 mV | 295.3 mV | ss, -40 C | write_margin |
+| write1_margin_split | at least 50 mV | 396.0 mV | ss, split | write_margin_split |
+| write0_margin_split | at least 262 mV | 273.6 mV | ss, split | write_margin_split |
+| write1_wordline_margin | mean less 3 sigma at least 100 mV | 25.1 mV, missed (open) | ss, split | write_margin_split |
+| write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 79.6 mV, missed (open) | sf, split | wordline_margin |
+| hold_snm, hold_snm_target | at least 100 mV, and 200 mV | 214.8 mV (ff) | every corner at 1.08 V | hold_snm |
+| hold_snm_low | at least 100 mV | 131.4 mV (fs) | every corner, at VDDC_low | hold_snm_low |
+| vddc_low_spread | at most 30 mV | 21.7 mV (ff) | every corner | row_supply |
+| vddc_return | at least 0.5 ns | 1.190 ns (ss) | every corner | row_supply |
 | row_supply_bit_errors | 0 bits | 0 bits at each corner | every corner | row_supply |
-| sleep_collapse | at most 100 mV | 39.6 mV (tt) | every corner | row_supply |
-| standby_leakage | at most 250 nA | 108.7 nA | tt | standby |
-| standby_target | at most 50 nA | 108.7 nA, missed (open) | tt | standby |
-| standby_leakage_hot (stretch), standby_hot_target | at most 1000 nA | 4660 nA, missed (open) | ff, 1.32 V, 105 C | standby |
+| sleep_collapse | at most 100 mV | 39.4 mV (tt) | every corner | row_supply |
+| standby_leakage | at most 250 nA | 116.3 nA | tt | standby |
+| standby_target | at most 50 nA | 116.3 nA, missed (open) | tt | standby |
+| standby_leakage_hot (stretch), standby_hot_target | at most 1000 nA | 4649 nA, missed (open) | ff, 1.32 V, 105 C | standby |
 | retention_errors | 0 cells | 0 cells at each corner | every corner | standby |
-| read_energy | at most 2 pJ | 1.746 pJ, the CLK driver's 0.075 pJ included | tt | read_energy |
+| read_energy | at most 2 pJ | 1.837 pJ, the CLK driver's included | tt | read_energy |
 | read_energy_word_errors | 0 bits | 0 bits | tt | read_energy |
 | keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column |
-| keeper_hold_mismatch | at least 100 mV | 431 mV | ff and fs, 105 C | keeper |
+| keeper_hold_mismatch | at least 100 mV | 439 mV (fs) | ff and fs, 105 C | keeper |
 | input_hold | at most 0.3 ns | 0.126 ns (ss) | every corner | input_hold |
 | input_hold_split | at most 0.3 ns | 0.146 ns (ss) | ss, sf, fs, split | input_hold |
 | data_gate_close | at most 0.3 ns | 0.204 ns (ss) | every corner | control |
-| sense_latch_before_precharge | at least 0.1 ns | 0.403 ns (ff) | every corner | control |
-| model_agreement | at most 15 % | 0.2 to 4.4 % (fs worst) | every corner | model, against the schematic column |
+| sense_latch_before_precharge | at least 0.1 ns | 0.405 ns (ff) | every corner | control |
+| wordline_before_precharge | at least 0.1 ns | 0.197 ns (sf) | every corner | control |
+| model_agreement | at most 15 % | 0.5 to 6.0 % (fs worst) | every corner | model, against the extracted column |
 | bist_bench, bist_reset | 0 checks, 0 outputs | 0, 0 | | bist, bist_reset |
 | bist_route, bist_period, bist_derate | 0, at most 10 ns, at least 5 % | 0 violations, 10 ns, 5 % | | bist_flow |
 | bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast); hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow |
 
 The write margins are the WBL driver supply that the search moves. The bench
 also prints the WBL level at the moment the cell flips, which is what the
-specification defines: at ss and nominal matching the cell flips with WBL
-134 mV lower than the supply on a write of 1, and 15 mV higher on a write of 0
-(write1_wbl_margin_mv 562.5 mV and write0_wbl_margin_mv 312.8 mV, against 428.2
-and 297.7 mV, `signoff sim` of write_margin_split at ss with no samples on
-commit 4b02dbd), so the supply figures are on the safe side.
+specification defines: over the 30 samples at ss, -40 C it is 468.4 to 577.1
+mV on a write of 1 and 296.3 to 338.2 mV on a write of 0, against 396.6 to
+430.3 and 295.3 to 337.5 mV for the supply, so the supply figures are on the
+safe side.
 
-The write assist lifts the wordline margin at ss with VDDP 50 mV low from
-7.1 mV to 30.1 mV and keeps the write-0 margin at 290 mV, but the 100 mV that
-it aimed for is out of its reach, because the write of a 1 at ss is limited by
-how fast NB discharges QB with its gate at NW's pass level, which the collapse
-does not raise (design failures, "Write assist: the window of the cell against
-its collapsed rail" and "Wordline margin at ss stays short of 100 mV"). For the
-same reason NB and NW stay 3 um wide, only NL shrinks, and standby stays at
-109 nA at tt and 4.66 uA at ff. Those targets and the rows that the
-specification puts on the extracted column are on `signoff/pending`.
+Against the schematic column of the CI run of 6c43abc (with the wire loads of
+the column before the assist, and PB 0.15 um wide), the macro on the
+extracted column has 5 mV less wordline margin at ss and 8 mV less at sf,
+16 mV less write-0 margin at the split and 0.10 ns more read access at ss,
+-40 C, and draws 0.09 pJ more for a read and 8 nA more in standby at tt.
+Runs that take the extracted wiring apart put the write-0 loss on the storage
+nodes' wiring and the read's on RBL and RWL (design failures, "Write-0 margin
+lost on the extracted column" and "Read access slower on the extracted
+column"). On the first drawing, with PB still 0.15 um wide, the write-0 margin
+at the split was 249.5 mV against the 262 mV that its row holds; PB is now
+0.2 um wide.
 
-The planted read-stack fault (fault_circuit_1) is not caught by the model any
-more. The model's blocks and the column it is judged against are now the same
-schematic, so both carry the slip, and the model takes its wordline and sense
-delays from that column's own read (design review DR30). While the column was
-extracted from the unpatched layout the two differed by 25 to 30 %.
+The write assist lifted the wordline margin at ss with VDDP 50 mV low from
+7.1 mV to 30.1 mV on the schematic column and 25.1 mV on the extracted one,
+but the 100 mV that it aimed for is out of its reach, because the write of a 1
+at ss is limited by how fast NB discharges QB with its gate at NW's pass
+level, which the collapse does not raise (design failures, "Write assist: the
+window of the cell against its collapsed rail" and "Wordline margin at ss
+stays short of 100 mV"). For the same reason NB and NW stay 3 um wide, only NL
+shrinks, and standby stays at 116 nA at tt and 4.65 uA at ff. Those targets
+are on `signoff/pending`.
+
+The planted read-stack fault (fault_circuit_1) is caught again: the model
+takes the read stack from the schematic cell, which carries the slip, and is
+judged against the extracted column, drawn from the unpatched layout, so
+model_agreement rose to 21.8 to 31.3 % over the five corners.
 
 The model (sram256/model.py) is fitted at each corner from block runs in the
 model bench. The March C- self-test controller (rtl/bist_march.sv) catches
@@ -151,7 +160,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, 548 s at tt in the CI run of 44411da):
+march of the function bench, 459 s at tt in the CI run of 301b342):
 
     make sim-typical
 
@@ -181,9 +190,10 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 A, CE, WE and D must be stable from the setup time before CLK rises until
 0.3 ns after CLK's rising 50 % crossing (the hold time). CLK must stay high for
 at least 4.85 ns, the high phase at which every write bench runs. A write
-takes most of it: at ss and 1.08 V a 0 is written about 3.1 ns after WWL
-rises, once the row supply has brought the row back to VDDA, and the row
-supply must be back at least 0.5 ns before WWL falls. The benches change
+takes most of it: at ss, 1.08 V and -40 C the cell flips 3.0 to 3.3 ns after
+WWL rises when a 0 is written (30 samples of the write_margin bench in the CI
+run of 301b342), and the row supply must be back at least 0.5 ns before WWL
+falls. The benches change
 every input exactly 0.3 ns after each rising edge. Standby is entered by
 holding CE low for one full cycle after the last write, then raising SLEEP and
 switching VDDP off. Wake-up raises VDDP, runs two clock cycles with CE low,
@@ -309,50 +319,44 @@ the project, and the check named must then fail.
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's configuration, constraints and script for the stock OpenROAD flow |
 | signoff/ | the sign-off configurations of the macro and of the drawn column, the locked limits and the list of open items |
-| study/ | the corner crossings, a configuration run outside CI by `make crossings`, and the write assist's window sweep on one cell (assist_window.py, run by hand) |
+| study/ | the corner crossings, a configuration run outside CI by `make crossings`, the write assist's window sweep on one cell (assist_window.py, run by hand), and the extracted column's margins with its wiring taken apart (extraction_split.py, `make extraction-split`) |
 | doc/ | datasheet with its plots and results by corner (`make datasheet-plots`), model records (`make model-records`), design review, design failures, layout plots (`make layout-plots`) |
 | tests/ | unit tests of the measurements, the model and the rule script, the controller's cocotb bench and reset test (tests/bist), and the planted faults |
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 6c43abc, with an empty HOME and
-CI=true, took 53.0 minutes of wall time on 8 cores with at most 3 sign-off runs
-at once, and 153.2 CPU minutes (user 9091 s, system 102 s, from
+The clean-clone run of `.ci/run` at commit 301b342, with an empty HOME and
+CI=true, took 48.1 minutes of wall time on 8 cores with at most 3 sign-off runs
+at once, and 139.0 CPU minutes (user 8257 s, system 86 s, from
 /usr/bin/time), within the 200 CPU minutes that a run may take. On 2 cores it
-would need about 77 minutes of the 120 that CI allows. Each bench's share
+would need about 70 minutes of the 120 that CI allows. Each bench's share
 below is the sum of its runs' times in that run (from the times of each run
-folder's files). The planted faults took 211 s of wall time more, most of it
-the model bench again at five corners.
+folder's files). The planted faults of signoff/sram256.toml took 192 s of
+wall time more, most of it the model bench again at five corners.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 42.9 |
-| write_margin_split | 30 | 23.5 |
-| standby | 5 | 16.6 |
-| write_margin | 30 | 15.5 |
-| wordline_margin | 30 | 12.7 |
-| hold_snm_low | 150 | 6.5 |
-| input_hold | 8 | 5.3 |
-| read_access | 2 | 4.0 |
-| model | 5 | 3.6 |
-| keeper | 60 | 3.4 |
-| control | 5 | 3.1 |
-| read_energy | 1 | 2.9 |
-| column | 5 | 2.6 |
-| bist_flow | 1 | 1.8 |
-| hold_snm | 150 | 1.3 |
+| function | 5 | 39.0 |
+| write_margin_split | 30 | 20.7 |
+| standby | 5 | 14.9 |
+| write_margin | 30 | 14.0 |
+| wordline_margin | 30 | 11.3 |
+| hold_snm_low | 150 | 6.0 |
+| input_hold | 8 | 4.8 |
+| read_access | 2 | 3.9 |
+| model | 5 | 3.3 |
+| read_energy | 1 | 3.1 |
+| control | 5 | 2.8 |
+| keeper | 60 | 2.5 |
+| column | 5 | 2.3 |
+| bist_flow | 1 | 1.5 |
+| hold_snm | 150 | 1.2 |
 | row_supply | 5 | 0.5 |
 | bist, bist_reset | 2 | 0.1 |
 
-The clean-clone run of 44411da, whose sources differ from 6c43abc only in the
-README, the datasheet and the open list, gave the same figures and took 58.2
-minutes of wall time and 167.6 CPU minutes (user 9927 s, system 127 s) on the
-same machine: most benches took longer (function 46.1, write_margin 19.4,
-wordline_margin 14.9, model 4.5 CPU minutes), a few shorter (keeper 2.4).
-The clean-clone run of 08a30dc, whose generated decks are byte-identical to
-those of 44411da, gave the same figures in 57.8 minutes of wall time and 166.7
-CPU minutes (user 9883 s, system 117 s). The budget is read from the slowest
-of the three, 44411da: on 2 cores that is about 84 minutes.
+The earlier runs on the schematic column took longer: 153.2 CPU minutes
+(6c43abc), 167.6 (44411da) and 166.7 (08a30dc), the function bench 42.9 to
+46.1 of them, on the same machine.
 
 The function bench took 119.8 CPU minutes in the run of 29aac32, when it
 simulated all 16 columns. It now simulates three columns that stand for the 16
