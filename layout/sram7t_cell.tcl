@@ -4,8 +4,8 @@
 # y = 0 is the VSS edge and y = 3.36 the WBL edge. The column mirrors every
 # other row, so a pair shares the VSS rail, the NB, NL and tie contacts on
 # the VSS edge, or the NW contacts on WBL on the other edge. Contacts on an
-# edge are drawn whole and reach 0.15 um past it; the mirrored neighbour
-# draws the same shapes there.
+# edge are drawn whole and reach 0.15 um past it (the tie 0.25 um, for the
+# kit's least pSD area); the mirrored neighbour draws the same shapes there.
 #
 #   band A, y 0 to 0.66:     NB (3 um, gate along x), VSS contacts on the edge
 #   band B, y 0.97 to 1.89:  the n-well on this row's VDDC, with PB and PL and
@@ -15,7 +15,7 @@
 #   right, x 3.6 to 4.95:    NL (0.15 by 1.5 um, gate along y) from the VSS
 #                            edge, and the read stack above it
 #
-# Wires: VSS on the Metal1 rail; WBL and RBL on Metal2 across the row; WWL,
+# Wires: VSS on the Metal1 rail; WBL and RBL on Metal2 along the column; WWL,
 # RWL and the row's VDDC on Metal3 along the row.
 
 source layout/common.tcl
@@ -122,10 +122,10 @@ rect metal1 0.045 3.01 0.505 3.22
 rect metal1 3.90 3.015 4.36 3.225
 
 # ---- metal2 and vias -----------------------------------------------------
-# WBL across the row
+# WBL along the column
 rect metal2 0.75 0 0.95 3.505
 rect via1 0.75 3.26 0.95 3.46
-# RBL across the row
+# RBL along the column
 rect metal2 3.55 0 3.75 $height
 rect via1 3.55 2.505 3.75 2.705
 # VDDC strap from the sources to the tie, and down to the Metal3 rail
