@@ -1,22 +1,4 @@
-# sram7t_cell layout for IHP SG13G2: the leaner cell of the write assist,
-# 5.00 um wide (the column pitch) and 3.36 um high.
-#
-# y = 0 is the VSS edge and y = 3.36 the WBL edge. The column mirrors every
-# other row, so a pair shares the VSS rail, the NB, NL and tie contacts on
-# the VSS edge, or the NW contacts on WBL on the other edge. Contacts on an
-# edge are drawn whole and reach 0.15 um past it (the tie 0.25 um, for the
-# kit's least pSD area); the mirrored neighbour draws the same shapes there.
-#
-#   band A, y 0 to 0.66:     NB (3 um, gate along x), VSS contacts on the edge
-#   band B, y 0.97 to 1.89:  the n-well on this row's VDDC, with PB and PL and
-#                            the well tie; no other row's well within 1.8 um
-#                            (NW.b1: wells of two nets)
-#   band C, y 2.70 to 3.36:  NW (3 um, gate along x), WBL contacts on the edge
-#   right, x 3.6 to 4.95:    NL (0.15 by 1.5 um, gate along y) from the VSS
-#                            edge, and the read stack above it
-#
-# Wires: VSS on the Metal1 rail; WBL and RBL on Metal2 along the column; WWL,
-# RWL and the row's VDDC on Metal3 along the row.
+# sram7t_cell layout for IHP SG13G2, 5.00 by 3.36 um, VSS edge at y = 0
 
 source layout/common.tcl
 load sram7t_cell -force
@@ -27,7 +9,10 @@ set height 3.36
 # A via is drawn as Magic's 0.20 um via box; the metals around it reach
 # 0.045 um past it along the wire.
 
-# ---- band A: NB, VSS | Q | QB, gate along x -------------------------------
+# Every other row is mirrored, so shapes on the VSS and WBL edges are drawn
+# whole and reach past them; the neighbour draws the same shapes there.
+
+# ---- NB: VSS | Q | QB, gate along x ---------------------------------------
 rect ndiff 0.37 -0.15 3.37 0.66
 rect ndc 0.44 -0.08 3.30 0.08
 rect ndc 0.80 0.43 3.30 0.59
@@ -52,7 +37,9 @@ rect poly 3.74 0.22 4.25 1.72
 rect poly 3.55 0.70 3.85 1.00
 rect pc 3.62 0.77 3.78 0.93
 
-# ---- band B: n-well, QB | PB | VDDC | PL | Q, and the well tie -------------
+# ---- n-well on VDDC: QB | PB | VDDC | PL | Q, and the well tie -------------
+# The band keeps 1.94 um and 2.94 um to the mirrored rows' wells, past the
+# 1.8 um that wells of two nets need (NW.b1).
 rect nwell 0 0.97 3.45 1.89
 rect pdiff 0.31 1.355 2.29 1.505
 # PB is 0.2 um wide, PL 0.15 um
@@ -73,7 +60,7 @@ rect pc 1.69 0.98 1.85 1.14
 rect nsd 2.50 1.255 2.85 1.605
 rect nsc 2.595 1.35 2.755 1.51
 
-# ---- band C: NW, Q | WWL | WBL, gate along x -------------------------------
+# ---- NW: Q | WWL | WBL, gate along x -----------------------------------------
 rect ndiff 0.41 2.70 3.41 3.51
 rect ndc 0.80 2.77 3.25 2.93
 rect ndc 0.80 3.28 3.25 3.44

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Write margins and the wordline margin of one write cycle, on the schematic column and on the
-extracted column with its wire capacitance taken apart: the drawn devices alone (their junctions
-as drawn), then with the wiring of the bitlines alone, of the VDDC rails alone, of the storage
-nodes alone, of the wordlines alone, of all but the VDDC rails, and the whole extraction.
-
-Run by hand, outside CI, after two `signoff sim` runs of write_margin_split at one corner with no
-mismatch samples, one extracted and one with --schematic (make extraction-split does both):
-
-    python3 study/extraction_split.py EXTRACTED_RUN_FOLDER SCHEMATIC_RUN_FOLDER
-
-Each folder is the run folder of that bench (with header.spice and cells.spice). The variants
-are written beside them and run through sram256.write_margin as signoff runs it.
-
-With --deck RUN_FOLDER --post MODULE the same variants of a plain deck's run (read_access, say)
-are run by ngspice and judged by the bench's post step.
-"""
+"""Margins of the extracted column with its wire capacitance taken apart (make extraction-split)."""
 import argparse
 import os
 import re
