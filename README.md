@@ -354,6 +354,12 @@ wall time more, most of it the model bench again at five corners.
 | row_supply | 5 | 0.5 |
 | bist, bist_reset | 2 | 0.1 |
 
+The clean-clone run of 3a0fb94, whose decks and drawn layout are those of
+301b342 (only comments of the cell's script and the study, and the documents,
+differ), gave the same figures in 49.6 minutes of wall time and 142.7 CPU
+minutes (user 8465 s, system 96 s); on 2 cores that slower run would need
+about 72 minutes.
+
 The earlier runs on the schematic column took longer: 153.2 CPU minutes
 (6c43abc), 167.6 (44411da) and 166.7 (08a30dc), the function bench 42.9 to
 46.1 of them, on the same machine.
