@@ -23,16 +23,16 @@ vrph rph_source 0 {vddp}
 rrph rph_source rph_b 100
 vwph wph_source 0 pulse({vddp} 0 {wph_on-edge/2} {edge} {edge} {wph_width} {period} 1)
 rwph wph_source wph_b 100
-xwire_wph wph_b 0 cparasitic c=18f
+xwire_wph wph_b 0 cparasitic c=10f
 vsleep sleep_source 0 0
 rsleep sleep_source sleep 100
 
 xsupply wwl sleep vddc vdda 0 row_supply
 
-* row wires
-xwire_wwl wwl 0 cparasitic c=19.7f
-xwire_vddc vddc 0 cparasitic c=19.7f
-xwire_rwl rwl 0 cparasitic c=14.9f
+* row wires: 16 extracted columns and the stub, as in the row_supply bench
+xwire_wwl wwl 0 cparasitic c=18.9f
+xwire_vddc vddc 0 cparasitic c=24.5f
+xwire_rwl rwl 0 cparasitic c=24.5f
 
 * write drivers, a word of zeros
 vdata data 0 0

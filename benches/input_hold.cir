@@ -37,14 +37,14 @@ xpredecode_high al2 al3 pb0 pb1 pb2 pb3 vddp 0 predecoder
 xrow15 pa3 pb3 rph_b wph_b sleep rwl15 wwl15 vddp vdda 0 row_driver
 
 * wire loads of the control bench
-xcpa3 pa3 0 cparasitic c=18f
-xcpb3 pb3 0 cparasitic c=18f
-xcrph rph_b 0 cparasitic c=18f
-xcwph wph_b 0 cparasitic c=18f
+xcpa3 pa3 0 cparasitic c=10f
+xcpb3 pb3 0 cparasitic c=10f
+xcrph rph_b 0 cparasitic c=10f
+xcwph wph_b 0 cparasitic c=10f
 xcpch pch_b 0 cparasitic c=40f
 xcsae sae 0 cparasitic c=84f
-xcwwl wwl15 0 cparasitic c=19f
-xcrwl rwl15 0 cparasitic c=15f
+xcwwl wwl15 0 cparasitic c=18f
+xcrwl rwl15 0 cparasitic c=24f
 
 * DGATE_N: the wire of 16 columns and a 2 fF stub (20.2 fF) and the gates of
 * the 14 data latches that are not simulated (3.2 fF each)
@@ -54,11 +54,11 @@ xcdgate dgate_n 0 cparasitic c=65f
 xdriver_rise d_rise dgate_n wbl_rise vddp vddp 0 0 wbl_driver
 xdriver_fall d_fall dgate_n wbl_fall vddp vddp 0 0 wbl_driver
 
-* WBL loads: the wire that the drawn column extracted, 15 cells with their
+* WBL loads: the extracted column's 15 fF of wire, 15 cells with their
 * ports closed, and the row 15 cell with its port open, which starts from the
 * other bit so that the write fights it
-xcwbl_rise wbl_rise 0 cparasitic c=20f
-xcwbl_fall wbl_fall 0 cparasitic c=20f
+xcwbl_rise wbl_rise 0 cparasitic c=15f
+xcwbl_fall wbl_fall 0 cparasitic c=15f
 xcell_rise0 0 wbl_rise 0 vddp vdda 0 sram7t_cell
 xcell_rise1 0 wbl_rise 0 vddp vdda 0 sram7t_cell
 xcell_rise2 0 wbl_rise 0 vddp vdda 0 sram7t_cell

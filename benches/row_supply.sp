@@ -31,7 +31,7 @@ vrph rph_source 0 {vddp}
 rrph rph_source rph_b 100
 vwph wph_source 0 pulse({vddp} 0 {wph_on-edge/2} {edge} {edge} {wph_width} {period} 2)
 rwph wph_source wph_b 100
-xwire_wph wph_b 0 cparasitic c=18f
+xwire_wph wph_b 0 cparasitic c=10f
 
 * The row driver's SLEEP stays low, so that WWL still pulses while the row
 * supply alone sees SLEEP. In the macro both share one net.
@@ -42,10 +42,11 @@ rsleep sleep_source sleep 100
 
 xsupply wwl sleep vddc vdda 0 row_supply
 
-* row wires, 16 columns at 1.2 fF and 0.9 fF and the stub from the driver
-xwire_wwl wwl 0 cparasitic c=19.7f
-xwire_vddc vddc 0 cparasitic c=19.7f
-xwire_rwl rwl 0 cparasitic c=14.9f
+* row wires: 16 extracted columns at 1.15 fF (WWL) and 1.50 fF (VDDC, RWL),
+* and the 0.5 fF stub from the driver
+xwire_wwl wwl 0 cparasitic c=18.9f
+xwire_vddc vddc 0 cparasitic c=24.5f
+xwire_rwl rwl 0 cparasitic c=24.5f
 
 * Write drivers, each through 1 kOhm into its own WBL. The data source is
 * set to VDDP before the second transient.

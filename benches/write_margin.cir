@@ -50,14 +50,14 @@ xpredecode_low al0 al1 pa0 pa1 pa2 pa3 vddp 0 predecoder
 xpredecode_high al2 al3 pb0 pb1 pb2 pb3 vddp 0 predecoder
 xrow15 pa3 pb3 rph_b wph_b sleep rwl15 wwl15 vddp vdda_row 0 row_driver
 
-* the wordline wire across the other 15 columns (1.2 fF on WWL and 0.9 fF on
-* RWL in each column) and its stub from the row driver. VDDC15 runs beside WWL15.
+* the row's wires across the other 15 extracted columns (1.15 fF of WWL and
+* 1.50 fF of RWL and of VDDC in each) and their stubs from the row driver
 xwwl_wire wwl15 0 cparasitic c=18f
-xrwl_wire rwl15 0 cparasitic c=14f
+xrwl_wire rwl15 0 cparasitic c=23f
 
 * row 15's own supply, on the array's VDDA
 xsupply15 wwl15 sleep vddc15 vdda 0 row_supply
-xvddc_wire vddc15 0 cparasitic c=18f
+xvddc_wire vddc15 0 cparasitic c=23f
 
 * column, with the wordlines of rows 0 to 14 tied low and their rails on VDDA
 xcolumn

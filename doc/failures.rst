@@ -806,13 +806,14 @@ NL's gate (its 0.18 um ends beside a 1.5 um channel) and of NG's gate, with
 the Metal1 from NB's drains across the cell to them: taking those off QB in a
 trial extraction of the cell took 0.46 fF from it.
 
-Three changes were tried on nominal devices. Routing QB to NL's gate over the
+Two changes were tried on nominal devices. Routing QB to NL's gate over the
 n-well in place of along NB's drains moved 0.14 fF from VSS to VDDC and Q,
-and left the margin at 281.6 mV. A stronger PB: 0.15 by 0.4 um gave 289.7 mV,
-0.15 by 0.35 um 297.7 mV, and 0.2 by 0.5 um 297.7 mV, while the wordline
-margin stayed at 54 mV at ss and 108 to 110 mV at sf (108 mV on the first
-drawing). The cell now has PB at 0.2 by 0.5 um, which keeps its gate length
-and so its matching: 273.6 to 321.9 mV over 30 samples at ss with VDDP 50 mV
+and left the margin at 281.6 mV. A stronger PB gave 289.7 mV at 0.15 by
+0.4 um, 297.7 mV at 0.15 by 0.35 um and 297.7 mV at 0.2 by 0.5 um, while the
+wordline margin went from 52 to 54 mV at ss and stayed at 108 to 110 mV at sf
+(108 mV on the first drawing). The cell now has PB at 0.2 by 0.5 um, which
+keeps its gate length and adds gate area, where a shorter PB would match
+worse: 273.6 to 321.9 mV over 30 samples at ss with VDDP 50 mV
 low, and the hold margin at 1.08 V rose from 205.4 to 214.8 mV at ff, the
 worst corner before (`signoff sim` of hold_snm at ff and fs, 30 samples
 each).

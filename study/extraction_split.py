@@ -103,11 +103,15 @@ def run_deck(folder, post, environment):
     return figures_of(result, folder)
 
 
-def extracted_cells(folder, names):
-    """The run folder's cells file, after checking that its files are there and its column extracted."""
+def require(folder, names):
     for name in names:
         if not (folder / name).is_file():
             raise SystemExit(f"extraction_split: {folder / name} is missing")
+
+
+def extracted_cells(folder, names):
+    """The run folder's cells file, after checking that its files are there and its column extracted."""
+    require(folder, names)
     text = (folder / "cells.spice").read_text()
     if "extracted by Magic" not in text:
         raise SystemExit(f"extraction_split: {folder} does not hold the extracted column")
@@ -169,9 +173,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     text = extracted_cells(options.extracted, ("header.spice", "cells.spice"))
-    for name in ("header.spice", "cells.spice"):
-        if not (options.schematic / name).is_file():
-            raise SystemExit(f"extraction_split: {options.schematic / name} is missing")
+    require(options.schematic, ("header.spice", "cells.spice"))
     environment = {"SIGNOFF_VDD": options.vdd, "SIGNOFF_VDDP": options.vddp,
                    "SPICE_USERINIT_DIR": spice_init(options.extracted)}
     schematic = write_variant(options.schematic.parent / "variant_schematic",

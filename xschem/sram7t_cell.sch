@@ -9,7 +9,7 @@ T {NW 3u/0.13u: wide, so that Q clears the QB trip point while NL fights it at s
 T {NL 0.15u/1.5u: its gate sits on the collapsed rail while NW writes a 1, so half the old 3u length keeps the wordline margin at ss. In the window sweep 1u cost 4 mV and 0.5u 18 mV} 60 -330 0 0 0.2 0.2 {}
 T {PL 0.15u/0.3u: pulls Q up once QB falls, which finishes a write of 1} 60 -300 0 0 0.2 0.2 {}
 T {NB 3u/0.13u: strong, to discharge QB from Q at NW's pass level within the pulse at ss -40 C. The collapse cannot stand in for it there, and 2u or less writes no 1 at ss} 60 -270 0 0 0.2 0.2 {}
-T {PB 0.2u/0.5u: weak for the low trip point, yet lifts QB within the write pulse from the collapsed rail. At 0.15u the drawn storage nodes' wiring cost 16 mV of write-0 margin at ss} 60 -240 0 0 0.2 0.2 {}
+T {PB 0.2u/0.5u: weak for the low trip point, yet lifts QB within the write pulse from the collapsed rail. At 0.15u the drawn storage nodes' wiring took the write-0 margin at ss under 262 mV} 60 -240 0 0 0.2 0.2 {}
 T {NG, NR 0.6u/0.13u: read stack, about 20 uA at ss -40 C into 25 fF of RBL} 60 -210 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
 C {iopin.sym} -60 -140 0 0 {name=p2 lab=WBL}
