@@ -49,12 +49,15 @@ is written on the full rail. This is the write assist.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 25 December
-2026 at commit 301b342 (`signoff run` on signoff/sram256.toml and on
+Every figure below comes from the clean-clone run of `.ci/run` on 26 December
+2026 at commit ddd139c (`signoff run` on signoff/sram256.toml and on
 signoff/column.toml), unless the row names another run. That run ended with
 exit 0 and SIGNOFF OPEN on both configurations: every row was met or on the
 open list, and all four planted faults of signoff/sram256.toml and both of
-signoff/column.toml were caught. It took 139.0 CPU minutes (see CI time).
+signoff/column.toml were caught. It took 150.1 CPU minutes (see CI time). The
+runs of 301b342 and 3a0fb94, whose block benches still carried the wire loads
+of the column before the assist, gave the same figures but for vddc_return
+(1.190 ns) and sleep_collapse (39.4 mV).
 
 The column is drawn with the write assist's cell, and every bench that holds
 it simulates its extracted netlist (Magic, capacitance only); the control,
@@ -87,9 +90,9 @@ that the interface allows.
 | hold_snm, hold_snm_target | at least 100 mV, and 200 mV | 214.8 mV (ff) | every corner at 1.08 V | hold_snm |
 | hold_snm_low | at least 100 mV | 131.4 mV (fs) | every corner, at VDDC_low | hold_snm_low |
 | vddc_low_spread | at most 30 mV | 21.7 mV (ff) | every corner | row_supply |
-| vddc_return | at least 0.5 ns | 1.190 ns (ss) | every corner | row_supply |
+| vddc_return | at least 0.5 ns | 1.188 ns (ss) | every corner | row_supply |
 | row_supply_bit_errors | 0 bits | 0 bits at each corner | every corner | row_supply |
-| sleep_collapse | at most 100 mV | 39.4 mV (tt) | every corner | row_supply |
+| sleep_collapse | at most 100 mV | 39.3 mV (tt) | every corner | row_supply |
 | standby_leakage | at most 250 nA | 116.3 nA | tt | standby |
 | standby_target | at most 50 nA | 116.3 nA, missed (open) | tt | standby |
 | standby_leakage_hot (stretch), standby_hot_target | at most 1000 nA | 4649 nA, missed (open) | ff, 1.32 V, 105 C | standby |
@@ -160,7 +163,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, 459 s at tt in the CI run of 301b342):
+march of the function bench, 473 s at tt in the CI run of ddd139c):
 
     make sim-typical
 
@@ -325,44 +328,39 @@ the project, and the check named must then fail.
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 301b342, with an empty HOME and
-CI=true, took 48.1 minutes of wall time on 8 cores with at most 3 sign-off runs
-at once, and 139.0 CPU minutes (user 8257 s, system 86 s, from
+The clean-clone run of `.ci/run` at commit ddd139c, with an empty HOME and
+CI=true, took 52.0 minutes of wall time on 8 cores with at most 3 sign-off runs
+at once, and 150.1 CPU minutes (user 8901 s, system 103 s, from
 /usr/bin/time), within the 200 CPU minutes that a run may take. On 2 cores it
-would need about 70 minutes of the 120 that CI allows. Each bench's share
+would need about 75 minutes of the 120 that CI allows. Each bench's share
 below is the sum of its runs' times in that run (from the times of each run
-folder's files). The planted faults of signoff/sram256.toml took 192 s of
+folder's files). The planted faults of signoff/sram256.toml took 234 s of
 wall time more, most of it the model bench again at five corners.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 39.0 |
-| write_margin_split | 30 | 20.7 |
-| standby | 5 | 14.9 |
-| write_margin | 30 | 14.0 |
-| wordline_margin | 30 | 11.3 |
-| hold_snm_low | 150 | 6.0 |
-| input_hold | 8 | 4.8 |
-| read_access | 2 | 3.9 |
+| function | 5 | 40.5 |
+| write_margin_split | 30 | 23.0 |
+| standby | 5 | 15.4 |
+| write_margin | 30 | 13.8 |
+| wordline_margin | 30 | 12.5 |
+| hold_snm_low | 150 | 8.9 |
+| input_hold | 8 | 5.1 |
+| read_access | 2 | 4.2 |
 | model | 5 | 3.3 |
-| read_energy | 1 | 3.1 |
-| control | 5 | 2.8 |
-| keeper | 60 | 2.5 |
-| column | 5 | 2.3 |
-| bist_flow | 1 | 1.5 |
-| hold_snm | 150 | 1.2 |
+| control | 5 | 3.2 |
+| read_energy | 1 | 3.0 |
+| keeper | 60 | 2.7 |
+| column | 5 | 2.4 |
+| bist_flow | 1 | 1.7 |
+| hold_snm | 150 | 1.1 |
 | row_supply | 5 | 0.5 |
 | bist, bist_reset | 2 | 0.1 |
 
-The clean-clone run of 3a0fb94, whose decks and drawn layout are those of
-301b342 (only comments of the cell's script and the study, and the documents,
-differ), gave the same figures in 49.6 minutes of wall time and 142.7 CPU
-minutes (user 8465 s, system 96 s); on 2 cores that slower run would need
-about 72 minutes.
-
-The earlier runs on the schematic column took longer: 153.2 CPU minutes
-(6c43abc), 167.6 (44411da) and 166.7 (08a30dc), the function bench 42.9 to
-46.1 of them, on the same machine.
+The clean-clone runs of 301b342 and 3a0fb94 took 139.0 and 142.7 CPU minutes
+and 48.1 and 49.6 minutes of wall time on the same machine. The earlier runs
+on the schematic column took 153.2 CPU minutes (6c43abc), 167.6 (44411da) and
+166.7 (08a30dc), the function bench 42.9 to 46.1 of them.
 
 The function bench took 119.8 CPU minutes in the run of 29aac32, when it
 simulated all 16 columns. It now simulates three columns that stand for the 16
