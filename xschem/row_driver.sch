@@ -12,7 +12,7 @@ T {MPRP 1.5u: with MPRS lifts RWL (about 25 fF). Every read swings RPH_B across 
 T {MNRS 0.5u: holds an unselected RWL low against the charge left on RT} 1950 -270 0 0 0.2 0.2 {}
 T {MNRP 0.5u: drops RWL at the falling edge, well ahead of precharge. Every read swings its gate on RPH_B, so it is kept small} 2850 -270 0 0 0.2 0.2 {}
 T {MPWS 4u: SLEEP device on the VDDA side, so the stack stays cut off whatever RS_B and WPH_B do while VDDP ramps} 150 -140 0 0 0.2 0.2 {}
-T {MPWR 4u: row select, middle of the stack} 1050 -140 0 0 0.2 0.2 {}
+T {MPWR 4u: row select, middle of the stack. MPWR and MPWP share an n-well on WT, not on VDDA: in standby MPWS cuts the stack off and WT sits at 0 V, so their gates, at 0 V with VDDP off, draw no gate current from VDDA (about 20 nA at tt for the 16 rows with the well on VDDA)} 1050 -140 0 0 0.2 0.2 {}
 T {MPWP 4u: three in series lift WWL (about 90 fF with NW at 3u) in 0.4 ns at ss} 1950 -140 0 0 0.2 0.2 {}
 T {MNWR 0.5u: holds an unselected WWL low against the charge left on WU} 2850 -140 0 0 0.2 0.2 {}
 T {MNWP 2u: takes WWL (about 90 fF) below 10 % in 0.35 ns at ss, ahead of precharge} 150 -10 0 0 0.2 0.2 {}
@@ -76,12 +76,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -120 0 0 {name=MPWR l=0.13u w=4u ng=1 m=1 mo
 C {lab_pin.sym} 1020 -150 0 0 {name=l37 sig_type=std_logic lab=WT}
 C {lab_pin.sym} 980 -120 0 0 {name=l38 sig_type=std_logic lab=RS_B}
 C {lab_pin.sym} 1020 -90 0 0 {name=l39 sig_type=std_logic lab=WU}
-C {lab_pin.sym} 1020 -120 0 0 {name=l40 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1020 -120 0 0 {name=l40 sig_type=std_logic lab=WT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -120 0 0 {name=MPWP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -150 0 0 {name=l41 sig_type=std_logic lab=WU}
 C {lab_pin.sym} 1880 -120 0 0 {name=l42 sig_type=std_logic lab=WPH_B}
 C {lab_pin.sym} 1920 -90 0 0 {name=l43 sig_type=std_logic lab=WWL}
-C {lab_pin.sym} 1920 -120 0 0 {name=l44 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1920 -120 0 0 {name=l44 sig_type=std_logic lab=WT}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -120 0 0 {name=MNWR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -150 0 0 {name=l45 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 2780 -120 0 0 {name=l46 sig_type=std_logic lab=RS_B}

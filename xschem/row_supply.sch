@@ -99,7 +99,7 @@ C {lab_pin.sym} 720 430 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 400 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPHEAD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l65 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 880 400 0 0 {name=l66 sig_type=std_logic lab=COLLAPSE}
+C {lab_pin.sym} 880 400 0 0 {name=l66 sig_type=std_logic lab=HEAD_G}
 C {lab_pin.sym} 920 430 0 0 {name=l67 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 920 400 0 0 {name=l68 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MNDIODE l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -118,7 +118,47 @@ C {lab_pin.sym} 280 1150 0 0 {name=l82 sig_type=std_logic lab=COLLAPSE}
 C {lab_pin.sym} 320 1180 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1150 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 550 0 0 {name=MPFLOOR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 520 0 0 {name=l77 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 320 520 0 0 {name=l77 sig_type=std_logic lab=FLOOR_S}
 C {lab_pin.sym} 280 550 0 0 {name=l78 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 320 580 0 0 {name=l79 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 320 550 0 0 {name=l80 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=MPHG1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 670 0 0 {name=l85 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 80 700 0 0 {name=l86 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 120 730 0 0 {name=l87 sig_type=std_logic lab=HEAD_G}
+C {lab_pin.sym} 120 700 0 0 {name=l88 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=MPHG2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 670 0 0 {name=l89 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 280 700 0 0 {name=l90 sig_type=std_logic lab=SLEEP_B}
+C {lab_pin.sym} 320 730 0 0 {name=l91 sig_type=std_logic lab=HEAD_G}
+C {lab_pin.sym} 320 700 0 0 {name=l92 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MNHG1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 0 {name=l93 sig_type=std_logic lab=HEAD_G}
+C {lab_pin.sym} 480 700 0 0 {name=l94 sig_type=std_logic lab=COLLAPSE_B}
+C {lab_pin.sym} 520 730 0 0 {name=l95 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 520 700 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MNHG2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 670 0 0 {name=l97 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 680 700 0 0 {name=l98 sig_type=std_logic lab=SLEEP_B}
+C {lab_pin.sym} 720 730 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 700 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MPFLOORSW l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 670 0 0 {name=l200 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 880 700 0 0 {name=l201 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 920 730 0 0 {name=l202 sig_type=std_logic lab=FLOOR_S}
+C {lab_pin.sym} 920 700 0 0 {name=l203 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 850 0 0 {name=MNRET1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 820 0 0 {name=l109 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 80 850 0 0 {name=l110 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 120 880 0 0 {name=l111 sig_type=std_logic lab=RET}
+C {lab_pin.sym} 120 850 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 850 0 0 {name=MNRET2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 820 0 0 {name=l113 sig_type=std_logic lab=RET}
+C {lab_pin.sym} 280 850 0 0 {name=l114 sig_type=std_logic lab=RET}
+C {lab_pin.sym} 320 880 0 0 {name=l115 sig_type=std_logic lab=RET2}
+C {lab_pin.sym} 320 850 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=MNRET3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 820 0 0 {name=l117 sig_type=std_logic lab=RET2}
+C {lab_pin.sym} 480 850 0 0 {name=l118 sig_type=std_logic lab=RET2}
+C {lab_pin.sym} 520 880 0 0 {name=l119 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 520 850 0 0 {name=l120 sig_type=std_logic lab=VSS}
