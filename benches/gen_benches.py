@@ -221,6 +221,85 @@ def read_energy_deck():
                 ENERGY_CYCLES, words, control, extra_nodes=nodes, clock=timing.clock_pwl(ENERGY_QUIET), options=meter)
 
 
+# The full inverse word's window also holds the decode of the rewritten row and
+# the WBLs flipping back to the word for the rewrite, which costs what flipping
+# them to the inverse cost before the window. The rewrite's window holds the
+# latches opening on an unchanged address and word, as in a stream of rewrites
+# of one row. The run stops just after the third write's rising edge.
+WRITE_ENERGY_CYCLES = timing.write_energy_cycles()
+SUPPLY_METERS = ("vdda", "vddp", "clk", "inputs")
+
+
+def write_energy_windows():
+    """(start, stop) in ns of the full inverse word, the rewrite and the quiet leakage, by name."""
+    windows = {}
+    for name, index in (("write", timing.INVERSE_CYCLE), ("rewrite", timing.REWRITE_CYCLE)):
+        start = timing.edge_ns(index)
+        windows[name] = (start, start + timing.PERIOD_NS)
+
+    # The quiet leakage is taken before the first edge, where the macro has sat
+    # in the low phase since the operating point with the latches open on the
+    # inverse word. After a write the supply currents still decay for tens of
+    # ns, and a quiet cycle at the end would also leave the rewrite's window
+    # without the first half of the next CLK edge.
+    windows["quiet"] = (2.0, timing.edge_ns(0) - 0.5)
+    return windows
+
+
+def write_energy_deck():
+    words = checkerboard_words() | timing.WRITE_ENERGY_WORDS
+    windows = write_energy_windows()
+    written = [storage(column, row, node) for row in (timing.INVERSE_ROW, timing.REWRITE_ROW)
+               for column in range(BITS) for node in ("q", "qb")]
+
+    # Each input that moves in either window (A0 and every D, all in the full
+    # word's window) is counted as read_energy counts one, on one meter. In the
+    # rewrite's window these pins stand still and draw only gate leakage.
+    if moving_inputs(WRITE_ENERGY_CYCLES, [windows["quiet"]]):
+        raise ValueError("an input moves in the quiet window of the write_energy bench")
+    inputs = [name.lower() for name in moving_inputs(WRITE_ENERGY_CYCLES, [windows["write"], windows["rewrite"]])]
+
+    def control(nodes):
+        start, stop = windows["quiet"]
+        lines = [f"tran 0.5n {timing.edge_ns(len(WRITE_ENERGY_CYCLES) - 1) + 0.2:.1f}n"]
+        for meter in SUPPLY_METERS:
+            lines.append(f"meas tran p_{meter} avg v(power_{meter}) from={start:.3f}n to={stop:.3f}n")
+        lines += [
+            "let p_quiet_nw = (" + " + ".join(f"p_{meter}" for meter in SUPPLY_METERS) + ")*1e9",
+            "echo \"p_quiet_nw = $&p_quiet_nw\"",
+        ]
+        for write in ("write", "rewrite"):
+            start, stop = windows[write]
+            for meter in SUPPLY_METERS:
+                lines += [
+                    f"meas tran w_{write}_{meter} integ v(power_{meter}) from={start:.3f}n to={stop:.3f}n",
+                    f"let e_{write}_{meter}_pj = (w_{write}_{meter} - p_{meter}*{timing.PERIOD_NS}e-9)*1e12",
+                    f"echo \"e_{write}_{meter}_pj = $&e_{write}_{meter}_pj\"",
+                ]
+            lines += [
+                f"let e_{write}_pj = " + " + ".join(f"e_{write}_{meter}_pj" for meter in SUPPLY_METERS),
+                f"echo \"e_{write}_pj = $&e_{write}_pj\"",
+            ]
+        return lines + [
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata write_energy.txt " + " ".join(nodes),
+        ]
+
+    pins = " + ".join(f"max(-i(v{name}), 0)" for name in inputs)
+    meter = [
+        "",
+        "* power meters",
+        "bpower_vdda power_vdda 0 v=-v(vdda_src)*i(vvdda)",
+        "bpower_vddp power_vddp 0 v=-v(vddp_src)*i(vvddp)",
+        "bpower_clk power_clk 0 v=v(vddp_src)*max(-i(vclk), 0)",
+        f"bpower_inputs power_inputs 0 v=v(vddp_src)*({pins})",
+    ]
+    nodes = [f"v(power_{meter})" for meter in SUPPLY_METERS] + written
+    return deck("* write_energy: energy of a full inverse word and of a rewrite by supply, less the quiet leakage",
+                WRITE_ENERGY_CYCLES, words, control, extra_nodes=nodes, options=[*meter, "", LONG_RUN_OPTIONS])
+
+
 # While VDDP is off the inputs on VDDP may sit anywhere from 0 V to VDDA. Two cycles
 # after SLEEP rises the bench takes every input and CLK to VDDA, the end that draws more
 # from VDDA (STANDBY_INPUTS "low" gives the other end, for comparison).
@@ -277,7 +356,7 @@ def standby_deck(inputs=STANDBY_INPUTS):
 
 
 DECKS = {"function.sp": function_deck, "read_access.sp": read_access_deck,
-         "read_energy.sp": read_energy_deck, "standby.sp": standby_deck}
+         "read_energy.sp": read_energy_deck, "standby.sp": standby_deck, "write_energy.sp": write_energy_deck}
 
 
 if __name__ == "__main__":

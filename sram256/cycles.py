@@ -229,6 +229,23 @@ def energy_cycles():
     return [idle(), read(2), read(ENERGY_ROW), read(2), idle(2)]
 
 
+# write energy: a full inverse word into one row, then a rewrite of the word that
+# a second row already holds. The word has eight ones, so eight WBLs rise
+# whichever way the word flips.
+WRITE_ENERGY_WORD = 0x5555
+INVERSE_ROW = 6
+REWRITE_ROW = 7
+WRITE_ENERGY_WORDS = {INVERSE_ROW: WRITE_ENERGY_WORD, REWRITE_ROW: WRITE_ENERGY_WORD}
+INVERSE_CYCLE = 0
+REWRITE_CYCLE = 1
+
+
+def write_energy_cycles():
+    """The inverse word, the rewrite, and a third write whose rising edge closes the rewrite's window."""
+    word = WRITE_ENERGY_WORD
+    return [write(INVERSE_ROW, ~word), write(REWRITE_ROW, word), write(REWRITE_ROW, word)]
+
+
 def access_cycles():
     """Row 15 read right after row 14, which holds the opposite word."""
     return [idle(), read(14), read(15), idle(15)]

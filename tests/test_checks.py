@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sram256 import access, cycles, energy_check, function_check, retention
+from sram256 import access, cycles, energy_check, function_check, retention, write_energy_check
 from sram256.waveform import WaveformError
 
 NS = 1e-9
@@ -305,3 +305,71 @@ def test_zero_word_that_arrives_too_late_counts():
 
 def test_energy_check_fails_on_missing_file(tmp_path):
     assert energy_check.main([str(tmp_path / "none.txt")]) == 1
+
+
+# write energy words
+
+def write_energy_waves(inverse_word=None, rewrite_word=None, delay_ns=3.0):
+    """Storage nodes of the two written rows, each taking its word delay_ns after its own edge."""
+    run = cycles.write_energy_cycles()
+    waves = base(len(run))
+    time = waves["time"]
+    start = cycles.WRITE_ENERGY_WORD
+    landed = {cycles.INVERSE_ROW: (cycles.INVERSE_CYCLE, ~start & cycles.MASK if inverse_word is None else inverse_word),
+              cycles.REWRITE_ROW: (cycles.REWRITE_CYCLE, start if rewrite_word is None else rewrite_word)}
+    for row, (index, word) in landed.items():
+        at = (cycles.edge_ns(index) + delay_ns) * NS
+        for bit in range(cycles.BITS):
+            q = np.where(time >= at, VDD * (word >> bit & 1), VDD * (start >> bit & 1))
+            waves[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = q
+            waves[f"v(xdut.xcolumn{bit}.xcell{row}_qb)"] = VDD - q
+    return waves
+
+
+def test_written_rows_with_their_words_have_no_errors():
+    assert write_energy_check.figures(write_energy_waves()) == {"word_errors": 0}
+
+
+def test_measured_writes_are_the_inverse_then_the_rewrite():
+    word = cycles.WRITE_ENERGY_WORD
+    assert write_energy_check.measured_writes() == [(0, cycles.INVERSE_ROW, ~word & cycles.MASK),
+                                                    (1, cycles.REWRITE_ROW, word)]
+
+
+def test_wrong_bits_of_either_write_are_counted():
+    inverse = ~cycles.WRITE_ENERGY_WORD & cycles.MASK
+    assert write_energy_check.figures(write_energy_waves(inverse_word=inverse ^ 0x0001)) == {"word_errors": 1}
+    assert write_energy_check.figures(write_energy_waves(rewrite_word=cycles.WRITE_ENERGY_WORD ^ 0x8000)) == {
+        "word_errors": 1}
+    assert write_energy_check.figures(write_energy_waves(inverse_word=cycles.WRITE_ENERGY_WORD)) == {"word_errors": 16}
+
+
+def test_a_cell_with_one_node_wrong_or_half_way_counts_once():
+    waves = write_energy_waves()
+    waves[f"v(xdut.xcolumn3.xcell{cycles.INVERSE_ROW}_qb)"] = np.full_like(waves["time"], VDD / 2)
+    waves[f"v(xdut.xcolumn4.xcell{cycles.REWRITE_ROW}_q)"] = np.full_like(waves["time"], VDD)
+    waves[f"v(xdut.xcolumn4.xcell{cycles.REWRITE_ROW}_qb)"] = np.full_like(waves["time"], VDD)
+    assert write_energy_check.figures(waves) == {"word_errors": 2}
+
+
+def test_inverse_word_that_lands_after_the_sample_counts():
+    # the row still holds the old word 9 ns after the edge
+    assert write_energy_check.figures(write_energy_waves(delay_ns=9.5)) == {"word_errors": 16}
+
+
+def test_write_energy_check_fails_on_a_missing_node_or_a_short_run():
+    waves = write_energy_waves()
+    del waves[f"v(xdut.xcolumn15.xcell{cycles.REWRITE_ROW}_qb)"]
+    with pytest.raises(WaveformError):
+        write_energy_check.figures(waves)
+    short = write_energy_waves()
+    keep = short["time"] < 25 * NS
+    with pytest.raises(WaveformError):
+        write_energy_check.figures({name: wave[keep] for name, wave in short.items()})
+
+
+def test_write_energy_check_fails_on_missing_or_garbled_file(tmp_path):
+    assert write_energy_check.main([str(tmp_path / "none.txt")]) == 1
+    garbled = tmp_path / "write_energy.txt"
+    garbled.write_text(" time v(vdda)\n0 1.2 7\n1e-9 oops\n")
+    assert write_energy_check.main([str(garbled)]) == 1

@@ -48,9 +48,60 @@ def test_energy_meter_counts_clock_and_address():
     assert "v(power_clk)" in next(line for line in deck.splitlines() if line.startswith(".save"))
 
 
+def test_write_energy_cycles_flip_every_bit_then_rewrite():
+    memory = {row: cycles.checkerboard(row) for row in range(cycles.WORDS)} | cycles.WRITE_ENERGY_WORDS
+    run = cycles.write_energy_cycles()
+    for index, cycle in enumerate(run[:cycles.REWRITE_CYCLE + 1]):
+        assert cycle.writes
+        held = memory[cycle.address]
+        if index == cycles.INVERSE_CYCLE:
+            assert held ^ cycle.data == cycles.MASK
+        if index == cycles.REWRITE_CYCLE:
+            assert held == cycle.data
+        memory[cycle.address] = cycle.data
+    assert bin(cycles.WRITE_ENERGY_WORD).count("1") == cycles.BITS // 2
+
+
+def test_write_energy_windows_start_at_their_writes():
+    generator = load(ROOT / "benches" / "gen_benches.py")
+    windows = generator.write_energy_windows()
+    assert windows == {"write": (10.0, 20.0), "rewrite": (20.0, 30.0), "quiet": (2.0, 9.5)}
+    deck = generator.write_energy_deck()
+    assert "meas tran w_write_vdda integ v(power_vdda) from=10.000n to=20.000n" in deck
+    assert "meas tran w_rewrite_clk integ v(power_clk) from=20.000n to=30.000n" in deck
+    assert "meas tran p_inputs avg v(power_inputs) from=2.000n to=9.500n" in deck
+    assert "let e_rewrite_vddp_pj = (w_rewrite_vddp - p_vddp*10.0e-9)*1e12" in deck
+    # the rewrite's window ends on a CLK edge, as the inverse word's does
+    assert "tran 0.5n 30.2n" in deck
+    assert cycles.clock_pulse() in deck
+
+
+def test_write_energy_meter_takes_the_inputs_that_move():
+    generator = load(ROOT / "benches" / "gen_benches.py")
+    run = cycles.write_energy_cycles()
+    windows = generator.write_energy_windows()
+    assert generator.moving_inputs(run, [windows["write"]]) == ["A0"] + [f"D{bit}" for bit in range(16)]
+    assert generator.moving_inputs(run, [windows["rewrite"]]) == []
+    assert generator.moving_inputs(run, [windows["quiet"]]) == []
+    deck = generator.write_energy_deck()
+    meter = next(line for line in deck.splitlines() if line.startswith("bpower_inputs "))
+    assert meter.startswith("bpower_inputs power_inputs 0 v=v(vddp_src)*(max(-i(va0), 0) + max(-i(vd0), 0) + ")
+    assert meter.count("max(") == 17 and "vce" not in meter and "va1" not in meter
+    assert "bpower_clk power_clk 0 v=v(vddp_src)*max(-i(vclk), 0)" in deck
+    assert "bpower_vdda power_vdda 0 v=-v(vdda_src)*i(vvdda)" in deck
+
+
+def test_write_energy_sums_its_supplies():
+    generator = load(ROOT / "benches" / "gen_benches.py")
+    deck = generator.write_energy_deck()
+    for write in ("write", "rewrite"):
+        assert (f"let e_{write}_pj = e_{write}_vdda_pj + e_{write}_vddp_pj + e_{write}_clk_pj + e_{write}_inputs_pj"
+                in deck)
+
+
 def test_decks_name_cells_as_the_extracted_column_does():
     generator = load(ROOT / "benches" / "gen_benches.py")
-    for name in ("read_access.sp", "read_energy.sp", "standby.sp"):
+    for name in ("read_access.sp", "read_energy.sp", "standby.sp", "write_energy.sp"):
         text = generator.DECKS[name]()
         assert "v(xdut.xcolumn3.xcell5_q)" in text, name
         assert ".q)" not in text and ".qb)" not in text, name
