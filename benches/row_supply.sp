@@ -112,7 +112,7 @@ save v(wwl) v(vddc) v(vdda) v(xsupply.collapse) v(sleep)
 + v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q)
 + v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
 
-* Each write is timed from the collapse window: COLLAPSE (the header's gate)
+* Each write is timed from the collapse window: COLLAPSE (the enable of the pull-down)
 * rising through half of VDDA to falling through it. VDDC_low is taken at 90 %
 * of that window, and its drift from 70 % shows whether it settled.
 set missing = 0
@@ -188,13 +188,17 @@ foreach run 0 1
   set missing = $&missing
 end
 
-* second cycle of the second transient, row supply in SLEEP
+* second cycle of the second transient, row supply in SLEEP. The header is
+* off there and the rail drifts towards VDDC_ret over microseconds, so the dip
+* is taken from the rail's level when the window opens.
 let sleep_start = sleep_on + 1n
 let sleep_stop = 20.5n
 let wwl_peak = -10
 let sleep_dip = -10
 meas tran wwl_peak max v(wwl) from=$&sleep_start to=$&sleep_stop
-let droop = v(vdda) - v(vddc)
+let sleep_level = -10
+meas tran sleep_level find v(vddc) at=$&sleep_start
+let droop = sleep_level - v(vddc)
 meas tran sleep_dip max droop from=$&sleep_start to=$&sleep_stop
 let missing = $missing
 if wwl_peak < 0.9*vsupply or sleep_dip < -1

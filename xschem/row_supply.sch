@@ -4,14 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Row supply: VDDC of one row, on VDDA, collapsed for the first part of a write pulse} -80 -560 0 0 0.3 0.3 {}
+T {Row supply: VDDC of one row, on VDDA, collapsed for the first part of a write pulse and held at a retention level under SLEEP} -80 -560 0 0 0.3 0.3 {}
 T {MPSLP, MNSLP minimum: SLEEP is static} 60 -520 0 0 0.2 0.2 {}
 T {Delay of three inverters, slow where the collapse must wait: MPDLY1, MNDLY2, MPDLY3 0.15u/1.3u and MPDLY2 0.15u/2.5u end the collapse 1.1 ns or more before WWL falls at every corner, after about 1.9 ns at ss. MNDLY1 and MNDLY3 are off in hold and short, because a long narrow NMOS leaks about 10 nA at ff, 105 C, ten times a short one} 60 -490 0 0 0.2 0.2 {}
 T {MPG1 to MNG3: NAND3 of WWL, the delayed WWL and SLEEP_B, so the rail collapses only in the first part of a write pulse and never under SLEEP} 60 -460 0 0 0.2 0.2 {}
-T {MPCOL 2u/0.3u: off in hold, where a 0.13u device of the same width leaked about 20 nA at ff, 105 C. MNCOL 1u: ends the collapse within 0.1 ns} 60 -430 0 0 0.2 0.2 {}
-T {MPHEAD 4u: header. After a full inverse word the 16 cells regenerate from it while it lifts the rail, and 2u left VDDC short of 95 % of VDDA until 0.25 ns before WWL fell at fs} 60 -400 0 0 0.2 0.2 {}
-T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at ss, 0.75 V at ff) by their own ratio, and are stiff enough that the rail settles within the collapse and cells holding a 1, which feed it through NW and PL, move it by 24 mV at most (ff)} 60 -370 0 0 0.2 0.2 {}
+T {MPCOL 2u/0.3u: COLLAPSE enables the pull-down only. Off in hold, where a 0.13u device of the same width leaked about 20 nA at ff, 105 C. MNCOL 1u: ends the collapse within 0.1 ns} 60 -430 0 0 0.2 0.2 {}
+T {MPHEAD 4u: header, on HEAD_G. After a full inverse word the 16 cells regenerate from it while it lifts the rail, and 2u left VDDC short of 95 % of VDDA until 0.25 ns before WWL fell at fs} 60 -400 0 0 0.2 0.2 {}
+T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at ss, 0.70 V at ff) by their own ratio, and are stiff enough that the rail settles within the collapse and cells holding a 1, which feed it through NW and PL, move it by 27 mV at most (ff). At half these widths the spread reached 49 mV at ff} 60 -370 0 0 0.2 0.2 {}
 T {MNENABLE, MNSTACK 5u: the switch under the diode, two in series, because one short device off across the supply leaked tens of nA at ff, 105 C} 60 -340 0 0 0.2 0.2 {}
+T {MPHG1 to MNHG2: NAND2 of COLLAPSE_B and SLEEP_B on the header's gate, so the header is off in the collapse and under SLEEP. MPHG1 1u/0.3u turns it off just after the 2u MPCOL has the pull-down on, which keeps the rail from floating above VDDA when WWL rises (41 mV at ss with 2u). MNHG1, MNHG2 2u: the return, 0.38 ns at ss} 60 -310 0 0 0.2 0.2 {}
+T {MPFLOORSW 16u: cuts the floor diode off under SLEEP. At 8u its drop took VDDC_low at ff 25 mV lower and the spread to 33 mV. A switch in the floor's gate instead left the gate behind the falling rail at ss, -40 C, and the spread reached 47 mV} 60 -280 0 0 0.2 0.2 {}
+T {MNRET1 to MNRET3 1.5u/1u: retention diode, always across the header. Under SLEEP the three NMOS diodes hold VDDC where they pass the row's own leakage, which is mostly NB's and NW's off current, so the level follows the NMOS corner: about 0.69 V at tt and 0.51 V at fs, the lowest. Two PMOS diodes fell to 0.24 V at fs and lost the word; 1u left 0.475 V at fs. In the collapse they add a few nA to the floor} 60 -250 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
 C {ipin.sym} -60 -140 0 0 {name=p2 lab=SLEEP}
 C {iopin.sym} -60 -120 0 0 {name=p3 lab=VDDC}
@@ -122,7 +125,7 @@ C {lab_pin.sym} 320 520 0 0 {name=l77 sig_type=std_logic lab=FLOOR_S}
 C {lab_pin.sym} 280 550 0 0 {name=l78 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 320 580 0 0 {name=l79 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 320 550 0 0 {name=l80 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=MPHG1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=MPHG1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 0 {name=l85 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 700 0 0 {name=l86 sig_type=std_logic lab=COLLAPSE_B}
 C {lab_pin.sym} 120 730 0 0 {name=l87 sig_type=std_logic lab=HEAD_G}
@@ -147,17 +150,17 @@ C {lab_pin.sym} 920 670 0 0 {name=l200 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 880 700 0 0 {name=l201 sig_type=std_logic lab=SLEEP}
 C {lab_pin.sym} 920 730 0 0 {name=l202 sig_type=std_logic lab=FLOOR_S}
 C {lab_pin.sym} 920 700 0 0 {name=l203 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 850 0 0 {name=MNRET1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 850 0 0 {name=MNRET1 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 820 0 0 {name=l109 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 850 0 0 {name=l110 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 120 880 0 0 {name=l111 sig_type=std_logic lab=RET}
 C {lab_pin.sym} 120 850 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 850 0 0 {name=MNRET2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 850 0 0 {name=MNRET2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 820 0 0 {name=l113 sig_type=std_logic lab=RET}
 C {lab_pin.sym} 280 850 0 0 {name=l114 sig_type=std_logic lab=RET}
 C {lab_pin.sym} 320 880 0 0 {name=l115 sig_type=std_logic lab=RET2}
 C {lab_pin.sym} 320 850 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=MNRET3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=MNRET3 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 820 0 0 {name=l117 sig_type=std_logic lab=RET2}
 C {lab_pin.sym} 480 850 0 0 {name=l118 sig_type=std_logic lab=RET2}
 C {lab_pin.sym} 520 880 0 0 {name=l119 sig_type=std_logic lab=VDDC}
