@@ -6,7 +6,7 @@ S {}
 E {}
 T {Row supply: VDDC of one row, on VDDA, collapsed for the first part of a write pulse} -80 -560 0 0 0.3 0.3 {}
 T {MPSLP, MNSLP minimum: SLEEP is static} 60 -520 0 0 0.2 0.2 {}
-T {Delay of three inverters, slow where the collapse must wait: MPDLY1, MNDLY2, MPDLY3 0.15u/1.3u and MPDLY2 0.15u/2.5u end the collapse 1.1 ns or more before WWL falls at every corner, after about 1.9 ns at ss. MNDLY1 and MNDLY3 are off in hold and short, because a long narrow NMOS leaks about 10 nA at ff, 105 C, ten times a short one} 60 -490 0 0 0.2 0.2 {}
+T {Delay: MNDLY1 pulls DLY1 down through RDLY against MPCAP, MPDLY2 then lifts DLY2, and MNDLY3 ends the collapse. RDLY rhigh 0.5u/19u sets most of the delay. Its value falls by a quarter from -40 to 105 C and offsets the slower devices, and the collapse lasts about 2.0 ns at ss, -40 C and 1.9 ns at 105 C. MPDLY2 0.15u/1.3u adds a share that grows when hot and keeps the sum near flat. MPCAP 1u/1.5u: gate on DLY1 and channel on VDDA, with no voltage across it and no gate current in standby. MPDLY1, MNDLY2, MPDLY3 short: the reset needs no delay, and a short gate that is on in standby leaks less. MNDLY1 and MNDLY3 are off in hold and short, because a long narrow NMOS leaks about 10 nA at ff, 105 C, ten times a short one} 60 -490 0 0 0.2 0.2 {}
 T {MPG1 to MNG3: NAND3 of WWL, the delayed WWL and SLEEP_B, so the rail collapses only in the first part of a write pulse and never under SLEEP} 60 -460 0 0 0.2 0.2 {}
 T {MPCOL 2u/0.3u: off in hold, where a 0.13u device of the same width leaked about 20 nA at ff, 105 C. MNCOL 1u: ends the collapse within 0.1 ns} 60 -430 0 0 0.2 0.2 {}
 T {MPHEAD 4u: header. After a full inverse word the 16 cells regenerate from it while it lifts the rail, and 2u left VDDC short of 95 % of VDDA until 0.25 ns before WWL fell at fs} 60 -400 0 0 0.2 0.2 {}
@@ -27,27 +27,27 @@ C {lab_pin.sym} 320 70 0 0 {name=l5 sig_type=std_logic lab=SLEEP_B}
 C {lab_pin.sym} 280 100 0 0 {name=l6 sig_type=std_logic lab=SLEEP}
 C {lab_pin.sym} 320 130 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPDLY1 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 100 0 0 {name=MPDLY1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 0 {name=l9 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 480 100 0 0 {name=l10 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 520 130 0 0 {name=l11 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 520 100 0 0 {name=l12 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MNDLY1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 70 0 0 {name=l13 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 720 70 0 0 {name=l13 sig_type=std_logic lab=DISCHARGE}
 C {lab_pin.sym} 680 100 0 0 {name=l14 sig_type=std_logic lab=WWL}
 C {lab_pin.sym} 720 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPDLY2 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPDLY2 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 880 100 0 0 {name=l18 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 920 130 0 0 {name=l19 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 920 100 0 0 {name=l20 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MNDLY2 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=MNDLY2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 0 {name=l21 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 1080 100 0 0 {name=l22 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 1120 130 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=MPDLY3 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=MPDLY3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 220 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 250 0 0 {name=l26 sig_type=std_logic lab=DLY2}
 C {lab_pin.sym} 120 280 0 0 {name=l27 sig_type=std_logic lab=DLY_B}
@@ -122,3 +122,11 @@ C {lab_pin.sym} 320 520 0 0 {name=l77 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 280 550 0 0 {name=l78 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 320 580 0 0 {name=l79 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 320 550 0 0 {name=l80 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/rhigh.sym} 500 550 0 0 {name=RDLY w=0.5e-6 l=19e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 520 0 0 {name=l85 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 500 580 0 0 {name=l86 sig_type=std_logic lab=DISCHARGE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 550 0 0 {name=MPCAP l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 520 0 0 {name=l87 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 680 550 0 0 {name=l88 sig_type=std_logic lab=DLY1}
+C {lab_pin.sym} 720 580 0 0 {name=l89 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 720 550 0 0 {name=l90 sig_type=std_logic lab=VDDA}
