@@ -155,9 +155,12 @@ foreach run 0 1
     let back_level = 0.95*rail
     let t_fallen = -1
     let t_back = -1
+    let overshoot = -10
+    let rise_start = t_wwl_rise - 0.5n
+    meas tran overshoot max v(vddc) from=$&rise_start to=$&t_sample
     meas tran t_fallen when v(vddc)=$&fall_level fall=1 td=$&t_wwl_rise
     meas tran t_back when v(vddc)=$&back_level rise=1 td=$&t_off
-    if level < -1 or level_early < -1 or rail < -1 or t_fallen < 0 or t_back < 0
+    if level < -1 or level_early < -1 or rail < -1 or overshoot < -1 or t_fallen < 0 or t_back < 0
       let missing = missing + 1
     end
     let drift = abs(level_early - level)*1e3
@@ -169,6 +172,8 @@ foreach run 0 1
     set collapse_$run = $&collapse
     set return_$run = $&return
     set before_fall_$run = $&before_fall
+    let above = (overshoot - rail)*1e3
+    set above_$run = $&above
   end
 
   * stored word after the write
@@ -236,10 +241,16 @@ else
     let t_return_before_wwl_fall_ns = t_return_before_wwl_fall_hold_ns
   end
   let sleep_collapse_mv = sleep_dip*1e3
+
+  * VDDC above VDDA as WWL rises, before the pull-down holds the rail
+  let vddc_overshoot_mv = $above_0
+  if $above_1 > vddc_overshoot_mv
+    let vddc_overshoot_mv = $above_1
+  end
   print vddc_low_flip_v vddc_low_hold_v vddc_low_spread_mv vddc_drift_flip_mv vddc_drift_hold_mv
   print t_collapse_flip_ns t_collapse_hold_ns t_return_flip_ns t_return_hold_ns
   print t_return_before_wwl_fall_flip_ns t_return_before_wwl_fall_hold_ns
-  print t_collapse_ns t_return_ns t_return_before_wwl_fall_ns sleep_collapse_mv
+  print t_collapse_ns t_return_ns t_return_before_wwl_fall_ns sleep_collapse_mv vddc_overshoot_mv
 end
 .endc
 .end

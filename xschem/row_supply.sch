@@ -14,7 +14,7 @@ T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at 
 T {MNENABLE, MNSTACK 5u: the switch under the diode, two in series, because one short device off across the supply leaked tens of nA at ff, 105 C} 60 -340 0 0 0.2 0.2 {}
 T {MPHG1 to MNHG2: NAND2 of COLLAPSE_B and SLEEP_B on the header's gate, so the header is off in the collapse and under SLEEP. MPHG1 1u/0.3u turns it off just after the 2u MPCOL has the pull-down on, which keeps the rail from floating above VDDA when WWL rises (41 mV at ss with 2u). MNHG1, MNHG2 2u: the return, 0.38 ns at ss} 60 -310 0 0 0.2 0.2 {}
 T {MPFLOORSW 16u: cuts the floor diode off under SLEEP. At 8u its drop took VDDC_low at ff 25 mV lower and the spread to 33 mV. A switch in the floor's gate instead left the gate behind the falling rail at ss, -40 C, and the spread reached 47 mV} 60 -280 0 0 0.2 0.2 {}
-T {MNRET1 to MNRET3 1.5u/1u: retention diode, always across the header. Under SLEEP the three NMOS diodes hold VDDC where they pass the row's own leakage, which is mostly NB's and NW's off current, so the level follows the NMOS corner: about 0.69 V at tt and 0.51 V at fs, the lowest. Two PMOS diodes fell to 0.24 V at fs and lost the word; 1u left 0.475 V at fs. In the collapse they add a few nA to the floor} 60 -250 0 0 0.2 0.2 {}
+T {MNRET1 to MNRET3 1.5u/1u: retention diode, always across the header. Under SLEEP the three NMOS diodes hold VDDC where they pass the row's own leakage, which is mostly NB's and NW's off current, so the level follows the NMOS corner: about 0.69 V at tt and 0.51 V at fs, the lowest. Two PMOS diodes fell to 0.24 V at fs and lost the word; 1u left 0.475 V at fs. In the collapse they add a few nA to the floor. MPRETA, MPRETB minimum: hold the stack's inner nodes at VDDA while awake, where the stack carries no current, because left floating they stopped the macro's operating point at ss, -40 C} 60 -250 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
 C {ipin.sym} -60 -140 0 0 {name=p2 lab=SLEEP}
 C {iopin.sym} -60 -120 0 0 {name=p3 lab=VDDC}
@@ -173,3 +173,13 @@ C {lab_pin.sym} 720 520 0 0 {name=l302 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 680 550 0 0 {name=l303 sig_type=std_logic lab=DLY1}
 C {lab_pin.sym} 720 580 0 0 {name=l304 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 550 0 0 {name=l305 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 850 0 0 {name=MPRETA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 820 0 0 {name=l320 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 680 850 0 0 {name=l321 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 720 880 0 0 {name=l322 sig_type=std_logic lab=RET}
+C {lab_pin.sym} 720 850 0 0 {name=l323 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 850 0 0 {name=MPRETB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 820 0 0 {name=l324 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 880 850 0 0 {name=l325 sig_type=std_logic lab=SLEEP}
+C {lab_pin.sym} 920 880 0 0 {name=l326 sig_type=std_logic lab=RET2}
+C {lab_pin.sym} 920 850 0 0 {name=l327 sig_type=std_logic lab=VDDA}
