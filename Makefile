@@ -85,10 +85,10 @@ energy-split: netlists
 	signoff sim signoff/sram256.toml read_energy --corner tt --schematic --out build/signoff/energy
 	$(PYTHON) benches/energy_split.py
 
-# standby current by device at tt and ff; the ff run misses the 250 nA row,
-# which --corner puts there too, so its status is left to the script
-standby-split: netlists
-	-signoff sim signoff/sram256.toml standby --corner tt,ff --schematic --out build/signoff/standby-split -j 2
+# standby current by device at tt and ff, on the extracted columns; the ff run
+# misses the rows that --corner puts there too, so its status is left to the script
+standby-split: netlists layout
+	-signoff sim signoff/sram256.toml standby --corner tt,ff --out build/signoff/standby-split -j 2
 	$(PYTHON) benches/standby_split.py --corner tt
 	$(PYTHON) benches/standby_split.py --corner ff
 

@@ -221,59 +221,138 @@ def read_energy_deck():
                 ENERGY_CYCLES, words, control, extra_nodes=nodes, clock=timing.clock_pwl(ENERGY_QUIET), options=meter)
 
 
-# While VDDP is off the inputs on VDDP may sit anywhere from 0 V to VDDA. Two cycles
-# after SLEEP rises the bench takes every input and CLK to VDDA, the end that draws more
-# from VDDA (STANDBY_INPUTS "low" gives the other end, for comparison).
+# While VDDP is off the inputs on VDDP may sit anywhere from 0 V to VDDA. The bench
+# parks every input and CLK at VDDA, the end that draws more from VDDA
+# (STANDBY_INPUTS "low" gives the other end, for comparison).
 STANDBY_INPUTS = "high"
-STANDBY_SETTLE = 2
+
+# VDDC_ret search: the holds fade out by HOLD_END of the sweep, and VDDC is then
+# forced from VDDA down to FORCE_FLOOR_V by the end of it
+SWEEP_STEP = 0.02
+HOLD_END = 0.1
+HOLD_SIEMENS = 1e-3
+FORCE_FLOOR_V = 0.15
+FORCE_ON_OHMS = 1e3
+FORCE_OFF_OHMS = 1e15
+
+
+def vddc(row):
+    return f"xdut.vddc{row}"
+
+
+def retention_search(words):
+    """Storage-node holds and VDDC forcing of the DC run that finds each row's VDDC_ret."""
+    fade = f"max(0, 1 - {1 / HOLD_END:g}*v(sweep))"
+    lines = [
+        "* VDDC_ret search",
+        f".param rforce={FORCE_ON_OHMS:g}",
+        *[f".param vddc_ret{row}={{vdd}}" for row in range(ROWS)],
+        "vsweep sweep 0 1",
+        f"bforce force 0 v={{vdd}} - ({{vdd}} - {FORCE_FLOOR_V})*max(0, v(sweep) - {HOLD_END})/{1 - HOLD_END:g}",
+    ]
+    for row in range(ROWS):
+        lines += [f"vmeter{row} force meter{row} 0", f"rforce{row} meter{row} {vddc(row)} {{rforce}}"]
+    for row, word in words.items():
+        for column in range(BITS):
+            bit = word >> column & 1
+            for node, high in (("q", bit), ("qb", not bit)):
+                name = storage(column, row, node)[2:-1]
+                target = f"(v({name}) - {{vdd}})" if high else f"v({name})"
+                lines.append(f"bhold{column}_{row}{node} {name} 0 i={HOLD_SIEMENS:g}*{target}*{fade}")
+    return lines
+
+
+def retention_state(words):
+    """.ic lines that start every row at its own VDDC_ret, its high storage nodes with it."""
+    lines = []
+    for row, word in words.items():
+        level = f"{{vddc_ret{row}}}"
+        lines.append(f".ic v({vddc(row)})={level}")
+        for column in range(BITS):
+            bit = word >> column & 1
+            lines.append(f".ic {storage(column, row)}={level if bit else 0} "
+                         f"{storage(column, row, 'qb')}={0 if bit else level}")
+    return lines
 
 
 def standby_deck(inputs=STANDBY_INPUTS):
-    before, off, ramp, after = timing.standby_cycles()
-    cycles = before + off + ramp + after
-    running = [True] * len(before) + [False] * len(off) + [True] * (len(ramp) + len(after))
-    sleep_rise = timing.edge_ns(len(before))
-    power_off = sleep_rise + 2
-    wake = timing.edge_ns(len(before) + len(off))
-    ramp_end = timing.edge_ns(len(before) + len(off) + len(ramp))
-    sleep_fall = ramp_end + 2 * timing.PERIOD_NS + 2
-    window = (wake - 10 * timing.PERIOD_NS, wake - 0.5)
-    vddp = timing.level_pwl([(0, 1), (power_off, 1), (power_off + 5, 0), (wake, 0), (ramp_end, 1)], "vddp")
-    sleep = timing.level_pwl([(0, 0), (sleep_rise, 0), (sleep_rise + 0.15, 1), (sleep_fall, 1), (sleep_fall + 0.15, 0)], "vdd")
-    # The row starts with the inverse of the word, so that the write before SLEEP
-    # is a real one and the retention check sees whether it landed.
-    words = checkerboard_words() | {timing.STANDBY_ROW: ~timing.STANDBY_WORD & timing.MASK}
-    nodes = ["i(vvdda)"] + [storage(column, row) for row in range(ROWS) for column in range(BITS)]
-    end = timing.edge_ns(len(cycles))
+    schedule = timing.standby_schedule(inputs)
+    words, _written = timing.standby_words()
+    start, stop = schedule.window
+    vddp = timing.level_pwl([(0, 0), (schedule.wake, 0), (schedule.ramp_end, 1), (schedule.power_off, 1),
+                             (schedule.power_off + timing.POWER_FALL_NS, 0)], "vddp")
+    edge = timing.SLEEP_EDGE_NS
+    sleep = timing.level_pwl([(0, 1), (schedule.sleep_fall, 1), (schedule.sleep_fall + edge, 0),
+                              (schedule.sleep_rise, 0), (schedule.sleep_rise + edge, 1)], "vdd")
+    rails = [f"v({vddc(row)})" for row in range(ROWS)]
+    cells = [storage(column, row) for row in range(ROWS) for column in range(BITS)]
+    nodes = ["v(sleep)", "i(vvdda)"] + rails + cells
+    search = ["v(sweep)", "v(force)"] + [f"i(vmeter{row})" for row in range(ROWS)]
+    rows = " ".join(str(row) for row in range(ROWS))
 
     def control(saved_nodes):
         return [
-            f"tran 1n {end:.1f}n",
-            f"meas tran i_vdda avg i(vvdda) from={window[0]:.3f}n to={window[1]:.3f}n",
-            "let i_array_na = -i_vdda*1e9",
-            "echo \"i_array_na = $&i_array_na\"",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "* storage nodes on a 1 ns grid, only their last values are read",
-            "linearize",
-            "wrdata standby.txt " + " ".join(saved_nodes),
+            "",
+            "* VDDC_ret of each row, where its meter's current crosses zero for the last time",
+            f"dc vsweep 0 1 {SWEEP_STEP}",
+            "let top = -1",
+            "let sweep_end = -1",
+            "meas dc top find v(force) at=0",
+            "meas dc sweep_end max v(sweep)",
+            "let missing = 0",
+            "let lowest = 10",
+            "let highest = -10",
+            f"foreach row {rows}",
+            "  let level = -1",
+            "  meas dc level find v(force) when i(vmeter{$row})=0 cross=last",
+            f"  if level < {FORCE_FLOOR_V} or level > top - 0.01 or sweep_end < 0.999",
+            "    let missing = missing + 1",
+            "  else",
+            "    if level < lowest",
+            "      let lowest = level",
+            "    end",
+            "    if level > highest",
+            "      let highest = level",
+            "    end",
+            "    alterparam vddc_ret{$row} = $&level",
+            "  end",
+            "end",
+            "",
+            "if missing > 0",
+            "  echo \"error: no VDDC_ret for $&missing rows from the DC run\"",
+            "else",
+            "  echo \"vddc_ret_min_v = $&lowest\"",
+            "  echo \"vddc_ret_max_v = $&highest\"",
+            "",
+            "  * vsweep sits at 1 outside the sweep, which takes the holds out, and the forcing goes",
+            "  * out through its resistor; every row then starts at its own level",
+            f"  alterparam rforce = {FORCE_OFF_OHMS:g}",
+            "  reset",
+            f"  tran 1n {schedule.end:.1f}n",
+            f"  meas tran i_vdda avg i(vvdda) from={start:.3f}n to={stop:.3f}n",
+            "  let i_array_na = -i_vdda*1e9",
+            "  echo \"i_array_na = $&i_array_na\"",
+            "  set wr_singlescale",
+            "  set wr_vecnames",
+            "  wrdata standby.txt " + " ".join(node for node in saved_nodes if node not in cells),
+            "  * storage nodes on a 1 ns grid, read at the two check times",
+            "  linearize " + " ".join(cells),
+            "  wrdata standby_cells.txt " + " ".join(cells),
+            "end",
         ]
 
-    # inputs with VDDP off
-    first_off = len(before)
-    held = []
-    gated = list(cycles)
-    for index in range(first_off, first_off + len(off)):
-        parked = index >= first_off + STANDBY_SETTLE
-        if inputs == "high" and parked:
-            gated[index] = timing.Cycle(1, 1, timing.WORDS - 1, timing.MASK)
-            held.append(index)
-        else:
-            gated[index] = timing.idle(timing.STANDBY_ROW if index < first_off + STANDBY_SETTLE else 0)
-    clock = timing.clock_pwl(running, held=held)
-    return deck(f"* standby: array current with VDDP off and the inputs {inputs}, and retention through a hostile wake-up",
-                gated, words, control, extra_nodes=nodes, clock=clock, sleep_wave=sleep, vddp_wave=vddp,
-                options=["", "* long and mostly quiet", LONG_RUN_OPTIONS])
+    clock = timing.clock_pwl(schedule.running, held=schedule.held)
+    extra = ["", *retention_search(words), "", "* every row in retention", *retention_state(words), "",
+             ".save " + " ".join(search), "", "* long and mostly quiet", LONG_RUN_OPTIONS, "",
+             "* At -40 C the operating points of the retention state fail unless every node has a",
+             "* shunt, since the noise node of a PSP device in deep cutoff has next to no conductance",
+             "* of its own. 1e13 Ohm is the largest that converges at ss. It adds about 0.1 nA to",
+             "* i_array_na at tt (28.54 nA against 28.43 nA with 1e15 Ohm, which converges only warm).",
+             ".options rshunt=1e13"]
+    return deck(f"* standby: array current in the retention state with VDDP off and the inputs {inputs}, "
+                "a hostile wake-up, a write and standby again",
+                list(schedule.cycles), {}, control, extra_nodes=nodes, clock=clock, sleep_wave=sleep, vddp_wave=vddp,
+                options=extra)
 
 
 DECKS = {"function.sp": function_deck, "read_access.sp": read_access_deck,

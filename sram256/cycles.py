@@ -194,13 +194,14 @@ def clock_pwl(running, vsupply="vddp", held=()):
     """CLK that pulses in the cycles where running[k] is true and stays low elsewhere.
 
     Through a run of cycles listed in held, CLK sits high from the first one's
-    rising edge to the middle of the last one.
+    rising edge to the middle of the last one, or from t = 0 when the run
+    starts with cycle 0.
     """
     held = set(held)
-    points = [(0.0, 0)]
+    points = [(0.0, 1 if 0 in held else 0)]
     for index, on in enumerate(running):
         if index in held:
-            if index - 1 not in held:
+            if index - 1 not in held and index > 0:
                 rise = edge_ns(index)
                 points += [(rise - EDGE_NS / 2, 0), (rise + EDGE_NS / 2, 1)]
             if index + 1 not in held:
@@ -234,17 +235,84 @@ def access_cycles():
     return [idle(), read(14), read(15), idle(15)]
 
 
-# standby: a real write, one cycle with CE low, SLEEP, VDDP off, then a wake-up
-# that ramps VDDP over three cycles with CE, WE high and the inverted word on D
+# standby: the macro starts in the retention state with its inputs parked,
+# wakes up through a VDDP ramp with CE, WE high and the inverted word on D, takes
+# a real write, and goes back to retention
 STANDBY_ROW = 5
 STANDBY_WORD = 0x0FF0
-OFF_CYCLES = 30
+RETENTION_CYCLES = 11
 RAMP_CYCLES = 3
+# CE low before SLEEP falls, and after VDDP switches off
+SETTLE_CYCLES = 2
+OFF_CYCLES = 3
+SLEEP_EDGE_NS = 0.15
+# VDDP falls this long after SLEEP rises, over POWER_FALL_NS
+POWER_DELAY_NS = 2.0
+POWER_FALL_NS = 5.0
 
 
-def standby_cycles():
-    before = [idle(), write(STANDBY_ROW, STANDBY_WORD), idle(STANDBY_ROW, STANDBY_WORD)]
-    off = [idle(STANDBY_ROW)] * OFF_CYCLES
+def parked(inputs="high"):
+    """Inputs while VDDP is off: at VDDA with CLK high, or at 0 V."""
+    return Cycle(1, 1, WORDS - 1, MASK) if inputs == "high" else idle()
+
+
+@dataclasses.dataclass(frozen=True)
+class Standby:
+    cycles: tuple
+    running: tuple
+    held: tuple
+    window: tuple
+    wake: float
+    ramp_end: float
+    sleep_fall: float
+    wake_check: float
+    sleep_rise: float
+    entry_check: float
+    end: float
+
+    @property
+    def power_off(self):
+        return self.sleep_rise + POWER_DELAY_NS
+
+
+def standby_schedule(inputs="high"):
+    """Cycles and times (ns) of the standby bench.
+
+    The current window runs over the retention cycles but the last, in which
+    the parked inputs let go of CLK. SLEEP falls 2 ns into the third cycle after
+    the ramp, and the write comes at the very next edge. Each row's word is
+    checked just before that edge, and the written word again just before the
+    run ends, OFF_CYCLES after SLEEP has risen.
+    """
+    rest = parked(inputs)
+    retention = [rest] * RETENTION_CYCLES
     ramp = [Cycle(1, 1, STANDBY_ROW, ~STANDBY_WORD & MASK)] * RAMP_CYCLES
-    after = [idle(STANDBY_ROW)] * 3
-    return before, off, ramp, after
+    awake = [idle(STANDBY_ROW)] * (SETTLE_CYCLES + 1)
+    entry = [write(STANDBY_ROW, ~STANDBY_WORD), idle(STANDBY_ROW, ~STANDBY_WORD)]
+    off = [idle(STANDBY_ROW)] * OFF_CYCLES
+    cycles = retention + ramp + awake + entry + off
+
+    wake = edge_ns(len(retention))
+    ramp_end = edge_ns(len(retention) + len(ramp))
+    write_index = len(retention) + len(ramp) + len(awake)
+    held = tuple(range(len(retention))) if inputs == "high" else ()
+    running = tuple(len(retention) <= index < write_index + len(entry) for index in range(len(cycles)))
+    return Standby(
+        cycles=tuple(cycles),
+        running=running,
+        held=held,
+        window=(edge_ns(0), edge_ns(len(retention) - 1)),
+        wake=wake,
+        ramp_end=ramp_end,
+        sleep_fall=ramp_end + SETTLE_CYCLES * PERIOD_NS + 2,
+        wake_check=edge_ns(write_index) - 0.5,
+        sleep_rise=edge_ns(write_index + len(entry)),
+        entry_check=edge_ns(len(cycles)) - 0.5,
+        end=edge_ns(len(cycles)),
+    )
+
+
+def standby_words():
+    """Words that the rows hold in retention, and the word written into STANDBY_ROW after the wake-up."""
+    stored = {row: checkerboard(row) for row in range(WORDS)} | {STANDBY_ROW: STANDBY_WORD}
+    return stored, {STANDBY_ROW: ~STANDBY_WORD & MASK}

@@ -249,32 +249,162 @@ def test_function_main_fails_on_short_run(tmp_path):
 
 # retention
 
+RETAIN_V = 0.69
+
+
+def standby_waves(rise_ns=None, drift_mv=None, stuck=(), lost=(), landed=True):
+    """Supplies and storage nodes of a standby run that follows the bench's schedule.
+
+    Each row's VDDC sits at RETAIN_V, moving by drift_mv[row] over the current
+    window, and climbs to VDD in rise_ns[row] from SLEEP's 50 % point (never
+    for a row in stuck). Cells in lost, (row, bit), hold the wrong value all
+    through the run.
+    """
+    schedule = cycles.standby_schedule()
+    rise_ns = rise_ns or {}
+    drift_mv = drift_mv or {}
+    time = np.arange(0, schedule.end + 0.01, 0.02) * NS
+    sleep = np.interp(time, np.array([0, schedule.sleep_fall, schedule.sleep_fall + cycles.SLEEP_EDGE_NS,
+                                      schedule.sleep_rise, schedule.sleep_rise + cycles.SLEEP_EDGE_NS,
+                                      schedule.end]) * NS, [VDD, VDD, 0, 0, VDD, VDD])
+    half = (schedule.sleep_fall + cycles.SLEEP_EDGE_NS / 2) * NS
+    window = schedule.window[1] - schedule.window[0]
+    supplies = {"time": time, "v(vdda)": np.full_like(time, VDD), "v(sleep)": sleep}
+    for row in range(cycles.WORDS):
+        retained = RETAIN_V + drift_mv.get(row, 0.1) * 1e-3 * time / (window * NS)
+        rail = np.where(time < half, retained, retained[time < half][-1])
+        if row not in stuck:
+            rise = rise_ns.get(row, 0.5) * NS
+            climb = np.clip((time - half) / rise, 0, 1)
+            rail = np.where(time < half, rail, rail + (VDD - rail) * climb)
+            # the slow droop once SLEEP is back up
+            rail = np.where(time > schedule.sleep_rise * NS, rail - (time - schedule.sleep_rise * NS) * 1e6, rail)
+        supplies[f"v(xdut.vddc{row})"] = rail
+
+    stored, written = cycles.standby_words()
+    grid = np.arange(0, schedule.end + 0.5, 1.0) * NS
+    written_at = (schedule.wake_check + 1) * NS
+    cells = {"time": grid}
+    for row in range(cycles.WORDS):
+        rail = np.interp(grid, time, supplies[f"v(xdut.vddc{row})"])
+        for bit in range(cycles.BITS):
+            before = stored[row] >> bit & 1
+            after = written[row] >> bit & 1 if row in written and landed else before
+            level = np.where(grid < written_at, before, after).astype(float)
+            if (row, bit) in lost:
+                level = 1 - level
+            cells[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = level * rail
+    return supplies, cells
+
+
 def test_storage_node_follows_the_extracted_column():
     assert retention.storage_node(3, 5) == "v(xdut.xcolumn3.xcell5_q)"
     assert retention.storage_node(15, 0, "qb") == "v(xdut.xcolumn15.xcell0_qb)"
+    assert retention.rail_node(7) == "v(xdut.vddc7)"
 
 
-def test_retention_counts_flipped_cells():
-    words = {0: 0x5555, 1: 0xAAAA}
-    waves = {}
-    for row, word in words.items():
-        for bit in range(16):
-            waves[f"v(xdut.xcolumn{bit}.xcell{row}_q)"] = np.array([0.0, VDD * (word >> bit & 1)])
-    assert retention.retention_errors(waves, words, VDD) == 0
-    waves["v(xdut.xcolumn2.xcell1_q)"][-1] = VDD
-    waves["v(xdut.xcolumn3.xcell1_q)"][-1] = VDD / 2
-    assert retention.retention_errors(waves, words, VDD) == 2
+def test_clean_standby_run():
+    found = retention.figures(*standby_waves())
+    assert found["retention_errors"] == 0
+    assert found["vddc_drift_mv"] == pytest.approx(0.1, abs=0.005)
+    # 0.5 ns to VDD from 0.69 V crosses 95 % of 1.2 V after 0.5*(1.14 - 0.69)/(1.2 - 0.69) ns
+    assert found["t_wake_ns"] == pytest.approx(0.4412, abs=0.01)
+
+
+def test_wake_takes_the_slowest_row_in_either_order():
+    for slow, fast in ((2, 9), (9, 2)):
+        found = retention.figures(*standby_waves(rise_ns={slow: 1.0, fast: 0.25}))
+        assert found["t_wake_ns"] == pytest.approx(0.8824, abs=0.01)
+
+
+def test_drift_takes_the_largest_row_in_either_order():
+    for large, small in ((3, 7), (7, 3)):
+        found = retention.figures(*standby_waves(drift_mv={large: 2.0, small: -1.0}))
+        assert found["vddc_drift_mv"] == pytest.approx(2.0, abs=0.01)
+    falling = retention.figures(*standby_waves(drift_mv={4: -3.0}))
+    assert falling["vddc_drift_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_a_row_that_never_comes_back_fails():
+    with pytest.raises(WaveformError):
+        retention.figures(*standby_waves(stuck=(4,)))
+
+
+def test_retention_counts_a_wrong_bit_at_the_wake_check():
+    assert retention.figures(*standby_waves(lost=((2, 4),)))["retention_errors"] == 1
+    assert retention.figures(*standby_waves(lost=((2, 4), (11, 15))))["retention_errors"] == 2
+
+
+def test_retention_counts_the_written_word():
+    # the written row at the second check, in both of its words' bits
+    row = cycles.STANDBY_ROW
+    assert retention.figures(*standby_waves(lost=((row, 0),)))["retention_errors"] == 2
+    assert retention.figures(*standby_waves(landed=False))["retention_errors"] == 16
+
+
+def test_retention_counts_a_half_level():
+    supplies, cells = standby_waves()
+    cells["v(xdut.xcolumn3.xcell1_q)"] = cells["v(xdut.xcolumn3.xcell1_q)"] * 0 + VDD / 2
+    assert retention.figures(supplies, cells)["retention_errors"] == 1
 
 
 def test_retention_refuses_hierarchical_names():
-    waves = {f"v(xdut.xcolumn{bit}.xcell0.q)": np.array([0.0, 0.0]) for bit in range(16)}
+    supplies, cells = standby_waves()
+    cells = {name.replace("xcell0_q", "xcell0.q"): wave for name, wave in cells.items()}
     with pytest.raises(WaveformError):
-        retention.retention_errors(waves, {0: 0}, VDD)
+        retention.figures(supplies, cells)
 
 
 def test_retention_missing_node_fails():
+    supplies, cells = standby_waves()
+    del supplies["v(xdut.vddc15)"]
     with pytest.raises(WaveformError):
-        retention.retention_errors({}, {0: 0}, VDD)
+        retention.figures(supplies, cells)
+    with pytest.raises(WaveformError):
+        retention.figures(*standby_waves()[:1], {})
+
+
+def test_retention_short_run_fails():
+    supplies, cells = standby_waves()
+    early = cells["time"] < 200 * NS
+    with pytest.raises(WaveformError):
+        retention.figures(supplies, {name: wave[early] for name, wave in cells.items()})
+
+
+def write_waves(path, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+
+
+def test_retention_main_reads_both_files(tmp_path, capsys):
+    supplies, cells = standby_waves()
+    write_waves(tmp_path / "standby.txt", supplies)
+    write_waves(tmp_path / "standby_cells.txt", cells)
+    assert retention.main([str(tmp_path / "standby.txt"), str(tmp_path / "standby_cells.txt")]) == 0
+    assert "retention_errors = 0" in capsys.readouterr().out
+
+
+def test_retention_main_fails_on_missing_or_garbled_files(tmp_path):
+    supplies, cells = standby_waves()
+    write_waves(tmp_path / "standby.txt", supplies)
+    assert retention.main([str(tmp_path / "standby.txt"), str(tmp_path / "none.txt")]) == 1
+    assert retention.main([str(tmp_path / "standby.txt")]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(xdut.xcolumn0.xcell0_q)\n0 0.1\n1e-9 x\n")
+    assert retention.main([str(tmp_path / "standby.txt"), str(garbled)]) == 1
+
+
+def test_standby_schedule_keeps_its_order():
+    schedule = cycles.standby_schedule()
+    assert schedule.window[1] <= schedule.wake
+    assert schedule.wake < schedule.ramp_end < schedule.sleep_fall < schedule.wake_check < schedule.sleep_rise
+    assert schedule.sleep_rise < schedule.power_off < schedule.entry_check < schedule.end
+    write = schedule.cycles[round((schedule.wake_check + 0.5 - cycles.FIRST_EDGE_NS) / cycles.PERIOD_NS)]
+    assert write == cycles.write(cycles.STANDBY_ROW, ~cycles.STANDBY_WORD)
+    assert all(not schedule.running[index] for index in schedule.held)
 
 
 # read energy word
