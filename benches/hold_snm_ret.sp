@@ -80,7 +80,7 @@ rqb fqb xtest.qb 1e12
 set num_threads=1
 
 save i(vmeter) v(vddc)
-dc vs 0 1 10m
+dc vs 0 1 20m
 let current = i(vmeter)
 let rail = v(vddc)
 let cross = -1
@@ -102,13 +102,13 @@ else
   * QB inverter: force Q, read QB
   alter rq resistance=1e-3
   alter rqb resistance=1e12
-  dc vq 0 $level 2m
+  dc vq 0 $level 4m
   wrdata qb_inverter.txt v(xtest.qb)
 
   * Q inverter: force QB, read Q
   alter rq resistance=1e12
   alter rqb resistance=1e-3
-  dc vqb 0 $level 2m
+  dc vqb 0 $level 4m
   wrdata q_inverter.txt v(xtest.q)
 end
 .endc

@@ -454,6 +454,65 @@ where the model is rebuilt for the assisted macro.
      - write_margin (t_write0_flip_ns, t_write1_flip_ns) and row_supply
        (vddc_return).
 
+Review of the write assist
+--------------------------
+
+The assisted macro was read again as netlists and benches, with short runs of
+the row supply and the write margins at ss, 1.08 V and 105 C, and a trial of
+the retention level with every VDDC forced from a source. Its three findings
+were fixed with the retention state of the row supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR37
+     - At ss, 1.08 V and 105 C the row supply's delay of long-channel
+       inverters was slowest: VDDC came back only 0.457 ns before WWL fell
+       (row: 0.5 ns), one of six samples wrote a 0 only to 257.5 mV (row:
+       262 mV), and the 0 flipped up to 4.03 ns after WWL rose, while ss ran
+       only at -40 C.
+     - serious
+     - The delay is now an rhigh resistor into a PMOS gate capacitance. The
+       resistor's value falls as the devices slow down, so the collapse lasts
+       about 2.0 ns at ss, -40 C and 1.9 ns at 105 C. The row supply's rows and
+       the write rows at the split also run at ss, 105 C, and the minimum CLK
+       high time is stated from the slower end.
+     - row_supply and row_supply_retention at ss, 105 C (the ``_hot`` rows);
+       write_margin_split at ss, 105 C, 30 samples.
+   * - DR38
+     - The floor diode and the NMOS diode stack conduct against each other for
+       the whole collapse (458 to 562 fC a write at ff), and no bench gave the
+       energy of a write. When WWL rose, VDDC floated above VDDA before the
+       pull-down held it.
+     - serious (budget)
+     - A write_energy bench gives a full inverse word and a rewrite, split by
+       supply. The header now turns off just after the pull-down is on, which
+       keeps the rail within about 30 mV of VDDA as WWL rises. The static path
+       is not cut: at half the widths the level moved by 49 mV with the data
+       (row: 30 mV), because the stiffness that holds the level against the
+       cells' own currents comes from that current (design failures,
+       "Crowbar of the collapse pair").
+     - write_energy at tt (row) and ff (printed); vddc_overshoot_mv printed by
+       row_supply; signoff/pending.
+   * - DR39
+     - With every VDDC forced to 0.5 to 0.6 V, standby at tt fell only to 59
+       to 62 nA, because 32.5 nA came from VDDA outside the cells' rails.
+     - serious
+     - The split by device placed it in the WWL stage of the row drivers: the
+       4 um PMOS of the row select and the phase had their n-well on VDDA and
+       their gates at 0 V with VDDP off (about 20 nA at tt). Their well now
+       sits on the stack's own node. Under SLEEP the header and the floor are
+       off and a stack of three NMOS diodes holds each VDDC at VDDC_ret.
+     - standby in the retention state at every corner (standby_target at tt,
+       standby_hot_retention at ff), hold_snm_ret, the split by device
+       (``make standby-split``).
+
 Corner crossings
 ----------------
 

@@ -865,3 +865,170 @@ The lines are now spread over the cell's height, VDDC at 0.85 um, RWL at
 1.85 um and WWL at 2.75 um, each 0.69 um or more from the next and from the
 mirrored row's: RWL carries 1.50 fF a column, WWL 1.15 fF, and the wordline
 falls 0.225 ns before the precharge at ss.
+
+Retention level too low with PMOS diodes
+----------------------------------------
+
+The retention state holds each row's VDDC where a diode from VDDA passes the
+row's own leakage. We tried the candidates in a DC sweep of one row in
+standby (16 schematic cells, the row driver and the row supply, SLEEP high,
+VDDP off), the method that the row_supply_retention bench now uses, run by
+hand at the five corners. VDDC_ret in volts, cells holding 0x0FF0 unless said:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - one PMOS, 0.15/2 um
+     - 0.897
+     - 0.763
+     - 0.852
+     - 0.842
+     - 0.586
+   * - two PMOS in series, 0.15/1 um
+     - 0.618
+     - 0.518
+     - 0.548
+     - 0.667
+     - 0.244, word lost
+   * - one NMOS from VDDA, 0.15/1 um
+     - 0.961
+     - 0.800
+     - 1.024
+     - 0.820
+     - 0.815
+   * - three NMOS, 1/1 um
+     - 0.669
+     - 0.559
+     - 0.668
+     - 0.600
+     - 0.498
+   * - three NMOS, 1.5/1 um, every cell holding 1
+     - 0.689
+     - 0.612
+     - 0.672
+     - 0.655
+     - 0.513
+
+The row's leakage is mostly the off current of NB and NW, so a PMOS diode
+does not follow it: at fs (fast NMOS, slow PMOS, 105 C) the two PMOS diodes
+let the rail fall to 0.24 V and the cells lost their word. A stack of NMOS
+diodes follows the NMOS corner, and the level is lowest at fs, where the hot,
+fast NMOS leak most. A word of all ones gave the lowest level (0.475 V at fs
+with 1 um devices), and the hold margin at 0.5 V is 114.7 mV at fs, worst of
+30 samples (hold_snm at vdd 0.5 V, run by hand), so the stack is 1.5 um wide,
+which keeps VDDC_ret at 0.51 V or more.
+
+Floor switched by its gate lagged the falling rail
+--------------------------------------------------
+
+The floor diode must be off under SLEEP, or its 16 um would hold the rail
+within 0.2 V of VDDA. The first cut passed its gate from VDDC through a 1 um
+NMOS and pulled it to VDDA under SLEEP. At ss, -40 C that switch has little
+overdrive near 0.5 V, the gate stayed behind the falling rail, and the floor
+was weaker than a diode. VDDC_low fell from 0.52 to 0.45 V and its spread
+rose to 46.6 mV at ss and 32.3 mV at sf, against the 30 mV of
+vddc_low_spread (row_supply bench at the five corners, `signoff sim`). A
+switch in series with the floor's source instead keeps the floor a diode: at
+8 um its drop took VDDC_low at ff 25 mV lower and the spread to 33.2 mV, and
+at 16 um the spread is 27.3 mV at ff and VDDC_low 0.69 V.
+
+Macro's operating point lost with the retention diode
+-----------------------------------------------------
+
+With the stack of three NMOS diodes in every row supply, the function bench
+stopped at ss, -40 C before its first step: gmin and source stepping and the
+transient operating point all failed (`signoff sim` of the function bench at
+ss). While VDDC sits at VDDA the stack carries no current, and its two inner
+nodes have no defined level at -40 C. The same deck without the stack
+converged at once. Two minimum PMOS switches now hold the inner nodes at VDDA
+while SLEEP is low, and the function bench runs its whole march at ss and ff
+again with 0 bits wrong.
+
+Collapse grew with temperature
+------------------------------
+
+The collapse window came from three inverters of long-channel devices, whose
+current falls with mobility as the temperature rises. At ss the window
+(COLLAPSE high) lasted 1.94 ns at -40 C and 2.81 ns at 105 C, so VDDC came
+back only 0.457 ns before WWL fell at 105 C, against the 0.5 ns of
+vddc_return, and at the split one of six samples wrote a 0 only to 257.5 mV
+against the 262 mV of write0_margin_split. The delay is now set by an rhigh
+resistor (0.5/19 um) into a PMOS gate capacitance. The resistor's value falls
+by about a quarter from -40 to 105 C, which offsets the slower devices, and a
+long PMOS stage adds a share that grows when hot. Runs of the row_supply and
+write_margin_split benches on the schematic row supply (`signoff sim`, by
+hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ss
+     - before, -40 C
+     - before, 105 C
+     - now, -40 C
+     - now, 105 C
+   * - window, 16 bits flipping
+     - 1.944 ns
+     - 2.808 ns
+     - 2.031 ns
+     - 1.920 ns
+   * - VDDC back before WWL falls
+     - 1.190 ns
+     - 0.457 ns
+     - 1.113 ns
+     - 1.306 ns
+   * - write-0 margin at the split, nominal
+     - 297.7 mV
+     - 273.6 mV
+     - 297.7 mV
+     - 305.8 mV
+   * - write-0 margin at the split, 6 samples
+     - not run
+     - 257.5 to 289.7 mV
+     - not run
+     - 297.7 to 313.8 mV
+   * - 0 flips after WWL rises, 6 samples
+     - not run
+     - 3.72 to 4.03 ns
+     - not run
+     - 3.01 to 3.26 ns
+
+The resistor follows the kit's resistor corners, which are typical at sf, so
+the window at sf shortened by 0.11 ns and the nominal wordline margin there
+fell by one search step, from 110 to 108 mV.
+
+Crowbar of the collapse pair
+----------------------------
+
+The floor diode and the NMOS diode stack set VDDC_low by their ratio, so both
+conduct for the whole collapse. The write_energy bench gives 0.56 pJ from
+VDDA at tt for a rewrite of the same word, and its run with both diodes and
+the switch under them at half their widths drew 2.784 pJ for the full inverse
+word against 2.955 pJ, so the pair costs about 0.3 pJ a write at tt. At half
+the widths, though, the rail moved with the data: vddc_low_spread was 30.5 mV
+at tt, 31.5 mV at ss, 49.2 mV at ff, 17.4 mV at sf and 37.7 mV at fs
+(row_supply bench), against 30 mV.
+
+The level has to hold against the cells' own currents: a cell that loses a 1
+drains the rail through PL while NW pulls Q down, and a cell that keeps a 1
+feeds it through PL from Q, which NW holds near WWL less a threshold. Sixteen
+cells draw or feed a few microamperes each, so the rail needs a conductance
+of a few millisiemens to stay within 30 mV, and a pair of diodes gets it only
+from its standing current. By our estimate a level set without one (a
+pull-down that stops at a threshold, a charge-sharing capacitor, or the
+pull-down cut once the rail settles) leaves the rail to those currents, tens
+of microamperes into about 40 fF, which would move it by far more than 30 mV
+within the collapse. Those variants were not simulated. The static path
+therefore stays, and its cost is in the write energy (see signoff/pending).
+
+When WWL rises the cells couple the edge into the rail. With the header's
+gate driven as hard as the pull-down's enable, VDDC rose 41 mV above VDDA at
+ss before the pull-down held it. The header's gate now rises through a 1 um
+PMOS, so the header turns off just after the pull-down is on, and the rise
+is 29 mV (vddc_overshoot_mv of the row_supply bench at ss).
