@@ -1020,15 +1020,146 @@ drains the rail through PL while NW pulls Q down, and a cell that keeps a 1
 feeds it through PL from Q, which NW holds near WWL less a threshold. Sixteen
 cells draw or feed a few microamperes each, so the rail needs a conductance
 of a few millisiemens to stay within 30 mV, and a pair of diodes gets it only
-from its standing current. By our estimate a level set without one (a
-pull-down that stops at a threshold, a charge-sharing capacitor, or the
-pull-down cut once the rail settles) leaves the rail to those currents, tens
-of microamperes into about 40 fF, which would move it by far more than 30 mV
-within the collapse. Those variants were not simulated. The static path
-therefore stays, and its cost is in the write energy (see signoff/pending).
+from its standing current. One level set without it was simulated: the floor
+diode left out, so that the NMOS diode stack pulls the rail down until its
+current dies near a threshold. The full inverse word then took 2.767 pJ at tt
+(0.53 pJ from VDDA against 0.70 pJ), but the level depended on the data and
+on the corner: VDDC_low was 0.34 to 0.52 V over the five corners, and
+vddc_low_spread 147.4 mV at ff and 61.1 mV at ss, 105 C (`signoff sim` of the
+write_energy and row_supply benches on a copy with the floor removed from the
+netlist). A charge-sharing capacitor or a pull-down cut once the rail settles
+leaves the rail to the same currents, tens of microamperes into about 40 fF;
+those two were not simulated. The static path therefore stays, and its cost
+is in the write energy (see "Write energy over 2 pJ").
 
 When WWL rises the cells couple the edge into the rail. With the header's
 gate driven as hard as the pull-down's enable, VDDC rose 41 mV above VDDA at
 ss before the pull-down held it. The header's gate now rises through a 1 um
 PMOS, so the header turns off just after the pull-down is on, and the rise
 is 29 mV (vddc_overshoot_mv of the row_supply bench at ss).
+
+Standby current outside the cells' rails
+----------------------------------------
+
+With every VDDC forced to 0.5 to 0.6 V, standby at tt fell only to 59 to 62
+nA, and 32.5 nA of it came from VDDA outside the cells' rails. The standby
+bench was run again with a 0 V meter on every supply terminal of the row
+drivers, the row supplies and the cells (``make standby-split``,
+benches/standby_split.py, 16 extracted columns, the schematic periphery, run
+by hand). With the headers on (sources of ca22bac), in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ff
+   * - the headers: the cells, and MNDIODE, the collapse pull-down, to VSS
+       (2.4 and 92)
+     - 82.7
+     - 4126
+   * - MPWR, MPWP (WWL stage of the row drivers)
+     - 11.4, 8.3
+     - 10.1, 10.6
+   * - MPWS (SLEEP device of the WWL stage)
+     - 6.9
+     - 357
+   * - the row supplies' logic (MPDLY1, MPG1, MPG3, MPCOL, MPSLP, MPDLY3,
+       the header's gate)
+     - 7.4
+     - 136
+   * - sum (the CI run of ddd139c: 116.3 and 4649)
+     - 116.7
+     - 4640
+
+MPWR and MPWP had their n-well on VDDA, with their gates at 0 V while VDDP
+is off and MPWS cutting the stack off, so about 20 nA at tt went from the
+well into their gates. Their well now sits on the stack's own node WT. In the
+retention state, with that well moved (sources of d3ff73a), in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ff
+   * - cells from VDDC (PL, PB)
+     - 21.5 (9.6, 11.9)
+     - 2817 (1554, 1263)
+   * - fed by: the retention stack MNRET1 to MNRET3
+     - 17.9
+     - 1976
+   * - fed by: the floor's switch MPFLOORSW, off
+     - 3.0
+     - 673
+   * - fed by: the header MPHEAD, off
+     - 1.2
+     - 248
+   * - MNDIODE, the collapse pull-down, to VSS
+     - 0.6
+     - 81
+   * - MPWS, off
+     - 2.1
+     - 405
+   * - MPHG2 (the header's gate held at VDDA)
+     - 1.0
+     - 124
+   * - the row supplies' other logic
+     - 1.1
+     - 106
+   * - total, the bench's figure
+     - 26.3
+     - 3530
+
+The rows marked 'fed by' supply VDDC, that is the cells and MNDIODE; the
+total adds the cells, MNDIODE and the rows below it. The cells' current
+leaves through NL (10.5 and 1467 nA) and NB (10.2 and 1252
+nA) to VSS, and through NW's drain to WBL (0.6 and 99 nA).
+
+Standby at ff stays above 3 uA
+------------------------------
+
+At ff, 1.32 V and 105 C, the retention state's target is 3 uA. Three
+attempts, each a `signoff sim` of the standby bench at ff on the 16 extracted
+columns, the last two on copies with the netlists changed:
+
+1. The retention state itself took standby from 4649 nA (headers on, CI run
+   of ddd139c) to 3530 nA, with VDDC_ret at 0.70 to 0.73 V. The cells' off
+   current falls only through DIBL as their rail falls, by about a third here.
+2. MPWS, the row driver's SLEEP device, 0.2 um long in place of 0.13 um: 3230
+   nA. The write of a 1 at ss, -40 C then flipped 45 ps later, with the same
+   write margins and wordline margin at the split (write_margin_split,
+   nominal devices).
+3. MPWS as in 2, and MNHG2, the off device under the header's gate, 1 um wide
+   in place of 2 um: 3162 nA. This is the design now; the row_supply rows
+   stay met at the five corners and at ss, 105 C (vddc_low_spread 26.6 mV at
+   ff, vddc_return 1.15 ns at ss). The same with the floor's switch 0.2 um
+   long drew 3136 nA, but a longer switch weakens the floor in the collapse
+   and moved the level by 33.2 mV at ff when it was made 8 um wide (see
+   "Floor switched by its gate lagged the falling rail"), so it stays 0.13 um.
+
+What is left is the cells' own 2.8 uA at VDDC_ret, most of it the off
+current of NB and NW, 3 um wide for the write of a 1 at ss (design failures,
+"Leaner cell writes no 1 at ss"). A lower VDDC_ret at ff alone would need a
+retention level that follows the PMOS corner as well; at fs, where the stack
+sets the lowest level (0.51 V), the hold margin is 139 mV nominal.
+
+Write energy over 2 pJ
+----------------------
+
+The write_energy bench writes a full inverse word and then the same word
+again through the whole macro at tt, on the 16 extracted columns. The full
+inverse word takes 2.93 pJ, against 2 pJ: 2.11 pJ from VDDP, 0.70 pJ from
+VDDA, 0.07 pJ into CLK and 0.05 pJ into the moving inputs. The rewrite takes
+1.64 pJ, so the 16 WBLs that change, each with 14.9 fF of wire and the drains
+of 16 NW devices 3 um wide, take about 1.1 pJ, and VDDP alone is over 2 pJ.
+Two attempts on the row supply's share:
+
+1. The collapse pair at half its widths: 2.784 pJ, but vddc_low_spread 49.2
+   mV at ff (see "Crowbar of the collapse pair").
+2. The floor diode left out: 2.767 pJ, and vddc_low_spread 147.4 mV at ff
+   (same entry).
+
+Neither reaches 2 pJ, since VDDP's share alone is over it. A third attempt
+would have to cut the WBL's load, that is NW's width, which the write of a 1
+at ss needs; it was not made.

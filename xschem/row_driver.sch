@@ -11,7 +11,7 @@ T {MPRS 1.5u: on the VDDP side, so RT is already up in the selected row when RPH
 T {MPRP 1.5u: with MPRS lifts RWL (about 25 fF). Every read swings RPH_B across the gates of all 16 rows, so the pair is no wider than the access time needs} 1050 -270 0 0 0.2 0.2 {}
 T {MNRS 0.5u: holds an unselected RWL low against the charge left on RT} 1950 -270 0 0 0.2 0.2 {}
 T {MNRP 0.5u: drops RWL at the falling edge, well ahead of precharge. Every read swings its gate on RPH_B, so it is kept small} 2850 -270 0 0 0.2 0.2 {}
-T {MPWS 4u: SLEEP device on the VDDA side, so the stack stays cut off whatever RS_B and WPH_B do while VDDP ramps} 150 -140 0 0 0.2 0.2 {}
+T {MPWS 4u/0.2u: SLEEP device on the VDDA side, so the stack stays cut off whatever RS_B and WPH_B do while VDDP ramps. Its off current is the row driver's standby current: 0.2 um long takes 300 nA off the 16 rows at ff (405 nA at 0.13 um), and the write of a 1 at ss flips 45 ps later} 150 -140 0 0 0.2 0.2 {}
 T {MPWR 4u: row select, middle of the stack. MPWR and MPWP share an n-well on WT, not on VDDA: in standby MPWS cuts the stack off and WT sits at 0 V, so their gates, at 0 V with VDDP off, draw no gate current from VDDA (about 20 nA at tt for the 16 rows with the well on VDDA)} 1050 -140 0 0 0.2 0.2 {}
 T {MPWP 4u: three in series lift WWL (about 90 fF with NW at 3u) in 0.4 ns at ss} 1950 -140 0 0 0.2 0.2 {}
 T {MNWR 0.5u: holds an unselected WWL low against the charge left on WU} 2850 -140 0 0 0.2 0.2 {}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 2820 -280 0 0 {name=l29 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 2780 -250 0 0 {name=l30 sig_type=std_logic lab=RPH_B}
 C {lab_pin.sym} 2820 -220 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -250 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MPWS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -120 0 0 {name=MPWS l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -150 0 0 {name=l33 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 80 -120 0 0 {name=l34 sig_type=std_logic lab=SLEEP}
 C {lab_pin.sym} 120 -90 0 0 {name=l35 sig_type=std_logic lab=WT}

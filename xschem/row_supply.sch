@@ -12,7 +12,7 @@ T {MPCOL 2u/0.3u: COLLAPSE enables the pull-down only. Off in hold, where a 0.13
 T {MPHEAD 4u: header, on HEAD_G. After a full inverse word the 16 cells regenerate from it while it lifts the rail, and 2u left VDDC short of 95 % of VDDA until 0.25 ns before WWL fell at fs} 60 -400 0 0 0.2 0.2 {}
 T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at ss, 0.70 V at ff) by their own ratio, and are stiff enough that the rail settles within the collapse and cells holding a 1, which feed it through NW and PL, move it by 27 mV at most (ff). At half these widths the spread reached 49 mV at ff} 60 -370 0 0 0.2 0.2 {}
 T {MNENABLE, MNSTACK 5u: the switch under the diode, two in series, because one short device off across the supply leaked tens of nA at ff, 105 C} 60 -340 0 0 0.2 0.2 {}
-T {MPHG1 to MNHG2: NAND2 of COLLAPSE_B and SLEEP_B on the header's gate, so the header is off in the collapse and under SLEEP. MPHG1 1u/0.3u turns it off just after the 2u MPCOL has the pull-down on, which keeps the rail from floating above VDDA when WWL rises (41 mV at ss with 2u). MNHG1, MNHG2 2u: the return, 0.38 ns at ss} 60 -310 0 0 0.2 0.2 {}
+T {MPHG1 to MNHG2: NAND2 of COLLAPSE_B and SLEEP_B on the header's gate, so the header is off in the collapse and under SLEEP. MPHG1 1u/0.3u turns it off just after the 2u MPCOL has the pull-down on, which keeps the rail from floating above VDDA when WWL rises (41 mV at ss with 2u). MNHG1 2u: the return, 0.40 ns at ss. MNHG2 1u: under SLEEP it is the off device whose leakage MPHG2 feeds, 124 nA for the 16 rows at ff at 2u} 60 -310 0 0 0.2 0.2 {}
 T {MPFLOORSW 16u: cuts the floor diode off under SLEEP. At 8u its drop took VDDC_low at ff 25 mV lower and the spread to 33 mV. A switch in the floor's gate instead left the gate behind the falling rail at ss, -40 C, and the spread reached 47 mV} 60 -280 0 0 0.2 0.2 {}
 T {MNRET1 to MNRET3 1.5u/1u: retention diode, always across the header. Under SLEEP the three NMOS diodes hold VDDC where they pass the row's own leakage, which is mostly NB's and NW's off current, so the level follows the NMOS corner: about 0.69 V at tt and 0.51 V at fs, the lowest. Two PMOS diodes fell to 0.24 V at fs and lost the word; 1u left 0.475 V at fs. In the collapse they add a few nA to the floor. MPRETA, MPRETB minimum: hold the stack's inner nodes at VDDA while awake, where the stack carries no current, because left floating they stopped the macro's operating point at ss, -40 C} 60 -250 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 520 670 0 0 {name=l93 sig_type=std_logic lab=HEAD_G}
 C {lab_pin.sym} 480 700 0 0 {name=l94 sig_type=std_logic lab=COLLAPSE_B}
 C {lab_pin.sym} 520 730 0 0 {name=l95 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 520 700 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MNHG2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=MNHG2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 670 0 0 {name=l97 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 680 700 0 0 {name=l98 sig_type=std_logic lab=SLEEP_B}
 C {lab_pin.sym} 720 730 0 0 {name=l99 sig_type=std_logic lab=VSS}
