@@ -59,17 +59,21 @@ def split_line(line):
     return tokens[0], tokens[1:model], tokens[model:]
 
 
+def each_device(body, rewrite):
+    """The lines of a subcircuit with each device line replaced by rewrite(device, terminals, rest), a list of lines."""
+    lines = []
+    for line in body.splitlines():
+        lines.extend(rewrite(*split_line(line)) if line[:1] in "Xx" else [line])
+    return lines
+
+
 def meter_periphery(cells, name, nets):
     """Each device's terminals on nets through a 0 V meter of its own; returns the cells and (meter, net) pairs."""
     match = subckt(cells, name)
-    body = match.group(0)
     meters = []
-    lines = []
-    for line in body.splitlines():
-        if line[:1] not in "Xx":
-            lines.append(line)
-            continue
-        device, terminals, rest = split_line(line)
+
+    def rewrite(device, terminals, rest):
+        lines = []
         for net in nets:
             if any(terminal.upper() == net for terminal in terminals):
                 local = f"{net}_{device}"
@@ -77,7 +81,9 @@ def meter_periphery(cells, name, nets):
                 terminals = [local if terminal.upper() == net else terminal for terminal in terminals]
                 lines.append(f"{meter} {net} {local} 0")
                 meters.append((meter, net))
-        lines.append(" ".join([device, *terminals, *rest]))
+        return lines + [" ".join([device, *terminals, *rest])]
+
+    lines = each_device(match.group(0), rewrite)
     if not meters:
         fail(f"no device of {name} sits on {', '.join(nets)}")
     return cells[:match.start()] + "\n".join(lines) + cells[match.end():], meters
@@ -135,19 +141,16 @@ def rewired(kind, row, terminals):
 def meter_cells(cells):
     """The extracted column with its cells' devices on meters by class; returns the cells and the meter names."""
     match = subckt(cells, "sram_column")
-    body = match.group(0)
     count = {}
-    lines = []
-    for line in body.splitlines():
-        if line[:1] not in "Xx":
-            lines.append(line)
-            continue
-        device, terminals, rest = split_line(line)
+
+    def rewrite(device, terminals, rest):
         kind, row = cell_class(terminals, rest)
         if kind:
             count[kind] = count.get(kind, 0) + 1
             terminals = rewired(kind, row, terminals)
-        lines.append(" ".join([device, *terminals, *rest]))
+        return [" ".join([device, *terminals, *rest])]
+
+    lines = each_device(match.group(0), rewrite)
     if count != dict.fromkeys(("PL", "PB", "NL", "NB", "NW", "NR", "NG"), ROWS):
         fail(f"the column's cells have {count} devices by class, not {ROWS} of each")
 

@@ -494,10 +494,11 @@ were fixed with the retention state of the row supply.
      - A write_energy bench gives a full inverse word and a rewrite, split by
        supply. The header now turns off just after the pull-down is on, which
        keeps the rail within about 30 mV of VDDA as WWL rises. The static path
-       is not cut: at half the widths the level moved by 49 mV with the data
-       (row: 30 mV), because the stiffness that holds the level against the
-       cells' own currents comes from that current (design failures,
-       "Crowbar of the collapse pair").
+       is not cut: at half the widths the level moved by 49 mV with the data,
+       and with the floor left out by 147 mV (row: 30 mV), because the
+       stiffness that holds the level against the cells' own currents comes
+       from that current (design failures, "Crowbar of the collapse pair" and
+       "Write energy over 2 pJ").
      - write_energy at tt (row) and ff (printed); vddc_overshoot_mv printed by
        row_supply; signoff/pending.
    * - DR39
@@ -508,7 +509,11 @@ were fixed with the retention state of the row supply.
        4 um PMOS of the row select and the phase had their n-well on VDDA and
        their gates at 0 V with VDDP off (about 20 nA at tt). Their well now
        sits on the stack's own node. Under SLEEP the header and the floor are
-       off and a stack of three NMOS diodes holds each VDDC at VDDC_ret.
+       off and a stack of three NMOS diodes holds each VDDC at VDDC_ret. At ff
+       the periphery's share is cut further by a longer SLEEP device in the
+       row driver and a narrower off device under the header's gate (design
+       failures, "Standby current outside the cells' rails" and "Standby at ff
+       stays above 3 uA").
      - standby in the retention state at every corner (standby_target at tt,
        standby_hot_retention at ff), hold_snm_ret, the split by device
        (``make standby-split``).

@@ -1,11 +1,10 @@
 """Figures of the standby bench: the rows' supplies in retention and after the wake-up, and the stored words."""
-import os
 import sys
 
 import numpy as np
 
 from . import cycles as timing
-from .waveform import WaveformError, column, crossings, logic, read_wrdata, value_at
+from .waveform import WaveformError, column, crossings, logic, post_main, value_at
 
 NS = 1e-9
 
@@ -94,19 +93,7 @@ def figures(supplies, cells):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = argv or [os.path.join(folder, name) for name in FILES]
-    try:
-        if len(paths) != len(FILES):
-            raise WaveformError(f"needs {len(FILES)} files ({', '.join(FILES)}), got {len(paths)}")
-        found = figures(*(read_wrdata(path) for path in paths))
-    except WaveformError as error:
-        print(f"standby: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}")
-    return 0
+    return post_main("standby", FILES, figures, argv)
 
 
 if __name__ == "__main__":

@@ -88,12 +88,19 @@ def peak(time, values, start, stop):
     return float(values[inside].max())
 
 
-def post_main(bench, file_name, measure, argv=None):
-    """Entry of a bench's post step: measure(waves) gives the figures, printed as name = value."""
+def post_main(bench, file_names, measure, argv=None):
+    """Entry of a bench's post step: measure(waves, ...), one waves a file, gives the figures, printed as name = value.
+
+    file_names is one name or a tuple of them, read from the run folder unless
+    argv gives the paths, one for each.
+    """
     argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else os.path.join(os.environ.get("SIGNOFF_DIR", "."), file_name)
+    names = (file_names,) if isinstance(file_names, str) else tuple(file_names)
+    paths = argv or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), name) for name in names]
     try:
-        figures = measure(read_wrdata(path))
+        if len(paths) != len(names):
+            raise WaveformError(f"needs {len(names)} files ({', '.join(names)}), got {len(paths)}")
+        figures = measure(*(read_wrdata(path) for path in paths))
     except WaveformError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
