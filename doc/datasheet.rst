@@ -18,7 +18,9 @@ supply beside each row driver holds at VDDA. A write collapses the written
 row's VDDC for the first part of the WWL pulse, to a level set by two diodes
 (about 0.52 V at ss and 0.75 V at ff), so that the QB inverter's pull-up no
 longer fights the write of a 1, and brings it back to VDDA while WWL is still
-high, so that a 0 is written on the full rail.
+high, so that a 0 is written on the full rail. In standby, SLEEP puts each row
+supply in a retention state that holds VDDC at VDDC_ret, where a stack of
+three NMOS diodes from VDDA passes the row's own leakage.
 
 Interface
 ---------
@@ -121,7 +123,10 @@ rising edge.
      - a D change later than 0.146 ns after the edge no longer reaches WBL, at ss with VDDP 50 mV under VDDA, the worst case (input_hold bench, schematic, nominal devices)
    * - CLK high
      - at least 4.85 ns
-     - the high phase of every write bench; at ss, -40 C the cell flips 3.0 to 3.3 ns after WWL rises when a 0 is written (write_margin bench, CI run of 301b342)
+     - the high phase of every write bench, set at ss, 1.08 V and -40 C with VDDP 50 mV low, the slower end: the 0 flips up to 3.37 ns after WWL rises there and 3.15 ns at 105 C, and VDDC is back 1.15 ns before WWL falls (write_margin_split and row_supply, CI run of 74c99df)
+   * - First access after SLEEP falls
+     - at least 8 ns, at a rising edge of CLK
+     - every row's VDDC is back at 95 % of VDDA within 0.64 ns of SLEEP's fall at every corner (standby bench, CI run of 74c99df)
    * - Access, CLK to Q
      - at most 5 ns (specification)
      - 1.338 ns at ss, 1.08 V and -40 C, and 1.294 ns at 105 C, on the 16 extracted columns (CI run of 301b342)
@@ -134,28 +139,123 @@ Standby
 
 Standby is entered by holding CE low for one full cycle after the last write,
 then raising SLEEP and switching VDDP off. Wake-up raises VDDP, runs two clock
-cycles with CE low, then lowers SLEEP. While VDDP is off, CLK, CE, WE, A and D
-may sit at any steady level from 0 V to VDDA, because SLEEP holds every WWL
-low and RWL has no supply. The standby bench writes a word, parks the inputs at
-VDDA, switches VDDP off, and then wakes the macro with CE and WE high and
-inverted data during the VDDP ramp. No cell changed at any corner.
+cycles with CE low, then lowers SLEEP, and the first access may come at the
+first rising edge of CLK 8 ns or more after SLEEP falls. While VDDP is off,
+CLK, CE, WE, A and D may sit at any steady level from 0 V to VDDA, because
+SLEEP holds every WWL low and RWL has no supply.
+
+SLEEP turns off each row supply's header and floor diode, and a stack of three
+NMOS diodes from VDDA holds the row's VDDC at VDDC_ret, where the stack passes
+the row's own leakage. The level follows the NMOS corner, because the row's
+leakage is mostly the off current of the cells' NMOS devices, and it is lowest
+at fs. The standby bench starts each row at the VDDC_ret of a DC run of its
+own deck, parks the inputs at VDDA, and then wakes the macro with CE and WE
+high and inverted data during the VDDP ramp, writes one row at the first edge
+after SLEEP falls and enters standby again. No cell changed at any corner.
+Figures from the CI run of 74c99df, the macro on 16 extracted columns, the hold
+margin on the schematic cell at the level of a schematic row holding all ones
+(row_supply_retention and hold_snm_ret, worst of 30 samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDC_ret, macro
+     - VDDC_ret, one row of ones
+     - Standby current
+     - Hold margin at VDDC_ret
+     - VDDC back after SLEEP falls
+   * - tt
+     - 0.72 V
+     - 0.69 V
+     - 24.2 nA
+     - 243.9 mV
+     - 0.38 ns
+   * - ss
+     - 0.57 V
+     - 0.61 V
+     - 0.30 nA
+     - 223.7 mV
+     - 0.64 ns
+   * - ff
+     - 0.73 to 0.74 V
+     - 0.67 V
+     - 3162 nA
+     - 167.9 mV
+     - 0.26 ns
+   * - sf
+     - 0.61 V
+     - 0.66 V
+     - 0.85 nA
+     - 264.6 mV
+     - 0.45 ns
+   * - fs
+     - 0.56 V
+     - 0.51 V
+     - 1148 nA
+     - 119.5 mV
+     - 0.51 ns
+
+At tt the macro draws 24.2 nA in standby, against the specification's 250 nA
+and the 40 nA target of the retention state. At ff, 1.32 V and 105 C it draws
+3162 nA, which misses both the 3 uA target and the 1 uA stretch figure.
+Most of it is the off current of the cells' NB and NW, 3 um wide for the write
+of a 1 (the split by device is in the design failures).
 
 .. image:: standby.png
 
-At tt, 1.2 V and 27 C the array draws 135 nA in standby against the
-specification's 250 nA (CI run, 16 extracted columns). The current grows with
-temperature, from 73 nA at -40 C to 880 nA at 105 C at tt and 1.2 V (the
-points on the plot, from `make standby-temperature`, run by signoff sim on the
-sources of commit fb4fda4, whose standby bench and column are those of the CI
-run). At ff, 1.32 V and 105 C it is 4.31 uA, which misses the 1 uA stretch
-figure. Most of it flows through the latches' own devices, the two pull-ups
-from VDDA and the two pull-downs to VSS (the split by device, on the
-schematic, is in the design failures).
+The plot is of the macro before the write assist, with every VDDC at VDDA
+(`make standby-temperature`, run by signoff sim on the sources of commit
+fb4fda4): standby grew from 73 nA at -40 C to 880 nA at 105 C at tt and 1.2 V.
+It was not made again for the retention state.
 
-These figures are of the macro before the write assist. With it, on the 16
-extracted columns of the redrawn cell, the macro draws 116.3 nA at tt and
-4.65 uA at ff, with the 16 row supplies holding every VDDC at VDDA (CI run of
-301b342).
+Write energy
+------------
+
+The write_energy bench writes a full inverse word and then the same word
+again into one row of the macro on 16 extracted columns, and splits each
+cycle's energy by supply, less the quiet leakage. Figures from the CI run of
+74c99df, in pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle, corner
+     - VDDA
+     - VDDP
+     - CLK
+     - Inputs
+     - Total
+   * - full inverse word, tt
+     - 0.72
+     - 2.11
+     - 0.07
+     - 0.05
+     - 2.94
+   * - full inverse word, ff
+     - 1.19
+     - 2.68
+     - 0.09
+     - 0.06
+     - 4.02
+   * - rewrite, tt
+     - 0.57
+     - 0.99
+     - 0.08
+     - 0.01
+     - 1.64
+   * - rewrite, ff
+     - 0.97
+     - 1.31
+     - 0.10
+     - 0.01
+     - 2.39
+
+The full inverse word at tt misses the 2 pJ that the write energy is held to.
+Most of VDDP's share is the 16 WBLs that change, each loaded by 16 NW drains
+3 um wide. VDDA's share drives WWL and the row supply's collapse, whose two
+diodes conduct against each other while it lasts (design failures, "Write
+energy over 2 pJ").
 
 Results
 -------

@@ -1028,8 +1028,8 @@ on the corner: VDDC_low was 0.34 to 0.52 V over the five corners, and
 vddc_low_spread 147.4 mV at ff and 61.1 mV at ss, 105 C (`signoff sim` of the
 write_energy and row_supply benches on a copy with the floor removed from the
 netlist). A charge-sharing capacitor or a pull-down cut once the rail settles
-leaves the rail to the same currents, tens of microamperes into about 40 fF;
-those two were not simulated. The static path therefore stays, and its cost
+leaves the rail to the same currents, tens of microamperes into about 40 fF.
+Those two were not simulated. The static path therefore stays, and its cost
 is in the write energy (see "Write energy over 2 pJ").
 
 When WWL rises the cells couple the edge into the rail. With the header's
@@ -1111,7 +1111,7 @@ retention state, with that well moved (sources of d3ff73a), in nA:
      - 26.3
      - 3530
 
-The rows marked 'fed by' supply VDDC, that is the cells and MNDIODE; the
+The rows marked 'fed by' supply VDDC, that is the cells and MNDIODE, and the
 total adds the cells, MNDIODE and the rows below it. The cells' current
 leaves through NL (10.5 and 1467 nA) and NB (10.2 and 1252
 nA) to VSS, and through NW's drain to WBL (0.6 and 99 nA).
@@ -1131,28 +1131,33 @@ columns, the last two on copies with the netlists changed:
    write margins and wordline margin at the split (write_margin_split,
    nominal devices).
 3. MPWS as in 2, and MNHG2, the off device under the header's gate, 1 um wide
-   in place of 2 um: 3162 nA. This is the design now; the row_supply rows
-   stay met at the five corners and at ss, 105 C (vddc_low_spread 26.6 mV at
+   in place of 2 um: 3162 nA. This is the design now, and the row_supply
+   rows stay met at the five corners and at ss, 105 C (vddc_low_spread 26.6 mV at
    ff, vddc_return 1.15 ns at ss). The same with the floor's switch 0.2 um
    long drew 3136 nA, but a longer switch weakens the floor in the collapse
    and moved the level by 33.2 mV at ff when it was made 8 um wide (see
    "Floor switched by its gate lagged the falling rail"), so it stays 0.13 um.
 
 What is left is the cells' own 2.8 uA at VDDC_ret, most of it the off
-current of NB and NW, 3 um wide for the write of a 1 at ss (design failures,
-"Leaner cell writes no 1 at ss"). A lower VDDC_ret at ff alone would need a
-retention level that follows the PMOS corner as well; at fs, where the stack
-sets the lowest level (0.51 V), the hold margin is 139 mV nominal.
+current of NB and NW, 3 um wide for the write of a 1 at ss (see "Leaner
+cell writes no 1 at ss"). A lower VDDC_ret at ff alone would need a
+retention level that follows the PMOS corner as well. At fs, where the stack
+sets the lowest level (0.51 V), the hold margin at VDDC_ret is 119.5 mV,
+worst of 30 samples (hold_snm_ret, CI run of 74c99df).
 
 Write energy over 2 pJ
 ----------------------
 
 The write_energy bench writes a full inverse word and then the same word
-again through the whole macro at tt, on the 16 extracted columns. The full
-inverse word takes 2.93 pJ, against 2 pJ: 2.11 pJ from VDDP, 0.70 pJ from
-VDDA, 0.07 pJ into CLK and 0.05 pJ into the moving inputs. The rewrite takes
-1.64 pJ, so the 16 WBLs that change, each with 14.9 fF of wire and the drains
-of 16 NW devices 3 um wide, take about 1.1 pJ, and VDDP alone is over 2 pJ.
+again through the whole macro at tt, on the 16 extracted columns. In the CI
+run of 74c99df the full inverse word took 2.943 pJ, against 2 pJ. VDDP gave
+2.11 pJ of it, VDDA 0.72 pJ, CLK 0.07 pJ and the moving inputs 0.05 pJ. The
+rewrite took 1.64 pJ, 0.99 pJ of it from VDDP, so the 16 WBLs that change,
+each with 14.9 fF of wire and the drains of 16 NW devices 3 um wide, take
+about 1.1 pJ, and VDDP alone is over 2 pJ. The two attempts below ran before
+that CI run, when the full inverse word took 2.945 to 2.955 pJ (`signoff sim`
+of the bench at tt).
+
 Two attempts on the row supply's share:
 
 1. The collapse pair at half its widths: 2.784 pJ, but vddc_low_spread 49.2
@@ -1162,4 +1167,4 @@ Two attempts on the row supply's share:
 
 Neither reaches 2 pJ, since VDDP's share alone is over it. A third attempt
 would have to cut the WBL's load, that is NW's width, which the write of a 1
-at ss needs; it was not made.
+at ss needs, and it was not made.

@@ -20,6 +20,13 @@ the QB inverter's pull-up no longer fights the write of a 1. A delay of the
 row's own WWL then brings VDDC back to VDDA while WWL is still high, and a 0
 is written on the full rail. This is the write assist.
 
+In standby, SLEEP puts every row supply in its retention state. The header and
+the floor diode turn off, and a stack of three NMOS diodes from VDDA holds
+VDDC where it passes the row's own leakage, at VDDC_ret (0.51 to 0.69 V over
+the corners for one row holding all ones). The cells keep their word on the
+lower rail and leak less, and VDDC is back at VDDA within 0.7 ns of SLEEP's
+fall.
+
 ```
             A[3:0] CE WE CLK                      D[15:0]
                  |                                   |
@@ -50,30 +57,33 @@ is written on the full rail. This is the write assist.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 26 December
-2026 at commit ddd139c (`signoff run` on signoff/sram256.toml and on
+2026 at commit 74c99df (`signoff run` on signoff/sram256.toml and on
 signoff/column.toml), unless the row names another run. That run ended with
 exit 0 and SIGNOFF OPEN on both configurations: every row was met or on the
-open list, and all four planted faults of signoff/sram256.toml and both of
-signoff/column.toml were caught. It took 150.1 CPU minutes (see CI time). The
-runs of 301b342 and 3a0fb94, whose block benches still carried the wire loads
-of the column before the assist, gave the same figures but for vddc_return
-(1.190 ns) and sleep_collapse (39.4 mV).
+open list, and all five planted faults of signoff/sram256.toml and both of
+signoff/column.toml were caught. It took 165.4 CPU minutes (see CI time). The
+run of d3ff73a, before the row driver's SLEEP device was made longer and the
+off device under the header's gate narrower, gave figures within 2 mV and
+0.01 ns of these but for standby (26.2 nA at tt, 3530 nA at ff), vddc_return
+(1.234 ns at -40 C, 1.369 ns at 105 C) and the wordline margin at 105 C
+(254.9 mV).
 
 The column is drawn with the write assist's cell, and every bench that holds
-it simulates its extracted netlist (Magic, capacitance only); the control,
+it simulates its extracted netlist (Magic, capacitance only). The control,
 predecoders, row drivers and row supplies, and the cell in its own benches,
-are xschem schematics. The read_access, read_energy and standby benches hold
-16 columns. The function bench holds three: the march drives the even bits
-alike and the odd bits alike, and its single-bit write moves bit 15 alone, so
-one column stands for each even bit, one for each odd bit, and one for bit
-15, and the load of each on the wordlines, row rails, column controls and
-VDDP is drawn once for every bit that it stands for (spice/gen_sram256.py).
+are xschem schematics. The read_access, read_energy, write_energy and standby
+benches hold 16 columns. The function bench holds three: the march drives the
+even bits alike and the odd bits alike, and its single-bit write moves bit 15
+alone, so one column stands for each even bit, one for each odd bit, and one
+for bit 15, and the load of each on the wordlines, row rails, column controls
+and VDDP is drawn once for every bit that it stands for (spice/gen_sram256.py).
 Against the whole macro's march in the CI run of 29aac32, every Q and wordline
 edge of that bench was within 8 ps at each corner (design failures, "Function
 bench too costly with the row supplies"). Rows with samples take 30 mismatch
 samples with fixed seeds and give the worst unless the limit says otherwise.
 Rows at the split run with VDDA at 1.08 V and VDDP 50 mV under it, the worst
-that the interface allows.
+that the interface allows. Rows marked 105 C run at ss, 1.08 V and 105 C, the
+others at ss at -40 C.
 
 | Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
@@ -83,22 +93,30 @@ that the interface allows.
 | read_access | at most 5 ns | 1.338 ns (-40 C), 1.294 ns (105 C) | ss, 1.08 V | read_access |
 | write1_margin | at least 50 mV | 396.6 mV | ss, -40 C | write_margin |
 | write0_margin | at least 200 mV | 295.3 mV | ss, -40 C | write_margin |
-| write1_margin_split | at least 50 mV | 396.0 mV | ss, split | write_margin_split |
-| write0_margin_split | at least 262 mV | 273.6 mV | ss, split | write_margin_split |
-| write1_wordline_margin | mean less 3 sigma at least 100 mV | 25.1 mV, missed (open) | ss, split | write_margin_split |
-| write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 79.6 mV, missed (open) | sf, split | wordline_margin |
+| write1_margin_split, _hot | at least 50 mV | 396.0 mV (-40 C), 581.1 mV (105 C) | ss, split | write_margin_split |
+| write0_margin_split, _hot | at least 262 mV | 273.6 mV (-40 C), 297.7 mV (105 C) | ss, split | write_margin_split |
+| write1_wordline_margin | mean less 3 sigma at least 100 mV | 25.5 mV, missed (open) | ss, split | write_margin_split |
+| write1_wordline_margin_hot | mean less 3 sigma at least 100 mV | 249.0 mV | ss, split, 105 C | write_margin_split |
+| write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 80.7 mV, missed (open) | sf, split | wordline_margin |
 | hold_snm, hold_snm_target | at least 100 mV, and 200 mV | 214.8 mV (ff) | every corner at 1.08 V | hold_snm |
-| hold_snm_low | at least 100 mV | 131.4 mV (fs) | every corner, at VDDC_low | hold_snm_low |
-| vddc_low_spread | at most 30 mV | 21.7 mV (ff) | every corner | row_supply |
-| vddc_return | at least 0.5 ns | 1.188 ns (ss) | every corner | row_supply |
-| row_supply_bit_errors | 0 bits | 0 bits at each corner | every corner | row_supply |
-| sleep_collapse | at most 100 mV | 39.3 mV (tt) | every corner | row_supply |
-| standby_leakage | at most 250 nA | 116.3 nA | tt | standby |
-| standby_target | at most 50 nA | 116.3 nA, missed (open) | tt | standby |
-| standby_leakage_hot (stretch), standby_hot_target | at most 1000 nA | 4649 nA, missed (open) | ff, 1.32 V, 105 C | standby |
+| hold_snm_low | at least 100 mV | 127.4 mV (fs) | every corner, at VDDC_low | hold_snm_low |
+| hold_snm_ret | at least 100 mV | 119.5 mV (fs) | every corner, at VDDC_ret | hold_snm_ret |
+| vddc_low_spread, _hot | at most 30 mV | 26.6 mV (ff), 12.9 mV at 105 C | every corner, and 105 C | row_supply |
+| vddc_return, _hot | at least 0.5 ns | 1.148 ns (ss), 1.259 ns at 105 C | every corner, and 105 C | row_supply |
+| row_supply_bit_errors, _hot | 0 bits | 0 bits at each corner | every corner, and 105 C | row_supply |
+| sleep_collapse, _hot | at most 100 mV | 31.3 mV (ff), 2.2 mV at 105 C | every corner, and 105 C | row_supply |
+| retention_row_errors, _hot | 0 cells | 0 cells at each corner | every corner, and 105 C | row_supply_retention |
+| standby_leakage | at most 250 nA | 24.2 nA | tt | standby |
+| standby_target | at most 40 nA | 24.2 nA | tt | standby |
+| standby_hot_retention | at most 3000 nA | 3162 nA, missed (open) | ff, 1.32 V, 105 C | standby |
+| standby_leakage_hot (stretch), standby_hot_target | at most 1000 nA | 3162 nA, missed (open) | ff, 1.32 V, 105 C | standby |
+| standby_drift | at most 5 mV | 0.55 mV (ff) | every corner | standby |
 | retention_errors | 0 cells | 0 cells at each corner | every corner | standby |
 | read_energy | at most 2 pJ | 1.837 pJ, the CLK driver's included | tt | read_energy |
 | read_energy_word_errors | 0 bits | 0 bits | tt | read_energy |
+| write_energy | at most 2 pJ | 2.943 pJ, missed (open) | tt | write_energy |
+| write_energy_hot (stretch) | at most 2 pJ | 4.023 pJ, missed (printed) | ff, 1.32 V, 105 C | write_energy |
+| write_energy_word_errors | 0 bits | 0 bits | tt, ff | write_energy |
 | keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column |
 | keeper_hold_mismatch | at least 100 mV | 439 mV (fs) | ff and fs, 105 C | keeper |
 | input_hold | at most 0.3 ns | 0.126 ns (ss) | every corner | input_hold |
@@ -109,26 +127,33 @@ that the interface allows.
 | model_agreement | at most 15 % | 0.5 to 6.0 % (fs worst) | every corner | model, against the extracted column |
 | bist_bench, bist_reset | 0 checks, 0 outputs | 0, 0 | | bist, bist_reset |
 | bist_route, bist_period, bist_derate | 0, at most 10 ns, at least 5 % | 0 violations, 10 ns, 5 % | | bist_flow |
-| bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast); hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow |
+| bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast), hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow |
+
+signoff notes that two of the 150 hold_snm_ret runs (ss, samples 16 and 24)
+found their operating point only through ngspice's transient fallback, so a
+node may float. Their margins, 247.8 and 240.0 mV, lie within the 223.7 to
+247.8 mV of the 30 samples at ss. Starting the forced rail lower, nodesets on
+the inner nodes of the row supply and the row driver, and a shunt resistance
+were each tried by hand on single samples, and none of them removed the
+fallback from every sample.
 
 The write margins are the WBL driver supply that the search moves. The bench
 also prints the WBL level at the moment the cell flips, which is what the
-specification defines: over the 30 samples at ss, -40 C it is 468.4 to 577.1
-mV on a write of 1 and 296.3 to 338.2 mV on a write of 0, against 396.6 to
-430.3 and 295.3 to 337.5 mV for the supply, so the supply figures are on the
-safe side.
+specification defines. Over the 30 samples at ss, -40 C it is 490.9 to 570.5 mV on a
+write of 1 and 296.7 to 330.9 mV on a write of 0, against 396.6 to 430.3 and 295.3 to 329.1 mV for the
+supply, so the supply figures are on the safe side.
 
 Against the schematic column of the CI run of 6c43abc (with the wire loads of
 the column before the assist, and PB 0.15 um wide), the macro on the
 extracted column has 5 mV less wordline margin at ss and 8 mV less at sf,
 16 mV less write-0 margin at the split and 0.10 ns more read access at ss,
--40 C, and draws 0.09 pJ more for a read and 8 nA more in standby at tt.
-Runs that take the extracted wiring apart put the write-0 loss on the storage
-nodes' wiring and the read's on RBL and RWL (design failures, "Write-0 margin
-lost on the extracted column" and "Read access slower on the extracted
-column"). On the first drawing, with PB still 0.15 um wide, the write-0 margin
-at the split was 249.5 mV against the 262 mV that its row holds; PB is now
-0.2 um wide.
+-40 C, and drew 0.09 pJ more for a read and 8 nA more in standby at tt, with
+the headers on. Runs that take the extracted wiring apart put the write-0
+loss on the storage nodes' wiring and the read's on RBL and RWL (design
+failures, "Write-0 margin lost on the extracted column" and "Read access
+slower on the extracted column"). On the first drawing, with PB still 0.15 um
+wide, the write-0 margin at the split was 249.5 mV against the 262 mV that
+its row holds. PB is now 0.2 um wide.
 
 The write assist lifted the wordline margin at ss with VDDP 50 mV low from
 7.1 mV to 30.1 mV on the schematic column and 25.1 mV on the extracted one,
@@ -136,9 +161,29 @@ but the 100 mV that it aimed for is out of its reach, because the write of a 1
 at ss is limited by how fast NB discharges QB with its gate at NW's pass
 level, which the collapse does not raise (design failures, "Write assist: the
 window of the cell against its collapsed rail" and "Wordline margin at ss
-stays short of 100 mV"). For the same reason NB and NW stay 3 um wide, only NL
-shrinks, and standby stays at 116 nA at tt and 4.65 uA at ff. Those targets
-are on `signoff/pending`.
+stays short of 100 mV"). At 105 C the same search gives 249.0 mV.
+The collapse's delay is an rhigh resistor into a gate capacitance, whose
+value falls as the devices slow down when hot, so the collapse lasts about as
+long at both ends of the temperature range (design failures, "Collapse grew
+with temperature").
+
+NB and NW stay 3 um wide for the write of a 1, and their off current is most
+of what the retention state leaves. Standby is 24.2 nA at tt, under the 40 nA
+target and under the 79 nA of the latch bank that the macro replaces, but
+3162 nA at ff, 1.32 V and 105 C, over the 3 uA target and the 1 uA stretch
+figure (design failures, "Standby current outside the cells' rails" and
+"Standby at ff stays above 3 uA"). In that run VDDC_ret of the 16 rows was
+0.56 to 0.74 V over the five corners, and it drifted by at most 0.55 mV (ff)
+over the measured window.
+
+A write of a full inverse word takes 2.943 pJ at tt, over the 2 pJ that the
+write energy is held to. VDDP gives 2.11 pJ of it, VDDA 0.72 pJ, CLK 0.07 pJ
+and the moving inputs 0.05 pJ. A rewrite of the same word takes 1.64 pJ, so
+the 16 WBLs that change, loaded by the drains of NW, take about 1.1 pJ from
+VDDP. The row supply's two diodes conduct against each other for the whole
+collapse, and cutting that path moved the collapsed level with the data by far
+more than vddc_low_spread allows (design failures, "Crowbar of the collapse
+pair" and "Write energy over 2 pJ").
 
 The planted read-stack fault (fault_circuit_1) is caught again: the model
 takes the read stack from the schematic cell, which carries the slip, and is
@@ -146,10 +191,11 @@ judged against the extracted column, drawn from the unpatched layout, so
 model_agreement rose to 21.8 to 31.3 % over the five corners.
 
 The model (sram256/model.py) is fitted at each corner from block runs in the
-model bench. The March C- self-test controller (rtl/bist_march.sv) catches
-each of the 36 faults injected into the behavioural memory, and the stock
-OpenROAD flow routes it at 10 ns with positive slack at both corners
-(flow/bist_flow.py).
+model bench. It still describes the macro before the write assist, with no
+VDDC_low or VDDC_ret (signoff/pending). The March C- self-test controller
+(rtl/bist_march.sv) catches each of the 36 faults injected into the
+behavioural memory, and the stock OpenROAD flow routes it at 10 ns with
+positive slack at both corners (flow/bist_flow.py).
 
 ## Getting started
 
@@ -163,7 +209,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, 473 s at tt in the CI run of ddd139c):
+march of the function bench, 495 s at tt in the CI run of 74c99df):
 
     make sim-typical
 
@@ -185,30 +231,37 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | A[3:0] | in | VDDP | word address |
 | D[15:0] | in | VDDP | write data |
 | Q[15:0] | out | VDDP | read data, valid by the access time and held until the next read |
-| SLEEP | in | VDDA | 1 holds every WWL low, so VDDP can be switched off or ramped |
+| SLEEP | in | VDDA | 1 holds every WWL low, so VDDP can be switched off or ramped, and puts every row supply in its retention state |
 | VDDA | supply | | array and WWL drivers, always on |
 | VDDP | supply | | periphery, from 1.08 V up to VDDA and at most 50 mV below it, off in standby |
 | VSS | ground | | |
 
 A, CE, WE and D must be stable from the setup time before CLK rises until
-0.3 ns after CLK's rising 50 % crossing (the hold time). CLK must stay high for
-at least 4.85 ns, the high phase at which every write bench runs. A write
-takes most of it: at ss, 1.08 V and -40 C the cell flips 3.0 to 3.3 ns after
-WWL rises when a 0 is written (30 samples of the write_margin bench in the CI
-run of 301b342), and the row supply must be back at least 0.5 ns before WWL
-falls. The benches change
-every input exactly 0.3 ns after each rising edge. Standby is entered by
-holding CE low for one full cycle after the last write, then raising SLEEP and
-switching VDDP off. Wake-up raises VDDP, runs two clock cycles with CE low,
-then lowers SLEEP.
+0.3 ns after CLK's rising 50 % crossing (the hold time). CLK must stay high
+for at least 4.85 ns, the high phase at which every write bench runs. A write
+takes most of it, and ss at -40 C is the slower end. At ss and 1.08 V with
+VDDP 50 mV low, the cell flips up to 3.37 ns after WWL rises when a 0 is
+written at -40 C, and up to 3.15 ns at 105 C (30 samples of
+write_margin_split). The row supply must be back at least 0.5 ns before WWL
+falls, and it is back 1.15 ns before at -40 C and 1.26 ns before at 105 C
+(row_supply). The benches change every input exactly 0.3 ns after each rising
+edge.
+
+Standby is entered by holding CE low for one full cycle after the last write,
+then raising SLEEP and switching VDDP off. SLEEP puts every row supply in its
+retention state at once. Wake-up raises VDDP, runs two clock cycles with CE
+low, then lowers SLEEP, and SLEEP must stay high until VDDP is back and those
+two cycles have run. The first access may come at the first rising edge of
+CLK at least 8 ns after SLEEP falls. The standby bench writes at that edge,
+and at every corner each row's VDDC is back at 95 % of VDDA within 0.64 ns of
+SLEEP's fall.
 
 While VDDP is off, CLK, CE, WE, A and D may sit at any steady level from 0 V
 to VDDA, because SLEEP holds every WWL low and RWL has no supply. The standby
-bench parks every one of them at VDDA (CLK held high) for the measured window,
-which draws 126 nA at tt against 116 nA with all of them at 0 V (the first
-from `signoff sim` of the standby bench, the second from the same deck with
-its input sources at 0 V, run by hand, both on the schematic). SLEEP itself must stay
-high until VDDP is back and two cycles have run.
+bench parks every one of them at VDDA (CLK held high) for the measured window.
+Before the retention state, that drew 126 nA at tt against 116 nA with all of
+them at 0 V (schematic runs by hand). The retention state was not run with
+the inputs at 0 V.
 
 ## Layout
 
@@ -307,7 +360,8 @@ the project, and the check named must then fail.
 | fault_layout_2 | ng_gate_link.patch | the poly that joins NG's gate to NL's gate in layout/sram7t_cell.tcl starts 0.05 um short of NL's gate, so NG's gate floats | lvs of sram7t_cell and sram_column (signoff/column.toml); the kit's DRC also fails on it (Gat.b), in a `signoff run --only drc,lvs` on a patched copy |
 | fault_circuit_2 | pullup_gate.patch | the gate label of the cell's PL pull-up reads Q in place of QB, so PL is diode-connected | hold_snm, 0 mV against 100 (signoff/sram256.toml) |
 | fault_circuit_1 | read_stack_width.patch | the cell's QB-gated read device MNG is drawn 0.15 by 0.3 um, the pull-up's size, in place of 0.6 by 0.13 um | model_agreement, through the model bench (signoff/sram256.toml) |
-| fault_assist | collapse_tap.patch | the row supply's NAND3 takes its delayed input from the second delay inverter in place of the third, so VDDC collapses late and is still down when WWL falls | vddc_return, VDDC back 1.0 ns after WWL falls at ss (row_supply bench, signoff/sram256.toml) |
+| fault_assist | collapse_tap.patch | the row supply's NAND3 takes its delayed input from the second delay inverter in place of the third, so VDDC collapses late and is still down when WWL falls | vddc_return, VDDC back 1.17 ns after WWL falls at ss (row_supply bench, signoff/sram256.toml) |
+| fault_retention | retention_diode.patch | the gate of MNRET1, the top device of the row supply's retention stack, is labelled SLEEP_B in place of VDDA, so the stack is off in standby and no diode holds VDDC | retention_row_errors, 16 cells lost at tt, ff and fs (row_supply_retention bench, signoff/sram256.toml) |
 | fault_logic | compare_width.patch | the self-test controller's compare vector is one bit short, so a miscompare on bit 15 never sets fail | bist_bench, the stuck-at-1 on bit 15 of word 15 goes uncaught (signoff/sram256.toml) |
 
 ## Layout of the repository
@@ -317,7 +371,7 @@ the project, and the check named must then fail.
 | xschem/ | leaf cells as xschem schematics, one block a file |
 | spice/ | the column (hand-written) and the top level (typed out by `gen_sram256.py`) |
 | layout/ | the drawn blocks and the column as Magic Tcl scripts, and the plot script for the layout figures |
-| benches/ | ngspice testbenches; the macro benches are typed out by `gen_benches.py`; design studies that split a bench's supply current by block or device, run on the schematic |
+| benches/ | ngspice testbenches; the macro benches are typed out by `gen_benches.py`; design studies that split a bench's supply current by block or device (`make energy-split`, `make standby-split`) |
 | sram256/ | the measurements that the benches run (noise margin, searches, access time, bit and wordline errors), the layout rule script, the timing and margin model with its block runs and records, and the behavioural memory of the logic benches |
 | rtl/ | the March C- self-test controller |
 | flow/ | the controller's configuration, constraints and script for the stock OpenROAD flow |
@@ -328,39 +382,48 @@ the project, and the check named must then fail.
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit ddd139c, with an empty HOME and
-CI=true, took 52.0 minutes of wall time on 8 cores with at most 3 sign-off runs
-at once, and 150.1 CPU minutes (user 8901 s, system 103 s, from
+The clean-clone run of `.ci/run` at commit 74c99df, with an empty HOME and
+CI=true, took 57.0 minutes of wall time on 8 cores with at most 3 sign-off
+runs at once, and 165.4 CPU minutes (user 9814 s, system 111 s, from
 /usr/bin/time), within the 200 CPU minutes that a run may take. On 2 cores it
-would need about 75 minutes of the 120 that CI allows. Each bench's share
+would need about 86 minutes of the 120 that CI allows. Each bench's share
 below is the sum of its runs' times in that run (from the times of each run
-folder's files). The planted faults of signoff/sram256.toml took 234 s of
+folder's files). The planted faults of signoff/sram256.toml took 184 s of
 wall time more, most of it the model bench again at five corners.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| function | 5 | 40.5 |
-| write_margin_split | 30 | 23.0 |
-| standby | 5 | 15.4 |
-| write_margin | 30 | 13.8 |
-| wordline_margin | 30 | 12.5 |
-| hold_snm_low | 150 | 8.9 |
-| input_hold | 8 | 5.1 |
-| read_access | 2 | 4.2 |
-| model | 5 | 3.3 |
-| control | 5 | 3.2 |
-| read_energy | 1 | 3.0 |
-| keeper | 60 | 2.7 |
-| column | 5 | 2.4 |
-| bist_flow | 1 | 1.7 |
-| hold_snm | 150 | 1.1 |
-| row_supply | 5 | 0.5 |
+| function | 5 | 41.4 |
+| write_margin_split | 60 | 41.2 |
+| standby | 5 | 14.0 |
+| write_margin | 30 | 12.2 |
+| wordline_margin | 30 | 10.5 |
+| hold_snm_low | 150 | 5.9 |
+| hold_snm_ret | 150 | 4.7 |
+| input_hold | 8 | 4.7 |
+| read_access | 2 | 3.5 |
+| write_energy | 2 | 3.5 |
+| model | 5 | 3.5 |
+| read_energy | 1 | 3.2 |
+| control | 5 | 2.8 |
+| keeper | 60 | 2.4 |
+| column | 5 | 2.2 |
+| bist_flow | 1 | 1.6 |
+| hold_snm | 150 | 1.0 |
+| row_supply | 6 | 0.5 |
+| row_supply_retention | 6 | 0.1 |
 | bist, bist_reset | 2 | 0.1 |
 
-The clean-clone runs of 301b342 and 3a0fb94 took 139.0 and 142.7 CPU minutes
-and 48.1 and 49.6 minutes of wall time on the same machine. The earlier runs
-on the schematic column took 153.2 CPU minutes (6c43abc), 167.6 (44411da) and
-166.7 (08a30dc), the function bench 42.9 to 46.1 of them.
+The benches added with the retention state and the temperature rows take
+29.3 of those minutes: write_margin_split's 30 samples at 105 C 20.9,
+hold_snm_ret 4.7, write_energy 3.5, row_supply_retention 0.1 and the
+row_supply run at 105 C 0.1. The standby bench, now started from a DC run of
+VDDC_ret in its own deck, took 14.0 minutes against 15.4 before.
+
+The clean-clone run of d3ff73a took 171.6 CPU minutes and 59.5 minutes of
+wall time, with other simulations on the machine for its first half hour. The
+run of ddd139c, before the retention state, took 150.1 CPU minutes and 52.0
+minutes of wall time.
 
 The function bench took 119.8 CPU minutes in the run of 29aac32, when it
 simulated all 16 columns. It now simulates three columns that stand for the 16
@@ -371,5 +434,5 @@ the row supplies").
 Each bench's time limit in `signoff/sram256.toml` is about twice its longest
 run on a loaded machine: 20 minutes for function, 10 for standby, the model and
 the flow, 8 for write_margin_split, and 5 for the other margin benches, the
-hold-time bench and the logic benches. The other benches take under 3 minutes
-and keep the default of 30.
+write energy bench, the hold-time bench and the logic benches. The other
+benches take under 3 minutes and keep the default of 30.
