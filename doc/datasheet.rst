@@ -196,6 +196,13 @@ margin on the schematic cell at the level of a schematic row holding all ones
      - 119.5 mV
      - 0.51 ns
 
+At ss and sf, -40 C, the standby bench needs a shunt of 1e13 ohm on every
+node to find its operating point, and the shunts draw about 0.1 nA of the
+figures there. At tt they added 0.11 nA against a shunt of 1e15 ohm, which
+converges only warm. The macro's VDDC_ret at ss, 0.57 V, sits below the 0.61
+V of the single row, which has no shunts. We suspect the shunts are part of
+the difference, but the two were not run apart.
+
 At tt the macro draws 24.2 nA in standby, against the specification's 250 nA
 and the 40 nA target of the retention state. At ff, 1.32 V and 105 C it draws
 3162 nA, which misses both the 3 uA target and the 1 uA stretch figure.

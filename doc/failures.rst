@@ -950,6 +950,17 @@ converged at once. Two minimum PMOS switches now hold the inner nodes at VDDA
 while SLEEP is low, and the function bench runs its whole march at ss and ff
 again with 0 bits wrong.
 
+The switches are a cure for the simulator's operating point more than for
+the circuit, and they are not free. With RET2 held at VDDA, MNRET3 alone is a
+diode from VDDA into the collapsed rail, and it passes 5 uA at ss and 14 uA at
+ff while VDDC sits at VDDC_low (DC runs of the stack alone, by hand). A copy
+without MPRETB, run by hand with `signoff sim`, still found the function
+bench's operating point at ss and wrote and read 0 bits wrong, and its full
+inverse word took 2.936 pJ at tt against 2.943 pJ. VDDC_low fell by about 4 mV
+at each corner and vddc_low_spread rose from 26.6 to 27.2 mV at ff, against
+30 mV. The switches stay, since the energy saved is 0.25 % of a write and the
+spread would lose part of its margin.
+
 Collapse grew with temperature
 ------------------------------
 
