@@ -206,8 +206,8 @@ the difference, but the two were not run apart.
 At tt the macro draws 24.2 nA in standby, against the specification's 250 nA
 and the 40 nA target of the retention state. At ff, 1.32 V and 105 C it draws
 3162 nA, which misses both the 3 uA target and the 1 uA stretch figure.
-Most of it is the off current of the cells' NB and NW, 3 um wide for the write
-of a 1 (the split by device is in the design failures).
+Most of it is the off current of the cells' pull-downs NB and NL, which the
+write of a 1 sizes (the split by device is in the design failures).
 
 .. image:: standby.png
 

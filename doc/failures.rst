@@ -915,7 +915,7 @@ hand at the five corners. VDDC_ret in volts, cells holding 0x0FF0 unless said:
      - 0.655
      - 0.513
 
-The row's leakage is mostly the off current of NB and NW, so a PMOS diode
+The row's leakage is mostly the off current of the cells' NMOS devices, so a PMOS diode
 does not follow it: at fs (fast NMOS, slow PMOS, 105 C) the two PMOS diodes
 let the rail fall to 0.24 V and the cells lost their word. A stack of NMOS
 diodes follows the NMOS corner, and the level is lowest at fs, where the hot,
@@ -1149,12 +1149,18 @@ columns, the last two on copies with the netlists changed:
    and moved the level by 33.2 mV at ff when it was made 8 um wide (see
    "Floor switched by its gate lagged the falling rail"), so it stays 0.13 um.
 
-What is left is the cells' own 2.8 uA at VDDC_ret, most of it the off
-current of NB and NW, 3 um wide for the write of a 1 at ss (see "Leaner
-cell writes no 1 at ss"). A lower VDDC_ret at ff alone would need a
-retention level that follows the PMOS corner as well. At fs, where the stack
-sets the lowest level (0.51 V), the hold margin at VDDC_ret is 119.5 mV,
-worst of 30 samples (hold_snm_ret, CI run of 74c99df).
+What is left is the cells' own 2.8 uA at VDDC_ret. It leaves through the
+pull-downs, 1467 nA through NL and 1252 nA through NB, and 99 nA through NW
+to WBL. Each pull-down carries its own off current when its output is high
+and its pull-up's when it is low, so this split does not part the two, but
+the earlier split at 1.32 V put 2.0 uA on NB's and 1.9 uA on NL's off current
+(see "Standby stays above its targets"). NB is 3 um wide and NL 1.5 um long
+for the write of a 1 at ss. At ff, 105 C a long narrow NMOS leaks more than a
+short one, so a shorter NL would leak less, but it would also be stronger
+against the write of a 1, and it was not tried. A lower VDDC_ret at ff alone
+would need a retention level that follows the PMOS corner as well. At fs,
+where the stack sets the lowest level (0.51 V), the hold margin at VDDC_ret
+is 119.5 mV, worst of 30 samples (hold_snm_ret, CI run of 74c99df).
 
 Write energy over 2 pJ
 ----------------------

@@ -14,7 +14,7 @@ T {MNDIODE 8u against MPFLOOR 16u: the two diodes set VDDC_low (about 0.52 V at 
 T {MNENABLE, MNSTACK 5u: the switch under the diode, two in series, because one short device off across the supply leaked tens of nA at ff, 105 C} 60 -340 0 0 0.2 0.2 {}
 T {MPHG1 to MNHG2: NAND2 of COLLAPSE_B and SLEEP_B on the header's gate, so the header is off in the collapse and under SLEEP. MPHG1 1u/0.3u turns it off just after the 2u MPCOL has the pull-down on, which keeps the rail from floating above VDDA when WWL rises (41 mV at ss with 2u). MNHG1 2u: the return, 0.40 ns at ss. MNHG2 1u: under SLEEP it is the off device whose leakage MPHG2 feeds, 124 nA for the 16 rows at ff at 2u} 60 -310 0 0 0.2 0.2 {}
 T {MPFLOORSW 16u: cuts the floor diode off under SLEEP. At 8u its drop took VDDC_low at ff 25 mV lower and the spread to 33 mV. A switch in the floor's gate instead left the gate behind the falling rail at ss, -40 C, and the spread reached 47 mV} 60 -280 0 0 0.2 0.2 {}
-T {MNRET1 to MNRET3 1.5u/1u: retention diode, always across the header. Under SLEEP the three NMOS diodes hold VDDC where they pass the row's own leakage, which is mostly NB's and NW's off current, so the level follows the NMOS corner: about 0.69 V at tt and 0.51 V at fs, the lowest. Two PMOS diodes fell to 0.24 V at fs and lost the word; 1u left 0.475 V at fs. MPRETA, MPRETB minimum: hold the stack's inner nodes at VDDA while awake, because left floating they stopped the macro's operating point at ss, -40 C. With RET2 at VDDA, MNRET3 alone conducts in a collapse, 5 uA at ss to 14 uA at ff, which lifts VDDC_low by about 4 mV and costs 7 fJ a write at tt} 60 -250 0 0 0.2 0.2 {}
+T {MNRET1 to MNRET3 1.5u/1u: retention diode, always across the header. Under SLEEP the three NMOS diodes hold VDDC where they pass the row's own leakage, which is mostly the cells' NMOS off current, so the level follows the NMOS corner: about 0.69 V at tt and 0.51 V at fs, the lowest. Two PMOS diodes fell to 0.24 V at fs and lost the word; 1u left 0.475 V at fs. MPRETA, MPRETB minimum: hold the stack's inner nodes at VDDA while awake, because left floating they stopped the macro's operating point at ss, -40 C. With RET2 at VDDA, MNRET3 alone conducts in a collapse, 5 uA at ss to 14 uA at ff, which lifts VDDC_low by about 4 mV and costs 7 fJ a write at tt} 60 -250 0 0 0.2 0.2 {}
 C {ipin.sym} -60 -160 0 0 {name=p1 lab=WWL}
 C {ipin.sym} -60 -140 0 0 {name=p2 lab=SLEEP}
 C {iopin.sym} -60 -120 0 0 {name=p3 lab=VDDC}

@@ -167,8 +167,9 @@ value falls as the devices slow down when hot, so the collapse lasts about as
 long at both ends of the temperature range (design failures, "Collapse grew
 with temperature").
 
-NB and NW stay 3 um wide for the write of a 1, and their off current is most
-of what the retention state leaves. Standby is 24.2 nA at tt, under the 40 nA
+Most of what the retention state leaves is the cells' own leakage, at ff the
+off current of the pull-downs NB and NL. NB and NW stay 3 um wide and NL 1.5
+um long for the write of a 1 at ss. Standby is 24.2 nA at tt, under the 40 nA
 target and under the 79 nA of the latch bank that the macro replaces, but
 3162 nA at ff, 1.32 V and 105 C, over the 3 uA target and the 1 uA stretch
 figure (design failures, "Standby current outside the cells' rails" and
