@@ -62,7 +62,9 @@ signoff/column.toml), unless the row names another run. That run ended with
 exit 0 and SIGNOFF OPEN on both configurations: every row was met or on the
 open list, and all five planted faults of signoff/sram256.toml and both of
 signoff/column.toml were caught. It took 165.4 CPU minutes (see CI time). The
-run of d3ff73a, before the row driver's SLEEP device was made longer and the
+clean-clone run of 88469a6, in which the row_supply_retention and hold_snm_ret
+benches share one include of their row, gave the same figure for every row
+and caught the same faults. The run of d3ff73a, before the row driver's SLEEP device was made longer and the
 off device under the header's gate narrower, gave figures within 2 mV and
 0.01 ns of these but for standby (26.2 nA at tt, 3530 nA at ff), vddc_return
 (1.234 ns at -40 C, 1.369 ns at 105 C) and the wordline margin at 105 C
@@ -421,10 +423,11 @@ hold_snm_ret 4.7, write_energy 3.5, row_supply_retention 0.1 and the
 row_supply run at 105 C 0.1. The standby bench, now started from a DC run of
 VDDC_ret in its own deck, took 14.0 minutes against 15.4 before.
 
-The clean-clone run of d3ff73a took 171.6 CPU minutes and 59.5 minutes of
-wall time, with other simulations on the machine for its first half hour. The
-run of ddd139c, before the retention state, took 150.1 CPU minutes and 52.0
-minutes of wall time.
+The clean-clone run of 88469a6 took 168.4 CPU minutes (user 9990 s, system
+112 s) and 57.8 minutes of wall time. The clean-clone run of d3ff73a took
+171.6 CPU minutes and 59.5 minutes of wall time, with other simulations on
+the machine for its first half hour. The run of ddd139c, before the retention
+state, took 150.1 CPU minutes and 52.0 minutes of wall time.
 
 The function bench took 119.8 CPU minutes in the run of 29aac32, when it
 simulated all 16 columns. It now simulates three columns that stand for the 16
