@@ -39,7 +39,7 @@ GROUPS = [(label, f"vddp_control_{key}", "vddp") for label, key, _pattern in CON
     ("predecoders", "vddp_decode", "vddp"),
     ("row drivers, RWL stage", "vddp_row", "vddp"),
     ("row drivers, WWL stage", "vdda_row", "vdd"),
-    ("array cells", "vdda", "vdd"),
+    ("row supplies and array cells", "vdda", "vdd"),
     ("precharge and sense inverter", "vddp_sense", "vddp"),
     ("output latches", "vddp_latch", "vddp"),
     ("write drivers", "vddp_write", "vddp"),
@@ -69,8 +69,7 @@ def split_cells(cells):
 
 def split_column(cells):
     """sram_column with its precharge and sense inverter, output latch and write driver apart."""
-    cells = substitute(cells, r"^(\.subckt sram_column .*) VDDA VDDP VDDW VSSW VSS$",
-                       r"\1 VDDA VDDPS VDDPL VDDPW VDDW VSSW VSS")
+    cells = substitute(cells, r"^(\.subckt sram_column .*) VDDP VDDW VSSW VSS$", r"\1 VDDPS VDDPL VDDPW VDDW VSSW VSS")
     cells = substitute(cells, r"^xprecharge (.*) VDDP VSS rbl_precharge$", r"xprecharge \1 VDDPS VSS rbl_precharge")
     cells = substitute(cells, r"^xsense (.*) VDDP VSS rbl_sense$", r"xsense \1 VDDPS VDDPL VSS rbl_sense_split")
     return substitute(cells, r"^xdriver (.*) VDDP VDDW VSSW VSS wbl_driver$", r"xdriver \1 VDDPW VDDW VSSW VSS wbl_driver")
@@ -104,8 +103,8 @@ def split_deck(deck):
     deck = substitute(deck, r"^(xcontrol .*) VDDP VSS sram_control$", rf"\1 {control} VSS sram_control_split")
     deck = substitute(deck, r"^(xpredecode_\w+ .*) VDDP VSS predecoder$", r"\1 VDDP_DECODE VSS predecoder")
     deck = substitute(deck, r"^(xrow\d+ .*) VDDP VDDA VSS row_driver$", r"\1 VDDP_ROW VDDA_ROW VSS row_driver")
-    deck = substitute(deck, r"^(xcolumn\d+ .*) VDDA VDDP VDDP VSS VSS sram_column$",
-                      r"\1 VDDA VDDP_SENSE VDDP_LATCH VDDP_WRITE VDDP_WRITE VSS VSS sram_column")
+    deck = substitute(deck, r"^(xcolumn\d+ .*) VDDP VDDP VSS VSS sram_column$",
+                      r"\1 VDDP_SENSE VDDP_LATCH VDDP_WRITE VDDP_WRITE VSS VSS sram_column")
     deck = substitute(deck, r"^(xdut .*) sleep vdda vddp 0 sram256$",
                       rf"\1 sleep vdda {control.lower()} vddp_decode vddp_row vdda_row vddp_sense vddp_latch vddp_write 0 sram256")
 
@@ -115,33 +114,39 @@ def split_deck(deck):
         if net == "vdda":
             continue
         sources += [f"v{net} {net}_src 0 {{{rail}}}", f"r{net} {net}_src {net} 1"]
-    meters = [f"bpower_{net} power_{net} 0 v=-v({net}_src)*i(v{net})" for _label, net, _rail in GROUPS]
-    deck = substitute(deck, r"^(bpower power 0 v=.*)$", r"\1\n" + "\n".join(sources + meters))
-    deck = substitute(deck, r"^(\.save .*)$", r"\1 " + " ".join(f"v(power_{net})" for _label, net, _rail in GROUPS))
+    meters = [f"bsplit_{net} split_{net} 0 v=-v({net}_src)*i(v{net})" for _label, net, _rail in GROUPS]
+    deck = substitute(deck, r"^(bpower_inputs power_inputs 0 v=.*)$", r"\1\n" + "\n".join(sources + meters))
+    deck = substitute(deck, r"^(\.save .*)$", r"\1 " + " ".join(f"v(split_{net})" for _label, net, _rail in GROUPS))
     return deck
 
 
-def measures(deck):
-    """Per-group measures in place of the deck's own energy lines."""
-    window = re.search(r"^meas tran e_cycle integ v\(power\) from=(\S+) to=(\S+)$", deck, re.M)
-    quiet = re.search(r"^meas tran p_quiet avg v\(power\) from=(\S+) to=(\S+)$", deck, re.M)
+def measures(deck, case):
+    """Per-group measures over one case's window, in place of the deck's own energy lines."""
+    window = re.search(rf"^meas tran w_read_{case}_vdda integ v\(power_vdda\) from=(\S+) to=(\S+)$", deck, re.M)
+    quiet = re.search(r"^meas tran p_vdda avg v\(power_vdda\) from=(\S+) to=(\S+)$", deck, re.M)
     if not (window and quiet):
-        raise SystemExit("energy_split: the deck's energy measures are not where they were")
+        raise SystemExit(f"energy_split: the deck has no energy measures of the case {case}")
     period = float(window.group(2).rstrip("n")) - float(window.group(1).rstrip("n"))
     lines = []
     for index, (_label, net, _rail) in enumerate(GROUPS):
         lines += [
-            f"meas tran e{index} integ v(power_{net}) from={window.group(1)} to={window.group(2)}",
-            f"meas tran p{index} avg v(power_{net}) from={quiet.group(1)} to={quiet.group(2)}",
+            f"meas tran e{index} integ v(split_{net}) from={window.group(1)} to={window.group(2)}",
+            f"meas tran p{index} avg v(split_{net}) from={quiet.group(1)} to={quiet.group(2)}",
             f"let group_pj = (e{index} - p{index}*{period}e-9)*1e12",
             f"echo \"group {index} = $&group_pj\"",
         ]
     return lines
 
 
+def first_run(deck):
+    """The deck without its loaded run, which the split does not need."""
+    return substitute(deck, r"(?s)^set quiet_vdda .*?(?=^\.endc$)", "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/energy_split.py")
     parser.add_argument("run", nargs="?", type=Path, default=RUN, help="signoff's read_energy run folder at tt")
+    parser.add_argument("--case", default="alternate", help="the read energy case whose cycle is split")
     arguments = parser.parse_args(argv)
     run = arguments.run
     try:
@@ -151,22 +156,34 @@ def main(argv=None):
         print(f"energy_split: {error}; run signoff sim read_energy at tt first", file=sys.stderr)
         return 2
 
-    deck = split_deck(deck).replace("cells.spice", "cells_split.spice")
-    extra = measures(deck)
+    # The deck names the storage nodes as the extracted column does; the
+    # schematic column holds each cell as a subcircuit.
+    if not re.search(r"^xcell0 ", cells, re.M):
+        print("energy_split: the run holds no schematic column; run signoff sim with --schematic", file=sys.stderr)
+        return 2
+    deck = re.sub(r"\.(xcell\d+)_(qb?)\)", r".\1.\2)", deck)
+    deck = first_run(split_deck(deck)).replace("cells.spice", "cells_split.spice")
+    extra = measures(deck, arguments.case)
     deck = substitute(deck, r"^(echo \"p_quiet_nw = .*)$", "\\1\n" + "\n".join(extra).replace("\\", "\\\\"))
     deck = re.sub(r"^wrdata .*$", "", deck, flags=re.M)
     output, status = run_split(run, deck, split_cells(cells))
     found = dict(re.findall(r"^group (\d+) = (\S+)$", output, re.M))
-    total = re.search(r"^e_read_pj = (\S+)$", output, re.M)
-    if status != 0 or len(found) != len(GROUPS) or not total:
+    # With the macro's parts on their own supplies, the bench's own meters are
+    # left with the array (VDDA), the Q loads (VDDP), CLK and the address pins.
+    own = {meter: re.search(rf"^e_read_{arguments.case}_{meter}_pj = (\S+)$", output, re.M)
+           for meter in ("vddp", "clk", "inputs")}
+    if status != 0 or len(found) != len(GROUPS) or not all(own.values()):
         print(f"energy_split: ngspice failed or printed too little, see {run / 'split.log'}", file=sys.stderr)
         return 1
 
+    rows = [(label, float(found[str(index)])) for index, (label, _net, _rail) in enumerate(GROUPS)]
+    rows += [("Q loads of the bench", float(own["vddp"].group(1))), ("CLK pin", float(own["clk"].group(1))),
+             ("address pins", float(own["inputs"].group(1)))]
+    print(f"Read energy of the case {arguments.case}\n")
     print("| Group | Energy (pJ) |\n|---|---|")
-    for index, (label, _net, _rail) in enumerate(GROUPS):
-        print(f"| {label} | {float(found[str(index)]):.3f} |")
-    parts = sum(float(value) for value in found.values())
-    print(f"| sum of the groups | {parts:.3f} |\n| whole read (bench figure) | {float(total.group(1)):.3f} |")
+    for label, energy in rows:
+        print(f"| {label} | {energy:.3f} |")
+    print(f"| whole read cycle | {sum(energy for _label, energy in rows):.3f} |")
     return 0
 
 

@@ -154,12 +154,12 @@ def read_access_deck():
                 checkerboard_words(), control, options=["", LONG_RUN_OPTIONS])
 
 
-# The read energy window runs from the all-zero read's rising edge to the next one: the
-# read, the recharge of its RBLs, and the decode of the next address (row 2), which costs
-# what the decode of row 3 cost in the cycle before, as in a stream of reads alternating
-# rows 2 and 3.
 ENERGY_CYCLES = timing.energy_cycles()
-ENERGY_QUIET = [True, True, True, True, False]
+# CLK stops for the last cycle, which gives the quiet leakage
+ENERGY_RUNNING = [True] * (len(ENERGY_CYCLES) - 1) + [False]
+# more wire on each Q for the loaded cases
+Q_WIRE = "10f"
+SUPPLY_METERS = ("vdda", "vddp", "clk", "inputs")
 
 
 def moving_inputs(cycles, windows):
@@ -172,53 +172,106 @@ def moving_inputs(cycles, windows):
     return moving
 
 
+def supply_meters(inputs):
+    """Power meters of VDDA, VDDP, CLK and the moving inputs.
+
+    An input is counted as a CMOS driver on VDDP would draw it: VDDP times the
+    charge pushed into the pin, with nothing taken back when the pin falls.
+    """
+    pins = " + ".join(f"max(-i(v{name}), 0)" for name in inputs)
+    return [
+        "",
+        "* power meters",
+        "bpower_vdda power_vdda 0 v=-v(vdda_src)*i(vvdda)",
+        "bpower_vddp power_vddp 0 v=-v(vddp_src)*i(vvddp)",
+        "bpower_clk power_clk 0 v=v(vddp_src)*max(-i(vclk), 0)",
+        f"bpower_inputs power_inputs 0 v=v(vddp_src)*({pins})",
+    ]
+
+
+def quiet_power(window):
+    """Control lines that average each meter over the quiet window and print their sum."""
+    start, stop = window
+    lines = [f"meas tran p_{meter} avg v(power_{meter}) from={start:.3f}n to={stop:.3f}n" for meter in SUPPLY_METERS]
+    return lines + [
+        "let p_quiet_nw = (" + " + ".join(f"p_{meter}" for meter in SUPPLY_METERS) + ")*1e9",
+        "echo \"p_quiet_nw = $&p_quiet_nw\"",
+    ]
+
+
+def cycle_energy(name, window, quiet="p_{meter}", split=True):
+    """Control lines that print the energy of one window by meter and in all, less the quiet leakage."""
+    start, stop = window
+    lines = []
+    for meter in SUPPLY_METERS:
+        leakage = quiet.format(meter=meter)
+        lines += [
+            f"meas tran w_{name}_{meter} integ v(power_{meter}) from={start:.3f}n to={stop:.3f}n",
+            f"let e_{name}_{meter}_pj = (w_{name}_{meter} - {leakage}*{timing.PERIOD_NS}e-9)*1e12",
+        ]
+        if split:
+            lines.append(f"echo \"e_{name}_{meter}_pj = $&e_{name}_{meter}_pj\"")
+    return lines + [
+        f"let e_{name}_pj = " + " + ".join(f"e_{name}_{meter}_pj" for meter in SUPPLY_METERS),
+        f"echo \"e_{name}_pj = $&e_{name}_pj\"",
+    ]
+
+
+def energy_windows():
+    """(start, stop) in ns of each read energy case and of the quiet leakage, by name."""
+    windows = {}
+    for name, index in timing.ENERGY_CASES.items():
+        start = timing.edge_ns(index)
+        windows[name] = (start, start + timing.PERIOD_NS)
+    quiet = timing.edge_ns(len(ENERGY_CYCLES) - 1)
+    windows["quiet"] = (quiet + 2, quiet + timing.PERIOD_NS)
+    return windows
+
+
 def read_energy_deck():
     words = checkerboard_words() | timing.ENERGY_WORDS
-    start = timing.edge_ns(2)
-    quiet = timing.edge_ns(4)
-    window = (start, start + timing.PERIOD_NS)
-    quiet_window = (quiet + 2, quiet + timing.PERIOD_NS)
+    windows = energy_windows()
+    cases = list(timing.ENERGY_CASES)
 
-    # The meter counts VDDA, VDDP, CLK, and every input that moves in the read
-    # window (A0, as row 3 turns to row 2). The other inputs stand still from
-    # before the window to after the quiet one, so they draw only gate leakage.
-    # An input moving in the quiet window would spoil its leakage. An input is
-    # counted as a CMOS driver on VDDP would draw it: VDDP times the charge
-    # pushed into the pin, with nothing taken back when the pin falls.
-    if moving_inputs(ENERGY_CYCLES, [quiet_window]):
+    # The inputs that move in any case's window (the address bits) are metered.
+    # The others stand still from before the first window to after the quiet
+    # one, so they draw only gate leakage. An input moving in the quiet window
+    # would spoil its leakage.
+    if moving_inputs(ENERGY_CYCLES, [windows["quiet"]]):
         raise ValueError("an input moves in the quiet window of the read_energy bench")
-    inputs = ["CLK"] + moving_inputs(ENERGY_CYCLES, [window])
+    inputs = [name.lower() for name in moving_inputs(ENERGY_CYCLES, [windows[case] for case in cases])]
 
     def control(nodes):
-        lines = [
-            f"tran 0.5n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n",
-            f"meas tran e_cycle integ v(power) from={window[0]:.3f}n to={window[1]:.3f}n",
-            f"meas tran p_quiet avg v(power) from={quiet_window[0]:.3f}n to={quiet_window[1]:.3f}n",
-            f"let e_read_pj = (e_cycle - p_quiet*{timing.PERIOD_NS}e-9)*1e12",
-            "let p_quiet_nw = p_quiet*1e9",
-            "echo \"e_read_pj = $&e_read_pj\"",
-            "echo \"p_quiet_nw = $&p_quiet_nw\"",
-        ]
-        for name in inputs:
-            lines += [
-                f"meas tran e_{name.lower()} integ v(power_{name.lower()}) from={window[0]:.3f}n to={window[1]:.3f}n",
-                f"let e_{name.lower()}_pj = e_{name.lower()}*1e12",
-                f"echo \"e_{name.lower()}_pj = $&e_{name.lower()}_pj\"",
-            ]
-        return lines + [
+        lines = [f"tran 0.5n {timing.edge_ns(len(ENERGY_CYCLES)):.1f}n", *quiet_power(windows["quiet"])]
+        for case in cases:
+            lines += cycle_energy(f"read_{case}", windows[case])
+        lines += [
             "set wr_singlescale",
             "set wr_vecnames",
             "wrdata read_energy.txt " + " ".join(nodes),
+            "",
+            "* The cases again with more wire on Q. The wire leaks nothing, so the quiet",
+            "* leakage of the first run stands.",
+            *[f"set quiet_{meter} = \"$&p_{meter}\"" for meter in SUPPLY_METERS],
+            f"alterparam qwire = {Q_WIRE}",
+            "reset",
+            f"tran 0.5n {loaded_stop_ns():.1f}n",
         ]
+        for case in cases:
+            lines += cycle_energy(f"read_{case}_loaded", windows[case], quiet="($quiet_{meter})", split=False)
+        return lines + ["wrdata read_energy_loaded.txt " + " ".join(nodes)]
 
-    names = [name.lower() for name in inputs]
-    meter = ["", "* power meter"]
-    meter += [f"bpower_{name} power_{name} 0 v=v(vddp_src)*max(-i(v{name}), 0)" for name in names]
-    terms = " + ".join(f"v(power_{name})" for name in names)
-    meter.append(f"bpower power 0 v=-(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp)) + {terms}")
-    nodes = ["v(power)"] + [f"v(power_{name})" for name in names]
-    return deck("* read_energy: energy of one all-zero read cycle from the supplies and inputs, less the quiet leakage",
-                ENERGY_CYCLES, words, control, extra_nodes=nodes, clock=timing.clock_pwl(ENERGY_QUIET), options=meter)
+    wires = ["", "* more wire on Q, for the second run", ".param qwire=0"]
+    wires += [f"cwire{bit} q{bit} 0 {{qwire}}" for bit in range(BITS)]
+    nodes = [f"v(power_{meter})" for meter in SUPPLY_METERS]
+    return deck("* read_energy: energy of all-zero read cycles from the supplies and inputs, less the quiet leakage",
+                ENERGY_CYCLES, words, control, extra_nodes=nodes, clock=timing.clock_pwl(ENERGY_RUNNING),
+                options=[*supply_meters(inputs), *wires, "", LONG_RUN_OPTIONS])
+
+
+def loaded_stop_ns():
+    """End of the run with more wire on Q: just past the last case."""
+    return timing.edge_ns(max(timing.ENERGY_CASES.values()) + 1) + 0.5
 
 
 # The full inverse word's window also holds the decode of the rewritten row and
@@ -227,7 +280,6 @@ def read_energy_deck():
 # latches opening on an unchanged address and word, as in a stream of rewrites
 # of one row. The run stops just after the third write's rising edge.
 WRITE_ENERGY_CYCLES = timing.write_energy_cycles()
-SUPPLY_METERS = ("vdda", "vddp", "clk", "inputs")
 
 
 def write_energy_windows():
@@ -253,51 +305,26 @@ def write_energy_deck():
                for column in range(BITS) for node in ("q", "qb")]
 
     # Each input that moves in either window (A0 and every D, all in the full
-    # word's window) is counted as read_energy counts one, on one meter. In the
-    # rewrite's window these pins stand still and draw only gate leakage.
+    # word's window) is metered. In the rewrite's window these pins stand still
+    # and draw only gate leakage.
     if moving_inputs(WRITE_ENERGY_CYCLES, [windows["quiet"]]):
         raise ValueError("an input moves in the quiet window of the write_energy bench")
     inputs = [name.lower() for name in moving_inputs(WRITE_ENERGY_CYCLES, [windows["write"], windows["rewrite"]])]
 
     def control(nodes):
-        start, stop = windows["quiet"]
-        lines = [f"tran 0.5n {timing.edge_ns(len(WRITE_ENERGY_CYCLES) - 1) + 0.2:.1f}n"]
-        for meter in SUPPLY_METERS:
-            lines.append(f"meas tran p_{meter} avg v(power_{meter}) from={start:.3f}n to={stop:.3f}n")
-        lines += [
-            "let p_quiet_nw = (" + " + ".join(f"p_{meter}" for meter in SUPPLY_METERS) + ")*1e9",
-            "echo \"p_quiet_nw = $&p_quiet_nw\"",
-        ]
+        lines = [f"tran 0.5n {timing.edge_ns(len(WRITE_ENERGY_CYCLES) - 1) + 0.2:.1f}n", *quiet_power(windows["quiet"])]
         for write in ("write", "rewrite"):
-            start, stop = windows[write]
-            for meter in SUPPLY_METERS:
-                lines += [
-                    f"meas tran w_{write}_{meter} integ v(power_{meter}) from={start:.3f}n to={stop:.3f}n",
-                    f"let e_{write}_{meter}_pj = (w_{write}_{meter} - p_{meter}*{timing.PERIOD_NS}e-9)*1e12",
-                    f"echo \"e_{write}_{meter}_pj = $&e_{write}_{meter}_pj\"",
-                ]
-            lines += [
-                f"let e_{write}_pj = " + " + ".join(f"e_{write}_{meter}_pj" for meter in SUPPLY_METERS),
-                f"echo \"e_{write}_pj = $&e_{write}_pj\"",
-            ]
+            lines += cycle_energy(write, windows[write])
         return lines + [
             "set wr_singlescale",
             "set wr_vecnames",
             "wrdata write_energy.txt " + " ".join(nodes),
         ]
 
-    pins = " + ".join(f"max(-i(v{name}), 0)" for name in inputs)
-    meter = [
-        "",
-        "* power meters",
-        "bpower_vdda power_vdda 0 v=-v(vdda_src)*i(vvdda)",
-        "bpower_vddp power_vddp 0 v=-v(vddp_src)*i(vvddp)",
-        "bpower_clk power_clk 0 v=v(vddp_src)*max(-i(vclk), 0)",
-        f"bpower_inputs power_inputs 0 v=v(vddp_src)*({pins})",
-    ]
     nodes = [f"v(power_{meter})" for meter in SUPPLY_METERS] + written
     return deck("* write_energy: energy of a full inverse word and of a rewrite by supply, less the quiet leakage",
-                WRITE_ENERGY_CYCLES, words, control, extra_nodes=nodes, options=[*meter, "", LONG_RUN_OPTIONS])
+                WRITE_ENERGY_CYCLES, words, control, extra_nodes=nodes,
+                options=[*supply_meters(inputs), "", LONG_RUN_OPTIONS])
 
 
 # While VDDP is off the inputs on VDDP may sit anywhere from 0 V to VDDA. The bench

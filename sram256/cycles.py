@@ -221,13 +221,21 @@ def level_pwl(changes, vsupply):
     return "pwl(" + " ".join(f"{time:.3f}n {{{vsupply}*{share}}}" for time, share in changes) + ")"
 
 
-# read energy: an all-zero word read between reads of an all-one word, then a quiet window
-ENERGY_ROW = 3
-ENERGY_WORDS = {2: MASK, ENERGY_ROW: 0x0000}
+# read energy: two all-zero words whose addresses differ in every bit, read in
+# turn, then one of them read again at the same address, then an all-zero word
+# read between reads of an all-one word whose address differs from it in every
+# bit. Each case is the cycle listed in ENERGY_CASES, from its rising edge to
+# the next, which also latches and decodes the next cycle's address.
+ZERO_ROWS = (3, 12, 5)
+ONES_ROW = 10
+ENERGY_WORDS = {ONES_ROW: MASK} | {row: 0x0000 for row in ZERO_ROWS}
+ENERGY_CASES = {"alternate": 2, "repeat": 4, "after_ones": 7}
 
 
 def energy_cycles():
-    return [idle(), read(2), read(ENERGY_ROW), read(2), idle(2)]
+    low, high, single = ZERO_ROWS
+    return [idle(), read(high), read(low), read(high), read(high), read(high), read(ONES_ROW), read(single),
+            read(ONES_ROW), idle(ONES_ROW)]
 
 
 # write energy: a full inverse word into one row, then a rewrite of the word that

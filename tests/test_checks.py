@@ -407,34 +407,99 @@ def test_standby_schedule_keeps_its_order():
     assert all(not schedule.running[index] for index in schedule.held)
 
 
-# read energy word
+# read energy
 
-def energy_waves(zero_word=0x0000, delay_ns=1.0):
-    energy = cycles.energy_cycles()
+def energy_waves(zero_word=0x0000, delay_ns=1.0, cycle_count=None):
+    energy = cycles.energy_cycles()[:cycle_count]
     waves = base(len(energy))
     memory = {row: cycles.checkerboard(row) for row in range(cycles.WORDS)} | cycles.ENERGY_WORDS
-    schedule = [(cycles.edge_ns(index) * NS + delay_ns * NS, zero_word if address == cycles.ENERGY_ROW else word)
-                for index, address, word in cycles.expected_reads(energy, memory)]
+    schedule = [(cycles.edge_ns(index) * NS + delay_ns * NS, zero_word if word == 0 else word)
+                for index, _address, word in cycles.expected_reads(energy, memory)]
     waves |= q_waves(waves["time"], schedule)
     return waves
 
 
-def test_clean_zero_word_has_no_errors():
-    assert energy_check.figures(energy_waves()) == {"word_errors": 0}
+def loaded_waves(zero_word=0x0000):
+    return energy_waves(zero_word, cycle_count=max(cycles.ENERGY_CASES.values()) + 1)
 
 
-def test_wrong_bits_of_the_zero_word_are_counted():
-    assert energy_check.figures(energy_waves(0x8001)) == {"word_errors": 2}
-    assert energy_check.figures(energy_waves(0xFFFF)) == {"word_errors": 16}
+def energy_log(**energies):
+    lines = ["Circuit: read_energy", "e_read_alternate_vdda_pj = 0.001", "p_quiet_nw = 182.2"]
+    return "\n".join(lines + [f"{name} = {value}" for name, value in energies.items()]) + "\n"
+
+
+CASES = {"e_read_alternate_pj": 2.17, "e_read_repeat_pj": 1.90, "e_read_after_ones_pj": 1.84,
+         "e_read_alternate_loaded_pj": 2.31, "e_read_repeat_loaded_pj": 2.04, "e_read_after_ones_loaded_pj": 1.95}
+
+
+def test_read_energy_is_the_worst_case():
+    found = energy_check.figures(energy_log(**CASES), energy_waves(), loaded_waves())
+    assert found == {"e_read_pj": 2.17, "e_read_loaded_pj": 2.31, "word_errors": 0}
+
+
+def test_read_energy_worst_in_either_order():
+    swapped = CASES | {"e_read_alternate_pj": 1.90, "e_read_repeat_pj": 2.17}
+    assert energy_check.figures(energy_log(**swapped), energy_waves(), loaded_waves())["e_read_pj"] == 2.17
+    swapped = CASES | {"e_read_alternate_loaded_pj": 2.04, "e_read_repeat_loaded_pj": 2.31}
+    assert energy_check.figures(energy_log(**swapped), energy_waves(), loaded_waves())["e_read_loaded_pj"] == 2.31
+    # a case that is worst by far, not the first or the last printed
+    worst = CASES | {"e_read_repeat_pj": 4.34}
+    assert energy_check.figures(energy_log(**worst), energy_waves(), loaded_waves())["e_read_pj"] == 4.34
+
+
+def test_read_energy_takes_its_own_cases_only():
+    # the split by meter and the leakage are printed too, and must not be taken for a case
+    found = energy_check.case_energies(energy_log(**CASES), ["e_read_repeat_pj"])
+    assert found == {"e_read_repeat_pj": 1.90}
+
+
+def test_read_energy_refuses_missing_or_garbled_cases():
+    missing = {name: value for name, value in CASES.items() if name != "e_read_repeat_pj"}
+    with pytest.raises(WaveformError, match="e_read_repeat_pj"):
+        energy_check.figures(energy_log(**missing), energy_waves(), loaded_waves())
+    with pytest.raises(WaveformError, match="not a number"):
+        energy_check.figures(energy_log(**CASES | {"e_read_after_ones_pj": "nan("}), energy_waves(), loaded_waves())
+    with pytest.raises(WaveformError, match="not a number"):
+        energy_check.figures(energy_log(**CASES | {"e_read_repeat_pj": "nan"}), energy_waves(), loaded_waves())
+    with pytest.raises(WaveformError, match="twice"):
+        energy_check.case_energies(energy_log(**CASES) + "e_read_repeat_pj = 1.5\n", ["e_read_repeat_pj"])
+    with pytest.raises(WaveformError):
+        energy_check.worst({})
+
+
+def test_clean_reads_have_no_errors():
+    assert energy_check.figures(energy_log(**CASES), energy_waves(), loaded_waves())["word_errors"] == 0
+
+
+def test_wrong_bits_of_the_zero_words_are_counted():
+    # six all-zero reads in each run; the second stops after the last case
+    found = energy_check.figures(energy_log(**CASES), energy_waves(0x8001), loaded_waves())
+    assert found["word_errors"] == 2 * 6
+    found = energy_check.figures(energy_log(**CASES), energy_waves(), loaded_waves(0xFFFF))
+    assert found["word_errors"] == 16 * 6
 
 
 def test_zero_word_that_arrives_too_late_counts():
-    # Q still holds the all-one word of the read before at the sampling point
-    assert energy_check.figures(energy_waves(delay_ns=9.5)) == {"word_errors": 16}
+    # Q still holds the word of the read before at the sampling point, which
+    # differs in every bit for the all-one read and the zero reads next to it
+    found = energy_check.figures(energy_log(**CASES), energy_waves(delay_ns=9.5), loaded_waves())
+    assert found["word_errors"] == 16 * 3
+
+
+def test_energy_bench_reads_zero_words_after_zero_words():
+    reads = energy_check.bench_reads()
+    words = {index: word for index, _address, word in reads}
+    for case in ("alternate", "repeat"):
+        index = cycles.ENERGY_CASES[case]
+        assert words[index] == 0 and words[index - 1] == 0
+    index = cycles.ENERGY_CASES["after_ones"]
+    assert words[index] == 0 and words[index - 1] == cycles.MASK
 
 
 def test_energy_check_fails_on_missing_file(tmp_path):
-    assert energy_check.main([str(tmp_path / "none.txt")]) == 1
+    assert energy_check.main([str(tmp_path)]) == 1
+    (tmp_path / "run.log").write_text(energy_log(**CASES))
+    assert energy_check.main([str(tmp_path)]) == 1
 
 
 # write energy words

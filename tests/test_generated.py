@@ -26,26 +26,43 @@ def test_benches_match_their_generator():
 
 def test_input_changes_follow_the_cycles():
     a0 = cycles.input_signals()["A0"]
-    assert cycles.input_changes(cycles.energy_cycles(), a0) == [(20.3, 1), (30.3, 0)]
+    # rows 12, 3, 12, 12, 12, 10, 5, 10: A0 rises for rows 3 and 5 and falls after them
+    assert cycles.input_changes(cycles.energy_cycles(), a0) == [(20.3, 1), (30.3, 0), (70.3, 1), (80.3, 0)]
 
 
 def test_energy_meter_takes_the_inputs_that_move():
     generator = load(ROOT / "benches" / "gen_benches.py")
     energy = cycles.energy_cycles()
-    assert generator.moving_inputs(energy, [(30, 40)]) == ["A0"]
-    assert generator.moving_inputs(energy, [(52, 60)]) == []
-    assert generator.moving_inputs(energy, [(40, 50)]) == ["CE"]
-    assert generator.moving_inputs(energy, [(0, 20), (40, 50)]) == ["CE", "A1"]
+    windows = generator.energy_windows()
+    assert windows["alternate"] == (30.0, 40.0) and windows["quiet"] == (102.0, 110.0)
+    assert generator.moving_inputs(energy, [windows["alternate"]]) == ["A0", "A1", "A2", "A3"]
+    assert generator.moving_inputs(energy, [windows["repeat"]]) == []
+    assert generator.moving_inputs(energy, [windows["after_ones"]]) == ["A0", "A1", "A2", "A3"]
+    assert generator.moving_inputs(energy, [windows["quiet"]]) == []
+    assert generator.moving_inputs(energy, [(0, 20), (60, 70)]) == ["CE", "A1", "A2", "A3"]
 
 
 def test_energy_meter_counts_clock_and_address():
     generator = load(ROOT / "benches" / "gen_benches.py")
     deck = generator.read_energy_deck()
-    meter = [line for line in deck.splitlines() if line.startswith("bpower ")]
-    assert meter == ["bpower power 0 v=-(v(vdda_src)*i(vvdda) + v(vddp_src)*i(vvddp)) + v(power_clk) + v(power_a0)"]
+    meter = next(line for line in deck.splitlines() if line.startswith("bpower_inputs "))
+    assert meter == ("bpower_inputs power_inputs 0 v=v(vddp_src)*(max(-i(va0), 0) + max(-i(va1), 0) + "
+                     "max(-i(va2), 0) + max(-i(va3), 0))")
     assert "bpower_clk power_clk 0 v=v(vddp_src)*max(-i(vclk), 0)" in deck
-    assert "bpower_a0 power_a0 0 v=v(vddp_src)*max(-i(va0), 0)" in deck
     assert "v(power_clk)" in next(line for line in deck.splitlines() if line.startswith(".save"))
+    assert "meas tran w_read_repeat_vddp integ v(power_vddp) from=50.000n to=60.000n" in deck
+    assert "let e_read_after_ones_clk_pj = (w_read_after_ones_clk - p_clk*10.0e-9)*1e12" in deck
+
+
+def test_loaded_run_reuses_the_quiet_leakage():
+    generator = load(ROOT / "benches" / "gen_benches.py")
+    deck = generator.read_energy_deck()
+    control = deck[deck.index(".control"):]
+    assert control.index("alterparam qwire = 10f") < control.index("reset") < control.index("tran 0.5n 90.5n")
+    assert "let e_read_repeat_loaded_vdda_pj = (w_read_repeat_loaded_vdda - ($quiet_vdda)*10.0e-9)*1e12" in deck
+    assert "cwire15 q15 0 {qwire}" in deck and ".param qwire=0" in deck
+    # the second run ends just after the last case
+    assert generator.loaded_stop_ns() == generator.energy_windows()["after_ones"][1] + 0.5
 
 
 def test_write_energy_cycles_flip_every_bit_then_rewrite():
