@@ -459,8 +459,8 @@ Review of the write assist
 
 The assisted macro was read again as netlists and benches, with short runs of
 the row supply and the write margins at ss, 1.08 V and 105 C, and a trial of
-the retention level with every VDDC forced from a source. Its three findings
-were fixed with the retention state of the row supply.
+the retention level with every VDDC forced from a source. Its three findings,
+DR37 to DR39, were fixed with the retention state of the row supply.
 
 .. list-table::
    :header-rows: 1
@@ -517,6 +517,13 @@ were fixed with the retention state of the row supply.
      - standby in the retention state at every corner (standby_target at tt,
        standby_hot_retention at ff), hold_snm_ret, the split by device
        (``make standby-split``).
+   * - DR40
+     - An all-zero read after another drew 2.17 pJ, because SAE opened the
+       output latches before RBL fell.
+     - serious
+     - SAE now waits for the phase delay line, and the predecoder and row
+       NAND2 are smaller.
+     - read_energy, worst of three cases.
 
 Corner crossings
 ----------------

@@ -1185,3 +1185,112 @@ Two attempts on the row supply's share:
 Neither reaches 2 pJ, since VDDP's share alone is over it. A third attempt
 would have to cut the WBL's load, that is NW's width, which the write of a 1
 at ss needs, and it was not made.
+
+Read energy over 2 pJ for an all-zero word read after another
+--------------------------------------------------------------
+
+The read_energy bench used to read one all-zero word only right after a read
+of an all-one word, with one address bit changing, and drew 1.837 pJ at tt
+(CI run of 74c99df). The specification holds the read of an all-zero word to
+2 pJ whatever was read before it and wherever it lies, so the bench now runs
+three cases through the whole macro at tt on the 16 extracted columns, each
+one cycle long from rising edge to rising edge, which also latches and
+decodes the next address:
+
+- alternate: row 3 between reads of row 12, both all zero, with all four
+  address bits changing;
+- repeat: row 12 read after itself;
+- after_ones: row 5, all zero, between reads of row 10, all one, with all
+  four address bits changing.
+
+On the circuit before the fix they drew 2.169, 1.896 and 2.020 pJ
+(`signoff sim` of the bench at tt), and 2.308 and 2.038 pJ for the first two
+with 10 fF more on each Q. Two costs added up.
+
+1. SAE came from RPH_B through one inverter, so the output latches opened
+   0.28 ns after CLK at tt, while RBL was still precharged and SO low. The
+   clocked inverter drove Q high, and Q fell again once RBL passed the trip
+   point and SO rose 0.43 ns later. A 0 read after a 0 so charged Q, its load
+   and the hold loop's QI once more in every bit.
+2. The read's own cycle latches and decodes the next address. With all four
+   bits changing, the input latches, both predecoders and two row NAND2 gates
+   drew about 0.26 pJ more than in the repeat case.
+
+Three attempts, each a `signoff sim` of the bench at tt unless it says
+otherwise:
+
+1. SAE from a NOR2 of RPH_B and RPH_B delayed by two long-channel inverters
+   of its own (0.6 um long). No bit that reads 0 moved Q by more than 25 mV at
+   tt, ss, ff, sf and ss at 105 C, in runs by hand of the bench's cycles on
+   the macro with one column standing for the 16 bits, as in the function
+   bench (2.169 and 1.895 pJ there before the fix). There it drew 1.874 pJ
+   for alternate and 1.600 pJ for repeat.
+2. SAE from a NOR2 of RPH_B and PHASE_OFF, the end of the delay line that
+   already holds precharge off until the wordlines are low. It gives the same
+   wait for 16 fJ less, since the line switches in every read anyway: 1.858,
+   1.585 and 1.841 pJ, with after_ones then still on one changing address
+   bit. With all four bits changing, after_ones drew 2.026 pJ (one column
+   for the 16 bits, by hand).
+3. As 2, with the predecoder's devices at about a third of their widths (0.3
+   um in the NAND2 gates, 0.6 and 0.3 um at the outputs) and the row NAND2 at
+   half (0.5 um): 1.758, 1.584 and 1.909 pJ. This is the design now.
+
+The decode has the whole low phase. With the smaller devices the P lines and
+every RS_B are within 10 % of their levels 7.4 ns into the cycle at ss,
+-40 C, and 7.6 ns at 105 C, 2.4 ns before the next edge (one column for the
+16 bits, by hand). A read of an all-zero word after another no longer moves
+Q, so 10 fF more on each Q leaves those two cases where they are. The RWL
+stage of the row driver at 1 um in place of 1.5 um took another 0.02 pJ off
+(by hand), but a slower RWL delays SO against the unchanged SAE, so it was
+left as it is.
+
+The repeat of make energy-split on the schematic column (so without the
+extracted wiring) gives the alternate case by block group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before (pJ)
+     - Now (pJ)
+   * - control: input latches
+     - 0.178
+     - 0.158
+   * - control: read phase RPH_B
+     - 0.129
+     - 0.128
+   * - control: sense enable SAE and phase delay line
+     - 0.077
+     - 0.090
+   * - control: clock, GATE_N and PCH_B
+     - 0.216
+     - 0.216
+   * - predecoders
+     - 0.142
+     - 0.069
+   * - row drivers, RWL stage
+     - 0.063
+     - 0.057
+   * - precharge and sense inverter
+     - 0.473
+     - 0.471
+   * - output latches
+     - 0.223
+     - 0.040
+   * - Q loads, CLK and address pins of the bench
+     - 0.133
+     - 0.083
+   * - whole read cycle
+     - 1.634
+     - 1.314
+
+A read now waits for the delay line, which is slower when hot: read access at
+ss went from 1.338 to 1.551 ns at -40 C and from 1.294 to 1.687 ns at 105 C
+(read_access bench). The control rows hold at every corner, and
+sense_latch_before_precharge and wordline_before_precharge gained a little,
+because PHASE_OFF carries one more gate. The model's sense delay is fitted at
+each corner from the column's Q after RBL passes the trip point, so it holds
+the wait for SAE at the corner's own supply and temperature, and model
+agreement is 0.4 to 3.0 % (model bench at the five corners). The model has no
+term of its own for SAE, so its 3 sigma access adds the read stack's spread
+to a wait that it does not lengthen, which errs on the slow side.

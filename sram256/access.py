@@ -11,8 +11,9 @@ def access_times(waves, cycle, word):
     """Per bit, the last crossing of Q at half supply before the falling edge, from CLK at half supply.
 
     Q may swing more than once after the edge (a 0 read after a 0 pulses high
-    while RBL falls), so the last crossing counts. The value latched at the
-    falling edge must be the stored bit, or the time means nothing.
+    should SAE rise before RBL has passed the sense trip point), so the last
+    crossing counts. The value latched at the falling edge must be the stored
+    bit, or the time means nothing.
     """
     time = column(waves, "time")
     supply = value_at(time, column(waves, "v(vddp)"), time[-1])

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Row driver: row NAND2 and RWL NOR2 on VDDP, WWL NOR3 on VDDA} -80 -460 0 0 0.3 0.3 {}
-T {MPSA, MPSB 1u: RS_B only has to settle within the low phase} 150 -400 0 0 0.2 0.2 {}
-T {MNSA, MNSB 1u: stack of two into 8 um of gate (RS_B), settles in the low phase} 1950 -400 0 0 0.2 0.2 {}
+T {MPSA, MPSB 0.5u: RS_B only has to settle within the low phase, and every address change swings the P lines across these gates} 150 -400 0 0 0.2 0.2 {}
+T {MNSA, MNSB 0.5u: stack of two into 6.5 um of gate (RS_B), settles in the low phase} 1950 -400 0 0 0.2 0.2 {}
 T {MPRS 1.5u: on the VDDP side, so RT is already up in the selected row when RPH_B falls} 150 -270 0 0 0.2 0.2 {}
 T {MPRP 1.5u: with MPRS lifts RWL (about 25 fF). Every read swings RPH_B across the gates of all 16 rows, so the pair is no wider than the access time needs} 1050 -270 0 0 0.2 0.2 {}
 T {MNRS 0.5u: holds an unselected RWL low against the charge left on RT} 1950 -270 0 0 0.2 0.2 {}
@@ -27,22 +27,22 @@ C {opin.sym} -60 -280 0 0 {name=p7 lab=WWL}
 C {iopin.sym} -60 -260 0 0 {name=p8 lab=VDDP}
 C {iopin.sym} -60 -240 0 0 {name=p9 lab=VDDA}
 C {iopin.sym} -60 -220 0 0 {name=p10 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -380 0 0 {name=MPSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -380 0 0 {name=MPSA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -410 0 0 {name=l1 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 80 -380 0 0 {name=l2 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 120 -350 0 0 {name=l3 sig_type=std_logic lab=RS_B}
 C {lab_pin.sym} 120 -380 0 0 {name=l4 sig_type=std_logic lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 0 {name=MPSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 0 {name=MPSB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -410 0 0 {name=l5 sig_type=std_logic lab=VDDP}
 C {lab_pin.sym} 980 -380 0 0 {name=l6 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1020 -350 0 0 {name=l7 sig_type=std_logic lab=RS_B}
 C {lab_pin.sym} 1020 -380 0 0 {name=l8 sig_type=std_logic lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -380 0 0 {name=MNSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -380 0 0 {name=MNSA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -410 0 0 {name=l9 sig_type=std_logic lab=RS_B}
 C {lab_pin.sym} 1880 -380 0 0 {name=l10 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 1920 -350 0 0 {name=l11 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 1920 -380 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -380 0 0 {name=MNSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -380 0 0 {name=MNSB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -410 0 0 {name=l13 sig_type=std_logic lab=SS}
 C {lab_pin.sym} 2780 -380 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2820 -350 0 0 {name=l15 sig_type=std_logic lab=VSS}

@@ -20,9 +20,9 @@ T {MNRG, MNRK, MNRR 8u: stack of three that pulls RPH_B (about 90 fF) down in 0.
 T {MPWK 6u: ends the write phase, WPH_B carries the wider WWL drivers (about 140 fF)} 250 720 0 0 0.2 0.2 {}
 T {MPWW, MPWG 0.5u: hold only} 1250 720 0 0 0.2 0.2 {}
 T {MNWG, MNWK, MNWW 8u: as for RPH_B} 250 880 0 0 0.2 0.2 {}
-T {inv_2: SAE (about 65 fF) is not time critical, and a small input keeps RPH_B light} 310 1050 0 0 0.2 0.2 {}
+T {nor2_2: SAE (about 65 fF) rises only once PHASE_OFF has fallen, after the phase delay line, by when RBL has passed the sense trip point for a stored 0. The output latches then move Q once a read, not high and back for every 0 read after a 0. SAE still falls with RPH_B} 310 1050 0 0 0.2 0.2 {}
 T {nand2_1: high while a phase is active} 1310 1050 0 0 0.2 0.2 {}
-T {MPDLY1, MNDLY1, MPDLY2, MNDLY2 at 0.6u length, then xphase_buffer: lets every wordline fall below 10 % before precharge starts. Two long-channel stages give at least the delay of eleven kit inverters (0.40 ns at ff against 0.23 ns) for a third of their energy a read} 2310 1050 0 0 0.2 0.2 {}
+T {MPDLY1, MNDLY1, MPDLY2, MNDLY2 at 0.6u length, then xphase_buffer: lets every wordline fall below 10 % before precharge starts, and holds SAE off while RBL falls. Two long-channel stages give at least the delay of eleven kit inverters (0.40 ns at ff against 0.23 ns) for a third of their energy a read} 2310 1050 0 0 0.2 0.2 {}
 T {MPPC 3u: turns precharge off (about 35 fF) well before any RWL rises} 1250 1680 0 0 0.2 0.2 {}
 T {MPPP 1u: holds PCH_B high from the falling edge until the phases have ended} 2250 1680 0 0 0.2 0.2 {}
 T {MNPC, MNPP 2u: stack that turns precharge on} 250 1840 0 0 0.2 0.2 {}
@@ -173,9 +173,10 @@ C {lab_pin.sym} 2220 870 0 0 {name=l96 sig_type=std_logic lab=WPH_S2}
 C {lab_pin.sym} 2180 900 0 0 {name=l97 sig_type=std_logic lab=WRITE}
 C {lab_pin.sym} 2220 930 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 900 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 200 1060 0 0 {name=xsense VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 1060 0 0 {name=l100 sig_type=std_logic lab=RPH_B}
-C {lab_pin.sym} 240 1060 0 0 {name=l101 sig_type=std_logic lab=SAE}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 200 1060 0 0 {name=xsense VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 140 1040 0 0 {name=l100 sig_type=std_logic lab=RPH_B}
+C {lab_pin.sym} 140 1080 0 0 {name=l105 sig_type=std_logic lab=PHASE_OFF}
+C {lab_pin.sym} 260 1060 0 0 {name=l101 sig_type=std_logic lab=SAE}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 1060 0 0 {name=xphase_on VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1140 1040 0 0 {name=l102 sig_type=std_logic lab=RPH_B}
 C {lab_pin.sym} 1140 1080 0 0 {name=l103 sig_type=std_logic lab=WPH_B}
