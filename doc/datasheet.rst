@@ -55,7 +55,7 @@ Interface
    * - Q[15:0]
      - out
      - VDDP
-     - read data, valid by the access time and held until the next read
+     - read data, valid by the access time and held until the next read. The access and energy figures are for one sg13g2_inv_1 input on each Q. More capacitance on Q slows the access and adds to the energy of a read that changes Q
    * - SLEEP
      - in
      - VDDA
@@ -123,13 +123,13 @@ rising edge.
      - a D change later than 0.146 ns after the edge no longer reaches WBL, at ss with VDDP 50 mV under VDDA, the worst case (input_hold bench, schematic, nominal devices)
    * - CLK high
      - at least 4.85 ns
-     - the high phase of every write bench, set at ss, 1.08 V and -40 C with VDDP 50 mV low, the slower end: the 0 flips up to 3.37 ns after WWL rises there and 3.15 ns at 105 C, and VDDC is back 1.15 ns before WWL falls (write_margin_split and row_supply, CI run of 74c99df)
+     - the high phase of every write bench, set at ss, 1.08 V and -40 C with VDDP 50 mV low, the slower end: the 0 flips up to 3.32 ns after WWL rises there and 3.13 ns at 105 C, and VDDC is back 1.15 ns before WWL falls (write_margin_split and row_supply, CI run of c9fb6ce)
    * - First access after SLEEP falls
      - at least 8 ns, at a rising edge of CLK
      - every row's VDDC is back at 95 % of VDDA within 0.64 ns of SLEEP's fall at every corner (standby bench, CI run of 74c99df)
    * - Access, CLK to Q
      - at most 5 ns (specification)
-     - 1.338 ns at ss, 1.08 V and -40 C, and 1.294 ns at 105 C, on the 16 extracted columns (CI run of 301b342)
+     - 1.551 ns at ss, 1.08 V and -40 C, and 1.687 ns at 105 C, on the 16 extracted columns, each Q on one sg13g2_inv_1 input (CI run of c9fb6ce)
    * - Cycle
      - 10 ns
      - every bench runs at 10 ns
@@ -216,13 +216,58 @@ The plot is of the macro before the write assist, with every VDDC at VDDA
 fb4fda4): standby grew from 73 nA at -40 C to 880 nA at 105 C at tt and 1.2 V.
 It was not made again for the retention state.
 
+Read energy
+-----------
+
+The read_energy bench reads all-zero words through the macro on 16 extracted
+columns at tt, each Q on one sg13g2_inv_1 input, and takes each read's cycle
+from rising edge to rising edge, less the quiet leakage. That cycle also
+latches and decodes the next address. Figures from the CI run of c9fb6ce, in
+pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - VDDA
+     - VDDP
+     - CLK
+     - Inputs
+     - Total
+     - Total, 10 fF more on each Q
+   * - all-zero word between reads of an all-one word, four address bits changing
+     - 0.000
+     - 1.826
+     - 0.075
+     - 0.008
+     - 1.909
+     - 1.920
+   * - all-zero word after another, four address bits changing
+     - 0.000
+     - 1.675
+     - 0.075
+     - 0.008
+     - 1.758
+     - 1.757
+   * - all-zero word read twice at one address
+     - 0.001
+     - 1.507
+     - 0.076
+     - 0.000
+     - 1.584
+     - 1.585
+
+Each is within the 2 pJ of the specification. The read after an all-one word
+costs most, because every bit of Q falls. In the other two Q stays low, so
+more wire on Q costs nothing there.
+
 Write energy
 ------------
 
 The write_energy bench writes a full inverse word and then the same word
 again into one row of the macro on 16 extracted columns, and splits each
 cycle's energy by supply, less the quiet leakage. Figures from the CI run of
-74c99df, in pJ:
+c9fb6ce, in pJ:
 
 .. list-table::
    :header-rows: 1
@@ -235,28 +280,28 @@ cycle's energy by supply, less the quiet leakage. Figures from the CI run of
      - Total
    * - full inverse word, tt
      - 0.72
-     - 2.11
+     - 2.08
      - 0.07
      - 0.05
-     - 2.94
+     - 2.92
    * - full inverse word, ff
      - 1.19
-     - 2.68
+     - 2.65
      - 0.09
      - 0.06
-     - 4.02
+     - 3.99
    * - rewrite, tt
      - 0.57
-     - 0.99
+     - 1.00
      - 0.08
      - 0.01
-     - 1.64
+     - 1.65
    * - rewrite, ff
      - 0.97
-     - 1.31
+     - 1.32
      - 0.10
      - 0.01
-     - 2.39
+     - 2.40
 
 The full inverse word at tt misses the 2 pJ that the write energy is held to.
 Most of VDDP's share is the 16 WBLs that change, each loaded by 16 NW drains
@@ -331,7 +376,7 @@ the limit says otherwise.
      - extracted columns
    * - read_energy
      - at most 2 pJ
-     - 1.745 pJ
+     - 1.745 pJ, an all-zero word read right after an all-one word, one address bit changing
      - tt
      - extracted columns
    * - model_agreement

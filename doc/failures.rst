@@ -1294,3 +1294,9 @@ the wait for SAE at the corner's own supply and temperature, and model
 agreement is 0.4 to 3.0 % (model bench at the five corners). The model has no
 term of its own for SAE, so its 3 sigma access adds the read stack's spread
 to a wait that it does not lengthen, which errs on the slow side.
+
+The write benches hold the same control and decode. Against the CI run of
+74c99df, the CI run of c9fb6ce moved the write rows by a few mV
+(write1_wordline_margin 28.1 mV at ss against 25.5 mV, write0_margin_split at
+105 C 289.7 mV against 297.7 mV) and took the full inverse word's write
+energy from 2.943 to 2.919 pJ.

@@ -20,7 +20,7 @@ T {MNRG, MNRK, MNRR 8u: stack of three that pulls RPH_B (about 90 fF) down in 0.
 T {MPWK 6u: ends the write phase, WPH_B carries the wider WWL drivers (about 140 fF)} 250 720 0 0 0.2 0.2 {}
 T {MPWW, MPWG 0.5u: hold only} 1250 720 0 0 0.2 0.2 {}
 T {MNWG, MNWK, MNWW 8u: as for RPH_B} 250 880 0 0 0.2 0.2 {}
-T {nor2_2: SAE (about 65 fF) rises only once PHASE_OFF has fallen, after the phase delay line, by when RBL has passed the sense trip point for a stored 0. The output latches then move Q once a read, not high and back for every 0 read after a 0. SAE still falls with RPH_B} 310 1050 0 0 0.2 0.2 {}
+T {nor2_2: SAE (about 65 fF) rises only when PHASE_OFF falls at the end of the phase delay line, 0.14 ns after SO rises for a stored 0 at tt and within 20 ps of it at ss, -40 C, so a bit that reads 0 after a 0 no longer drives Q high and back. SAE still falls with RPH_B} 310 1050 0 0 0.2 0.2 {}
 T {nand2_1: high while a phase is active} 1310 1050 0 0 0.2 0.2 {}
 T {MPDLY1, MNDLY1, MPDLY2, MNDLY2 at 0.6u length, then xphase_buffer: lets every wordline fall below 10 % before precharge starts, and holds SAE off while RBL falls. Two long-channel stages give at least the delay of eleven kit inverters (0.40 ns at ff against 0.23 ns) for a third of their energy a read} 2310 1050 0 0 0.2 0.2 {}
 T {MPPC 3u: turns precharge off (about 35 fF) well before any RWL rises} 1250 1680 0 0 0.2 0.2 {}

@@ -57,18 +57,12 @@ fall.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on 26 December
-2026 at commit 74c99df (`signoff run` on signoff/sram256.toml and on
+2026 at commit c9fb6ce (`signoff run` on signoff/sram256.toml and on
 signoff/column.toml), unless the row names another run. That run ended with
 exit 0 and SIGNOFF OPEN on both configurations: every row was met or on the
 open list, and all five planted faults of signoff/sram256.toml and both of
-signoff/column.toml were caught. It took 165.4 CPU minutes (see CI time). The
-clean-clone run of 88469a6, in which the row_supply_retention and hold_snm_ret
-benches share one include of their row, gave the same figure for every row
-and caught the same faults. The run of d3ff73a, before the row driver's SLEEP device was made longer and the
-off device under the header's gate narrower, gave figures within 2 mV and
-0.01 ns of these but for standby (26.2 nA at tt, 3530 nA at ff), vddc_return
-(1.234 ns at -40 C, 1.369 ns at 105 C) and the wordline margin at 105 C
-(254.9 mV).
+signoff/column.toml were caught. It took 294.9 CPU minutes on a slower
+machine than the runs before it (see CI time).
 
 The column is drawn with the write assist's cell, and every bench that holds
 it simulates its extracted netlist (Magic, capacitance only). The control,
@@ -92,19 +86,19 @@ others at ss at -40 C.
 | function_typical, function | 0 bits | 0 bits at each corner | tt, ss, ff, sf, fs | function |
 | wordline_errors | 0 lines | 0 lines at each corner | every corner | function |
 | column_function | 0 bits | 0 bits at each corner | every corner | column |
-| read_access | at most 5 ns | 1.338 ns (-40 C), 1.294 ns (105 C) | ss, 1.08 V | read_access |
+| read_access | at most 5 ns | 1.551 ns (-40 C), 1.687 ns (105 C), each Q on one sg13g2_inv_1 input | ss, 1.08 V | read_access |
 | write1_margin | at least 50 mV | 396.6 mV | ss, -40 C | write_margin |
 | write0_margin | at least 200 mV | 295.3 mV | ss, -40 C | write_margin |
 | write1_margin_split, _hot | at least 50 mV | 396.0 mV (-40 C), 581.1 mV (105 C) | ss, split | write_margin_split |
-| write0_margin_split, _hot | at least 262 mV | 273.6 mV (-40 C), 297.7 mV (105 C) | ss, split | write_margin_split |
-| write1_wordline_margin | mean less 3 sigma at least 100 mV | 25.5 mV, missed (open) | ss, split | write_margin_split |
-| write1_wordline_margin_hot | mean less 3 sigma at least 100 mV | 249.0 mV | ss, split, 105 C | write_margin_split |
-| write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 80.7 mV, missed (open) | sf, split | wordline_margin |
+| write0_margin_split, _hot | at least 262 mV | 273.6 mV (-40 C), 289.7 mV (105 C) | ss, split | write_margin_split |
+| write1_wordline_margin | mean less 3 sigma at least 100 mV | 28.1 mV, missed (open) | ss, split | write_margin_split |
+| write1_wordline_margin_hot | mean less 3 sigma at least 100 mV | 253.6 mV | ss, split, 105 C | write_margin_split |
+| write1_wordline_margin_sf | mean less 3 sigma at least 100 mV | 83.1 mV, missed (open) | sf, split | wordline_margin |
 | hold_snm, hold_snm_target | at least 100 mV, and 200 mV | 214.8 mV (ff) | every corner at 1.08 V | hold_snm |
 | hold_snm_low | at least 100 mV | 127.4 mV (fs) | every corner, at VDDC_low | hold_snm_low |
 | hold_snm_ret | at least 100 mV | 119.5 mV (fs) | every corner, at VDDC_ret | hold_snm_ret |
 | vddc_low_spread, _hot | at most 30 mV | 26.6 mV (ff), 12.9 mV at 105 C | every corner, and 105 C | row_supply |
-| vddc_return, _hot | at least 0.5 ns | 1.148 ns (ss), 1.259 ns at 105 C | every corner, and 105 C | row_supply |
+| vddc_return, _hot | at least 0.5 ns | 1.149 ns (ss), 1.261 ns at 105 C | every corner, and 105 C | row_supply |
 | row_supply_bit_errors, _hot | 0 bits | 0 bits at each corner | every corner, and 105 C | row_supply |
 | sleep_collapse, _hot | at most 100 mV | 31.3 mV (ff), 2.2 mV at 105 C | every corner, and 105 C | row_supply |
 | retention_row_errors, _hot | 0 cells | 0 cells at each corner | every corner, and 105 C | row_supply_retention |
@@ -114,19 +108,19 @@ others at ss at -40 C.
 | standby_leakage_hot (stretch), standby_hot_target | at most 1000 nA | 3162 nA, missed (open) | ff, 1.32 V, 105 C | standby |
 | standby_drift | at most 5 mV | 0.55 mV (ff) | every corner | standby |
 | retention_errors | 0 cells | 0 cells at each corner | every corner | standby |
-| read_energy | at most 2 pJ | 1.837 pJ, the CLK driver's included | tt | read_energy |
+| read_energy | at most 2 pJ | 1.909 pJ, the worst of three all-zero reads (below), the CLK driver's included, each Q on one sg13g2_inv_1 input | tt | read_energy |
 | read_energy_word_errors | 0 bits | 0 bits | tt | read_energy |
-| write_energy | at most 2 pJ | 2.943 pJ, missed (open) | tt | write_energy |
-| write_energy_hot (stretch) | at most 2 pJ | 4.023 pJ, missed (printed) | ff, 1.32 V, 105 C | write_energy |
+| write_energy | at most 2 pJ | 2.919 pJ, missed (open) | tt | write_energy |
+| write_energy_hot (stretch) | at most 2 pJ | 3.991 pJ, missed (printed) | ff, 1.32 V, 105 C | write_energy |
 | write_energy_word_errors | 0 bits | 0 bits | tt, ff | write_energy |
 | keeper_hold | at least 100 mV | 426 mV (sf) | every corner | column |
 | keeper_hold_mismatch | at least 100 mV | 439 mV (fs) | ff and fs, 105 C | keeper |
 | input_hold | at most 0.3 ns | 0.126 ns (ss) | every corner | input_hold |
 | input_hold_split | at most 0.3 ns | 0.146 ns (ss) | ss, sf, fs, split | input_hold |
 | data_gate_close | at most 0.3 ns | 0.204 ns (ss) | every corner | control |
-| sense_latch_before_precharge | at least 0.1 ns | 0.405 ns (ff) | every corner | control |
-| wordline_before_precharge | at least 0.1 ns | 0.197 ns (sf) | every corner | control |
-| model_agreement | at most 15 % | 0.5 to 6.0 % (fs worst) | every corner | model, against the extracted column |
+| sense_latch_before_precharge | at least 0.1 ns | 0.417 ns (ff) | every corner | control |
+| wordline_before_precharge | at least 0.1 ns | 0.224 ns (sf) | every corner | control |
+| model_agreement | at most 15 % | 0.4 to 3.0 % (fs worst) | every corner | model, against the extracted column |
 | bist_bench, bist_reset | 0 checks, 0 outputs | 0, 0 | | bist, bist_reset |
 | bist_route, bist_period, bist_derate | 0, at most 10 ns, at least 5 % | 0 violations, 10 ns, 5 % | | bist_flow |
 | bist setup and hold slack | at least 0 ns | setup 2.70 (slow), 4.06 (fast), hold 0.46 (slow), 0.20 (fast) | slow and fast Liberty | bist_flow |
@@ -139,11 +133,27 @@ the inner nodes of the row supply and the row driver, and a shunt resistance
 were each tried by hand on single samples, and none of them removed the
 fallback from every sample.
 
+The read_energy bench reads all-zero words through the whole macro at tt and
+takes each read's cycle from rising edge to rising edge, so that it also holds
+the latching and decoding of the next address. An all-zero word read between
+reads of an all-one word whose address differs in all four bits takes 1.909 pJ,
+the row's figure. An all-zero word read after another one whose address
+differs in all four bits takes 1.758 pJ, and one read twice at the same
+address 1.584 pJ. With 10 fF more on each Q the three take 1.920, 1.757 and
+1.585 pJ. SAE opens the output latches only at the end of the phase delay
+line, 0.14 ns after SO rises for a stored 0 at tt, so a bit that reads 0 after
+a 0 leaves Q where it is (at most 26 mV of movement at the five corners and at
+ss, 105 C, in runs by hand with one column standing for the 16 bits). The
+same wait sets the read access at ss, which is longer at 105 C than at -40 C
+because the long-channel delay line is slower when hot (design failures,
+"Read energy over 2 pJ for an all-zero word read after another").
+
 The write margins are the WBL driver supply that the search moves. The bench
 also prints the WBL level at the moment the cell flips, which is what the
-specification defines. Over the 30 samples at ss, -40 C it is 490.9 to 570.5 mV on a
-write of 1 and 296.7 to 330.9 mV on a write of 0, against 396.6 to 430.3 and 295.3 to 329.1 mV for the
-supply, so the supply figures are on the safe side.
+specification defines. Over the 30 samples at ss, -40 C it is 484.2 to 574.4
+mV on a write of 1 and 295.6 to 330.7 mV on a write of 0, against 396.6 to
+430.3 and 295.3 to 329.1 mV for the supply, so the supply figures are on the
+safe side.
 
 Against the schematic column of the CI run of 6c43abc (with the wire loads of
 the column before the assist, and PB 0.15 um wide), the macro on the
@@ -163,7 +173,7 @@ but the 100 mV that it aimed for is out of its reach, because the write of a 1
 at ss is limited by how fast NB discharges QB with its gate at NW's pass
 level, which the collapse does not raise (design failures, "Write assist: the
 window of the cell against its collapsed rail" and "Wordline margin at ss
-stays short of 100 mV"). At 105 C the same search gives 249.0 mV.
+stays short of 100 mV"). At 105 C the same search gives 253.6 mV.
 The collapse's delay is an rhigh resistor into a gate capacitance, whose
 value falls as the devices slow down when hot, so the collapse lasts about as
 long at both ends of the temperature range (design failures, "Collapse grew
@@ -179,9 +189,9 @@ figure (design failures, "Standby current outside the cells' rails" and
 0.56 to 0.74 V over the five corners, and it drifted by at most 0.55 mV (ff)
 over the measured window.
 
-A write of a full inverse word takes 2.943 pJ at tt, over the 2 pJ that the
-write energy is held to. VDDP gives 2.11 pJ of it, VDDA 0.72 pJ, CLK 0.07 pJ
-and the moving inputs 0.05 pJ. A rewrite of the same word takes 1.64 pJ, so
+A write of a full inverse word takes 2.919 pJ at tt, over the 2 pJ that the
+write energy is held to. VDDP gives 2.08 pJ of it, VDDA 0.72 pJ, CLK 0.07 pJ
+and the moving inputs 0.05 pJ. A rewrite of the same word takes 1.65 pJ, so
 the 16 WBLs that change, loaded by the drains of NW, take about 1.1 pJ from
 VDDP. The row supply's two diodes conduct against each other for the whole
 collapse, and cutting that path moved the collapsed level with the data by far
@@ -191,11 +201,15 @@ pair" and "Write energy over 2 pJ").
 The planted read-stack fault (fault_circuit_1) is caught again: the model
 takes the read stack from the schematic cell, which carries the slip, and is
 judged against the extracted column, drawn from the unpatched layout, so
-model_agreement rose to 21.8 to 31.3 % over the five corners.
+model_agreement rose to 16.0 to 19.4 % over the five corners. The read
+access now holds the wait for SAE, so the same slip is a smaller share of it
+than before (21.8 to 31.3 % in the CI run of 74c99df).
 
 The model (sram256/model.py) is fitted at each corner from block runs in the
 model bench. It still describes the macro before the write assist, with no
-VDDC_low or VDDC_ret (signoff/pending). The March C- self-test controller
+VDDC_low or VDDC_ret (signoff/pending). It has no term of its own for the wait
+for SAE, which its sense delay, fitted at each corner, holds at that corner's
+supply and temperature. The March C- self-test controller
 (rtl/bist_march.sv) catches each of the 36 faults injected into the
 behavioural memory, and the stock OpenROAD flow routes it at 10 ns with
 positive slack at both corners (flow/bist_flow.py).
@@ -212,7 +226,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Build the netlists and simulate the whole macro at the typical corner (the
-march of the function bench, 495 s at tt in the CI run of 74c99df):
+march of the function bench, 861 s at tt in the CI run of c9fb6ce):
 
     make sim-typical
 
@@ -233,7 +247,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | WE | in | VDDP | 1 writes D to word A, 0 reads word A to Q |
 | A[3:0] | in | VDDP | word address |
 | D[15:0] | in | VDDP | write data |
-| Q[15:0] | out | VDDP | read data, valid by the access time and held until the next read |
+| Q[15:0] | out | VDDP | read data, valid by the access time and held until the next read. The access and energy figures are for one sg13g2_inv_1 input on each Q. More capacitance on Q slows the access and adds to the energy of a read that changes Q |
 | SLEEP | in | VDDA | 1 holds every WWL low, so VDDP can be switched off or ramped, and puts every row supply in its retention state |
 | VDDA | supply | | array and WWL drivers, always on |
 | VDDP | supply | | periphery, from 1.08 V up to VDDA and at most 50 mV below it, off in standby |
@@ -243,8 +257,8 @@ A, CE, WE and D must be stable from the setup time before CLK rises until
 0.3 ns after CLK's rising 50 % crossing (the hold time). CLK must stay high
 for at least 4.85 ns, the high phase at which every write bench runs. A write
 takes most of it, and ss at -40 C is the slower end. At ss and 1.08 V with
-VDDP 50 mV low, the cell flips up to 3.37 ns after WWL rises when a 0 is
-written at -40 C, and up to 3.15 ns at 105 C (30 samples of
+VDDP 50 mV low, the cell flips up to 3.32 ns after WWL rises when a 0 is
+written at -40 C, and up to 3.13 ns at 105 C (30 samples of
 write_margin_split). The row supply must be back at least 0.5 ns before WWL
 falls, and it is back 1.15 ns before at -40 C and 1.26 ns before at 105 C
 (row_supply). The benches change every input exactly 0.3 ns after each rising
@@ -385,58 +399,51 @@ the project, and the check named must then fail.
 
 ## CI time
 
-The clean-clone run of `.ci/run` at commit 74c99df, with an empty HOME and
-CI=true, took 57.0 minutes of wall time on 8 cores with at most 3 sign-off
-runs at once, and 165.4 CPU minutes (user 9814 s, system 111 s, from
-/usr/bin/time), within the 200 CPU minutes that a run may take. On 2 cores it
-would need about 86 minutes of the 120 that CI allows. Each bench's share
-below is the sum of its runs' times in that run (from the times of each run
-folder's files). The planted faults of signoff/sram256.toml took 184 s of
-wall time more, most of it the model bench again at five corners.
+The clean-clone run of `.ci/run` at commit c9fb6ce, with an empty HOME and
+CI=true, took 100.7 minutes of wall time on 8 cores with at most 3 sign-off
+runs at once, and 294.9 CPU minutes (user 17506 s, system 187 s, from
+/usr/bin/time). That is over the 200 CPU minutes that a run may take, and on
+2 cores of the same machine the run would need about 150 minutes, over the
+120 that CI allows. The machine was slower than the one of the earlier runs:
+the benches that this commit left alone took 176.8 CPU minutes against 101.1
+in the run of 74c99df, 1.75 times as long, so the run would take about 169
+CPU minutes at that run's speed, against 168.4 for the run of 88469a6. Each
+bench's share below is the sum of its runs' times (from the times of each run
+folder's files), in the run of c9fb6ce and in the run of 74c99df. The planted
+faults of signoff/sram256.toml took 276 s of wall time more, most of it the
+model bench again at five corners.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| function | 5 | 41.4 |
-| write_margin_split | 60 | 41.2 |
-| standby | 5 | 14.0 |
-| write_margin | 30 | 12.2 |
-| wordline_margin | 30 | 10.5 |
-| hold_snm_low | 150 | 5.9 |
-| hold_snm_ret | 150 | 4.7 |
-| input_hold | 8 | 4.7 |
-| read_access | 2 | 3.5 |
-| write_energy | 2 | 3.5 |
-| model | 5 | 3.5 |
-| read_energy | 1 | 3.2 |
-| control | 5 | 2.8 |
-| keeper | 60 | 2.4 |
-| column | 5 | 2.2 |
-| bist_flow | 1 | 1.6 |
-| hold_snm | 150 | 1.0 |
-| row_supply | 6 | 0.5 |
-| row_supply_retention | 6 | 0.1 |
-| bist, bist_reset | 2 | 0.1 |
+| Bench | Runs | CPU minutes, c9fb6ce | CPU minutes, 74c99df |
+|---|---|---|---|
+| write_margin_split | 60 | 76.6 | 41.2 |
+| function | 5 | 73.8 | 41.4 |
+| write_margin | 30 | 23.3 | 12.2 |
+| standby | 5 | 22.2 | 14.0 |
+| wordline_margin | 30 | 17.7 | 10.5 |
+| read_energy | 1 | 11.6 | 3.2 |
+| input_hold | 8 | 9.7 | 4.7 |
+| hold_snm_low | 150 | 7.6 | 5.9 |
+| hold_snm_ret | 150 | 7.0 | 4.7 |
+| model | 5 | 5.9 | 3.5 |
+| read_access | 2 | 5.7 | 3.5 |
+| control | 5 | 5.5 | 2.8 |
+| write_energy | 2 | 4.7 | 3.5 |
+| keeper | 60 | 3.9 | 2.4 |
+| column | 5 | 3.0 | 2.2 |
+| bist_flow | 1 | 2.7 | 1.6 |
+| hold_snm | 150 | 2.0 | 1.0 |
+| row_supply | 6 | 0.8 | 0.5 |
+| row_supply_retention | 6 | 0.2 | 0.1 |
+| bist, bist_reset | 2 | 0.1 | 0.1 |
 
-The benches added with the retention state and the temperature rows take
-29.3 of those minutes: write_margin_split's 30 samples at 105 C 20.9,
-hold_snm_ret 4.7, write_energy 3.5, row_supply_retention 0.1 and the
-row_supply run at 105 C 0.1. The standby bench, now started from a DC run of
-VDDC_ret in its own deck, took 14.0 minutes against 15.4 before.
-
-The clean-clone run of 88469a6 took 168.4 CPU minutes (user 9990 s, system
-112 s) and 57.8 minutes of wall time. The clean-clone run of d3ff73a took
-171.6 CPU minutes and 59.5 minutes of wall time, with other simulations on
-the machine for its first half hour. The run of ddd139c, before the retention
-state, took 150.1 CPU minutes and 52.0 minutes of wall time.
-
-The function bench took 119.8 CPU minutes in the run of 29aac32, when it
-simulated all 16 columns. It now simulates three columns that stand for the 16
-bits (see Results), at 178 to 194 timepoints a cycle with a charge tolerance
-of 2e-14 at every corner (design failures, "Function bench too costly with
-the row supplies").
+The read_energy bench now runs three read cases and runs them again with more
+wire on Q, 110 ns and then 90.5 ns of the whole macro against 60 ns before,
+so it took 11.6 CPU minutes, about 6.6 at the speed of the run of 74c99df.
+The function bench took 861 s at tt against 495 s there.
 
 Each bench's time limit in `signoff/sram256.toml` is about twice its longest
 run on a loaded machine: 20 minutes for function, 10 for standby, the model and
 the flow, 8 for write_margin_split, and 5 for the other margin benches, the
 write energy bench, the hold-time bench and the logic benches. The other
-benches take under 3 minutes and keep the default of 30.
+benches keep the default of 30: read_energy takes about 12 minutes, and the
+rest under 3.
