@@ -81,7 +81,7 @@ layout-rules: layout
 	@grep -qx "lu_b_violations = 0" build/layout/rules.txt && grep -qx "wide_space_violations = 0" build/layout/rules.txt
 
 # read energy by block group, from a read_energy run at typical on the schematic
-# column. That run stops at its first storage node, which the deck names as the
+# column. That run fails at its .ic lines, which name the storage nodes as the
 # extracted column does; the split takes its deck and cells and names them anew.
 CASE ?= alternate
 energy-split: netlists

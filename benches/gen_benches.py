@@ -157,7 +157,7 @@ def read_access_deck():
 ENERGY_CYCLES = timing.energy_cycles()
 # CLK stops for the last cycle, which gives the quiet leakage
 ENERGY_RUNNING = [True] * (len(ENERGY_CYCLES) - 1) + [False]
-# more wire on each Q for the loaded cases
+# more wire on each Q, for the second run
 Q_WIRE = "10f"
 SUPPLY_METERS = ("vdda", "vddp", "clk", "inputs")
 

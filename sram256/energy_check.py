@@ -40,9 +40,10 @@ def bench_reads(stop_index=None):
     memory = {row: timing.checkerboard(row) for row in range(timing.WORDS)} | timing.ENERGY_WORDS
     cycles = timing.energy_cycles()
     reads = timing.expected_reads(cycles, memory)
-    zeros = [read for read in reads if read[1] in timing.ZERO_ROWS]
-    if any(word != 0 for _index, _address, word in zeros) or not zeros:
-        raise ValueError("the read_energy cycles read no all-zero word")
+    words = {index: word for index, _address, word in reads}
+    for case, index in timing.ENERGY_CASES.items():
+        if words.get(index) != 0:
+            raise WaveformError(f"cycle {index} of the read_energy bench, the case {case}, reads no all-zero word")
     return [read for read in reads if stop_index is None or read[0] <= stop_index]
 
 

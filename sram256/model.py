@@ -261,7 +261,12 @@ class CornerModel:
         return ramp_discharge_ns(charge, full, ramp, ramp * threshold / vdd, alpha) - ramp / 2
 
     def access_ns(self, vdd, temp_c, sigma=0.0):
-        """CLK to Q for a read of a 0: wordline to 50 %, RBL discharge to the sense trip point, sense and latch."""
+        """CLK to Q for a read of a 0: wordline to 50 %, RBL discharge to the sense trip point, sense and latch.
+
+        The sense and latch delay is fitted from Q after RBL passes the trip
+        point, so it holds the wait for SAE at the corner's own supply and
+        temperature; SAE has no term of its own.
+        """
         self._check_range(vdd, temp_c)
         fixed = (self.t_wordline_ns + self.t_sense_ns) * self.delay_scale(vdd, temp_c)
         return fixed + self.discharge_ns(vdd, temp_c, sigma)

@@ -496,6 +496,13 @@ def test_energy_bench_reads_zero_words_after_zero_words():
     assert words[index] == 0 and words[index - 1] == cycles.MASK
 
 
+def test_energy_case_that_reads_no_zero_word_fails(monkeypatch):
+    # a case moved onto the all-one read by a slip in the cycle list
+    monkeypatch.setattr(cycles, "ENERGY_CASES", cycles.ENERGY_CASES | {"after_ones": 6})
+    with pytest.raises(WaveformError, match="after_ones"):
+        energy_check.bench_reads()
+
+
 def test_energy_check_fails_on_missing_file(tmp_path):
     assert energy_check.main([str(tmp_path)]) == 1
     (tmp_path / "run.log").write_text(energy_log(**CASES))
